@@ -29,7 +29,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.ready) v(xdut.pd) v(xdut.xsum.sump) v(xdut.xsum.sumn) v(xdut.xsum.rst)
+save v(outp) v(outn) v(xdut.ready) v(xdut.pd) v(xdut.xsum.sump) v(xdut.xsum.sumn) v(xdut.xsum.rst) v(xdut.vocm)
 set wr_singlescale
 set wr_vecnames
 
@@ -45,13 +45,14 @@ while run < 4
   alterparam en0 = $&reference
   reset
   tran 2n 12u 0 10n
-  linearize v(outp) v(outn) v(xdut.ready) v(xdut.pd) v(xdut.xsum.sump) v(xdut.xsum.sumn) v(xdut.xsum.rst)
+  linearize v(outp) v(outn) v(xdut.ready) v(xdut.pd) v(xdut.xsum.sump) v(xdut.xsum.sumn) v(xdut.xsum.rst) v(xdut.vocm)
 
   let vout = v(outp) - v(outn)
   let ready = v(xdut.ready)
   let pd = v(xdut.pd)
   let outcm = (v(outp) + v(outn)) / 2
   let vsum = (v(xdut.xsum.sump) + v(xdut.xsum.sumn)) / 2
+  let vocm = v(xdut.vocm)
   let last = length(time) - 1
   let rst_end = v(xdut.xsum.rst)[last]
 
@@ -65,7 +66,7 @@ while run < 4
   else
     set file = wake_{$band}_ref.txt
   end
-  wrdata $file vout ready pd outcm vsum
+  wrdata $file vout ready pd outcm vsum vocm
   if rst_end > 0.5
     echo "# $file: reset still closed at the end (rst $&rst_end V)"
   end

@@ -100,3 +100,83 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert envelope.main(["wake", "--release", "2e-6"]) != 0
+
+
+# PHASOR
+def test_phasor_known_answer():
+    time, trace = signal(0.17, phase=0.3)
+    _, phasors = envelope.cycle_phasors(time, trace, TONE, RELEASE)
+    # sin(wt + 0.3) = Re(0.17 e^{j(0.3 - pi/2)} e^{jwt}), and each cycle starts on a whole period
+    expected = 0.17 * np.exp(1j * (0.3 - np.pi / 2)) * np.exp(1j * 2 * np.pi * TONE * RELEASE)
+    assert phasors == pytest.approx(expected, abs=2e-4)
+
+
+def test_phase_step_is_seen_by_the_phasor_and_not_by_the_amplitude():
+    # 15 degrees of phase until 3 us after release, same amplitude throughout
+    time, reference = signal(0.17)
+    after = time > RELEASE + 3e-6
+    run = np.where(after, reference, 0.17 * np.sin(2 * np.pi * TONE * time + 0.3 + np.radians(15)))
+    starts, phasors = envelope.cycle_phasors(time, run, TONE, RELEASE)
+    _, reference_phasors = envelope.cycle_phasors(time, reference, TONE, RELEASE)
+    assert envelope.settle_time(starts, np.abs(phasors), np.abs(reference_phasors), PERIOD, RELEASE) <= PERIOD
+    assert envelope.phasor_settle_time(starts, phasors, reference_phasors, PERIOD, RELEASE) == \
+        pytest.approx(3e-6, abs=1e-9)
+
+
+def test_phasor_tolerance_is_half_a_db():
+    starts = np.arange(4) * PERIOD
+    inside = np.array([1.055, 1, 1, 1], complex)
+    outside = np.array([1.057, 1, 1, 1], complex)
+    assert envelope.phasor_settle_time(starts, inside, 1.0, PERIOD, 0) == 0
+    assert envelope.phasor_settle_time(starts, outside, 1.0, PERIOD, 0) == pytest.approx(PERIOD)
+    # 3.3 degrees is a 5.8 % complex error at unchanged amplitude
+    turned = np.array([np.exp(1j * np.radians(3.3)), 1, 1, 1])
+    assert envelope.phasor_settle_time(starts, turned, 1.0, PERIOD, 0) == pytest.approx(PERIOD)
+
+
+def test_phasor_last_failing_cycle_wins_in_both_orders():
+    starts = np.arange(6) * PERIOD
+    early = np.array([0.5, 1, 1, 0.9, 1, 1], complex)
+    late = np.array([0.9, 1, 1, 0.5, 1, 1], complex)
+    assert envelope.phasor_settle_time(starts, early, 1.0, PERIOD, 0) == pytest.approx(4 * PERIOD)
+    assert envelope.phasor_settle_time(starts, late, 1.0, PERIOD, 0) == pytest.approx(4 * PERIOD)
+    assert envelope.phasor_settle_time(starts, np.array([1, 1, 1, 0.5], complex), 1.0, PERIOD, 0) is None
+
+
+# COMMON MODE AT RELEASE
+def write_wake_pair(folder, vdd=1.2, stored=0.452, settled=0.463, vocm=0.45, outcm=0.4725):
+    """A wake run pair whose summing node is released at stored and settles at settled."""
+    time = np.linspace(0, 12e-6, 6001)
+    for band, tone in (("a", 2e6), ("b", 4e6)):
+        vout = 0.1 * np.sin(2 * np.pi * tone * time)
+        ready = np.where(time > 4e-6, vdd, 0.0)
+        vsum = np.where(time > 4e-6, settled + (stored - settled) * np.exp(-(time - 4e-6) / 1e-6), stored)
+        columns = {"vout": vout, "ready": ready, "pd": np.zeros_like(time),
+                   "outcm": np.full_like(time, outcm), "vsum": vsum, "vocm": np.full_like(time, vocm)}
+        for name in (f"wake_{band}.txt", f"wake_{band}_ref.txt"):
+            header = "time " + " ".join(columns)
+            rows = np.column_stack([time, *columns.values()])
+            np.savetxt(Path(folder) / name, rows, header=header, comments="")
+
+
+def test_release_cm_is_taken_against_the_settled_level(tmp_path):
+    # Released at 0.452 V, settling to 0.463 V: 11 mV, although 0.452 V is only
+    # 2 mV from 3/8 of 1.2 V. The output sits 22.5 mV above vocm.
+    write_wake_pair(tmp_path)
+    figures, refusals = envelope.measure(tmp_path, "wake", 1.2, 2e-6)
+    assert refusals == []
+    assert figures["cm_a_mv"] == pytest.approx(11.0, abs=0.05)
+    assert figures["cm_b_mv"] == pytest.approx(11.0, abs=0.05)
+    assert figures["ocm_a_mv"] == pytest.approx(22.5, abs=0.01)
+
+
+def test_release_cm_sign_does_not_matter(tmp_path):
+    write_wake_pair(tmp_path, stored=0.474, settled=0.463, outcm=0.44)
+    figures, _ = envelope.measure(tmp_path, "wake", 1.2, 2e-6)
+    assert figures["cm_a_mv"] == pytest.approx(11.0, abs=0.05)
+    assert figures["ocm_b_mv"] == pytest.approx(-10.0, abs=0.01)
+
+
+def test_settled_level_refuses_a_short_run():
+    with pytest.raises(envelope.TraceError):
+        envelope.settled_level(np.linspace(0, 1e-6, 100), np.ones(100))

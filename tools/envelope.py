@@ -9,6 +9,8 @@ import numpy as np
 
 POINTS_PER_CYCLE = 64
 TOLERANCE_DB = 0.5
+PHASOR_TOLERANCE = 1 - 10 ** (-TOLERANCE_DB / 20)   # 5.6 %, the complex error of a 0.5 dB drop
+SETTLED_WINDOW_S = 1e-6
 CM_WINDOW_V = 0.1
 READY_FRACTION = 0.9
 PD_FRACTION = 0.1
@@ -18,6 +20,7 @@ BENCHES = {
     "wake": ({"a": "t_a_us", "b": "t_b_us"}, {"a": 2e6, "b": 4e6}),
     "startup": ({"a": "t_us"}, {"a": 2e6}),
 }
+PHASOR_FIGURES = {"wake": {"a": "phasor_a_us", "b": "phasor_b_us"}}
 
 
 class TraceError(Exception):
@@ -44,8 +47,8 @@ def read_trace(path):
 
 
 # MEASUREMENT
-def cycle_amplitudes(time, signal, frequency, start):
-    """Amplitude of the tone over each whole cycle from start.
+def cycle_phasors(time, signal, frequency, start):
+    """Complex amplitude of the tone over each whole cycle from start.
 
     Each cycle is fitted with an offset, a slope and the tone, so a DC step
     decaying under the tone (the reset release) does not leak into the
@@ -65,8 +68,13 @@ def cycle_amplitudes(time, signal, frequency, start):
     grid = starts[:, None] + period * phase[None, :]
     samples = np.interp(grid, time, signal)
     coefficients, *_ = np.linalg.lstsq(basis, samples.T, rcond=None)
-    amplitudes = np.hypot(coefficients[2], coefficients[3])
-    return starts, amplitudes
+    return starts, coefficients[2] - 1j * coefficients[3]
+
+
+def cycle_amplitudes(time, signal, frequency, start):
+    """Amplitude of the tone over each whole cycle from start."""
+    starts, phasors = cycle_phasors(time, signal, frequency, start)
+    return starts, np.abs(phasors)
 
 
 def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLERANCE_DB):
@@ -87,6 +95,35 @@ def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLE
     if last == amplitudes.size - 1:
         return None
     return starts[last] + period - origin
+
+
+def phasor_settle_time(starts, phasors, reference, period, origin, tolerance=PHASOR_TOLERANCE):
+    """Time from origin after which every cycle's phasor stays within tolerance of the reference's.
+
+    The error is complex, so a phase step counts as well as an amplitude step.
+    Returns None when the last cycle is still outside.
+    """
+    phasors = np.asarray(phasors, complex)
+    reference = np.broadcast_to(np.asarray(reference, complex), phasors.shape)
+    if np.any(np.abs(reference) <= 0):
+        raise TraceError("reference phasor is zero")
+    error = np.abs(phasors - reference) / np.abs(reference)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return max(starts[0] - origin, 0.0)
+    last = outside[-1]
+    if last == phasors.size - 1:
+        return None
+    return starts[last] + period - origin
+
+
+def settled_level(time, signal, window=SETTLED_WINDOW_S):
+    """Mean of a signal over the last window of the run."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time[-1] - time[0] < 2 * window:
+        raise TraceError("the run is too short for a settled level")
+    tail = time >= time[-1] - window
+    return float(np.mean(signal[tail]))
 
 
 def crossing_time(time, signal, level):
@@ -125,18 +162,31 @@ def measure(folder, bench, vdd, release):
             for problem in operating(trace, vdd):
                 refusals.append(f"range {band} {label}: {problem}")
         period = 1 / tones[band]
-        starts, amplitudes = cycle_amplitudes(run["time"], run["vout"], tones[band], release)
-        ref_starts, ref_amplitudes = cycle_amplitudes(reference["time"], reference["vout"], tones[band], release)
+        starts, phasors = cycle_phasors(run["time"], run["vout"], tones[band], release)
+        ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tones[band], release)
         if ref_starts.size != starts.size:
             raise TraceError(f"range {band}: run and reference differ in length")
-        settled = settle_time(starts, amplitudes, ref_amplitudes, period, release)
         run_length = (run["time"][-1] - release) * 1e6
+
+        settled = settle_time(starts, np.abs(phasors), np.abs(ref_phasors), period, release)
         figures[figure] = run_length if settled is None else settled * 1e6
+        phasor_figure = PHASOR_FIGURES.get(bench, {}).get(band)
+        if phasor_figure:
+            settled = phasor_settle_time(starts, phasors, ref_phasors, period, release)
+            figures[phasor_figure] = run_length if settled is None else settled * 1e6
+
+        # Rdc restores the summing nodes to their own settled level, not to vocm,
+        # so the level stored at release is judged against that.
         if "vsum" in run:
             released = crossing_time(run["time"], run["ready"], 0.5 * vdd)
-            if released is not None:
+            if released is None:
+                refusals.append(f"range {band} run: ready never rises")
+            else:
                 level = float(np.interp(released, run["time"], run["vsum"]))
-                figures[f"cm_{band}_mv"] = abs(level - 0.375 * vdd) * 1e3
+                figures[f"cm_{band}_mv"] = abs(level - settled_level(run["time"], run["vsum"])) * 1e3
+        if "vocm" in run:
+            offset = settled_level(run["time"], run["outcm"]) - settled_level(run["time"], run["vocm"])
+            figures[f"ocm_{band}_mv"] = offset * 1e3
     return figures, refusals
 
 
