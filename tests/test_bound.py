@@ -232,3 +232,46 @@ xwrap dw g 0 0 bound_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u delv
     else:
         change = wrapped / kit - 1
         assert 0.5 * (factuo - 1) < change < 1.05 * (factuo - 1)
+
+
+# EXTRACTED NETLIST
+EXTRACTED = (CASES / "bound_extracted.spice").read_text()
+
+
+def test_extracted_branches_found_by_nets():
+    branches = bound.stage_one_branches(bound.read_netlist(EXTRACTED)["ormira_ppf"])
+    assert sorted(branches) == ["net_11_n12_3", "net_13_n12_3", "net_7_n12_3", "net_9_n12_3"]
+    sides = {node: branch.side for node, branch in branches.items()}
+    assert sides == {"net_7_n12_3": "i", "net_11_n12_3": "i", "net_9_n12_3": "q", "net_13_n12_3": "q"}
+    # the switch of the ip branch has its drain on the idle node, the qp one on the branch
+    assert [s.name for s in branches["net_7_n12_3"].switches] == ["x14"]
+    assert [s.name for s in branches["net_9_n12_3"].switches] == ["x15"]
+    assert [c.name for c in branches["net_7_n12_3"].fixed] == ["x5"]
+    assert [c.name for c in branches["net_7_n12_3"].switched] == ["x9"]
+    # stage 2 and the dummies are left alone
+    for branch in branches.values():
+        names = {d.name for d in branch.resistors + branch.fixed + branch.switched}
+        assert not names & {"x4", "x13", "x18", "x19"}
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_extracted_deviation_leaves_parasitics_alone(sign):
+    cells = bound.read_netlist(EXTRACTED)
+    branches = bound.stage_one_branches(cells["ormira_ppf"])
+    edited = "\n".join(bound.deviate_ppf(EXTRACTED, cells["ormira_ppf"], branches, "a", sign))
+    d_r, d_c, _ = bound.branch_deltas(branches["net_7_n12_3"], "a")
+    assert bound.size_um(device(edited, "x0"), "l") == pytest.approx(77 * (1 + sign * d_r), rel=1e-5)
+    assert bound.size_um(device(edited, "x1"), "l") == pytest.approx(77 * (1 - sign * d_r), rel=1e-5)
+    area = bound.size_um(device(edited, "x12"), "w") * bound.size_um(device(edited, "x12"), "l")
+    assert area == pytest.approx(62 * 62 * (1 - sign * d_c), rel=1e-5)
+    # l= stands before w= and pre_layout= must not be taken for l=
+    assert "pre_layout=0" in edited
+    for line in ("Cw1 qp net_7_n12_3 1.82589e-14", "Rfloat0 net_43_n77_2 0 1e15",
+                 "X4 vss vss vss rppd l=77u w=2u b=0", "X18 net_7_n12_3 oip vss rppd l=77u w=2u b=0"):
+        assert line in edited
+
+
+def test_extracted_netlist_builds_with_the_top():
+    text = bound.build_netlist(EXTRACTED, TOP, "/models", "b", -1, +1)
+    assert "xfqp qp fqp nbias pd vdd vss ormira_follower_bound_q" in text
+    assert text.count(".subckt ormira_ppf") == 1
