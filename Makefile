@@ -23,16 +23,19 @@ setup:
 	$(LAYOUT_PYTHON) -c "import klayout.db"
 
 # MAIN JOB
-main: setup
+main: setup gds
 	signoff sim signoff/ormira.toml function --corner tt
 
-bench: setup
+bench: setup gds
 	signoff sim signoff/ormira.toml $(BENCH) --corner $(CORNER)
 
 # DRAWN CORE
 # The GDS is built here and in CI, never committed.
 gds: setup
 	$(LAYOUT_PYTHON) layout/ormira_ppf.py $(GDS)
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) layout/plot_core.py $(GDS) doc/img/ormira_ppf_layout.png
 
 # SIGN-OFF AND TESTS
 signoff: setup gds
@@ -81,7 +84,7 @@ crossings: setup gds
 	@grep -c "^row" doc/runs/crossings.txt; grep "^row" doc/runs/crossings.txt | grep -v " met " || true
 
 # DATASHEET CURVES
-plots: setup
+plots: setup gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/ormira.toml function --corner tt,slow,fast --out build/plots
 	$(PYTHON) tools/plot_curves.py build/plots/spec/function doc/img/irr_gain.png \

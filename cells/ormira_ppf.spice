@@ -4,7 +4,6 @@
 * One inverter, so range_b = 0 turns the switches on (range A).
 xdrvn range_a range_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ twelve switch gates, about 0.1 pF, static
 xdrvp range_a range_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice wn for equal edges
-xwdrv range_a vss cparasitic c=50f  $ gate line to all twelve switches
 
 * In range B each switch's drain would float. A 2 Mohm rhigh across the switch gives it a DC
 * level for the operating point, and leaves the idle half as the same weak path in every branch.
@@ -116,23 +115,5 @@ xc3qn_s0 oqn_m s2ip cap_cmim w=31.05u l=31.05u  $ 1.45 pF unit, two per switched
 xc3qn_s1 oqn_m s2ip cap_cmim w=31.05u l=31.05u  $ 1.45 pF unit, two per switched half, zero at 2.75 MHz
 xs3qn oqn_m range_a oqn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ Ron 290 ohm at ss, -20 C, 1.14 V gate, 0.41 V channel
 xs3qn_keep oqn_m oqn vss rhigh w=0.5u l=30.3u b=19  $ 2 Mohm keeps the idle node at the branch DC level
-
-* WIRE LOADS
-xwip ip vss cparasitic c=20f  $ input pins to stage 1
-xwqp qp vss cparasitic c=20f
-xwin in vss cparasitic c=20f
-xwqn qn vss cparasitic c=20f
-xw1ip s1ip vss cparasitic c=40f  $ stage 1 to stage 2, across the capacitor arrays
-xw1qp s1qp vss cparasitic c=40f
-xw1in s1in vss cparasitic c=40f
-xw1qn s1qn vss cparasitic c=40f
-xw2ip s2ip vss cparasitic c=40f
-xw2qp s2qp vss cparasitic c=40f
-xw2in s2in vss cparasitic c=40f
-xw2qn s2qn vss cparasitic c=40f
-xw3ip oip vss cparasitic c=30f  $ stage 3 to output pins
-xw3qp oqp vss cparasitic c=30f
-xw3in oin vss cparasitic c=30f
-xw3qn oqn vss cparasitic c=30f
 
 .ends ormira_ppf

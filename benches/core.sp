@@ -1,0 +1,93 @@
+* Ormira filter core: image rejection of the core alone, driven as by the followers into the summer inputs
+
+.param img=0 rb=0
+
+* Follower output level and resistance (about 1/gm) of ormira_follower at tt, measured once
+* with the bias cell running: 0.347 V, and 385 ohm from an AC current into the output at
+* 2 MHz (367 ohm at slow, 321 ohm at fast).
+.param vcm=0.35
+.param rfollow=385
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+vrb range_b 0 {rb*vdd}
+
+* FOLLOWER OUTPUTS
+* I = cos, Q = sin for the wanted sequence (Q lagging), Q = -sin for the image
+vip sip 0 dc {vcm} ac 1 0
+vin sin 0 dc {vcm} ac 1 180
+vqp sqp 0 dc {vcm} ac 1 {-90+180*img}
+vqn sqn 0 dc {vcm} ac 1 {90+180*img}
+rip sip ip {rfollow}
+rin sin in {rfollow}
+rqp sqp qp {rfollow}
+rqn sqn qn {rfollow}
+
+xdut ip in qp qn oip oin oqp oqn range_b vdd 0 ormira_ppf
+
+* SUMMER INPUTS
+* The OTA holds both summing nodes at Vocm, so each source reads its node's current.
+xcinpi oip sump cap_cmim w=26u l=26u
+xcinpq oqp sump cap_cmim w=26u l=26u
+xcinni oin sumn cap_cmim w=26u l=26u
+xcinnq oqn sumn cap_cmim w=26u l=26u
+vsump sump 0 dc 0.45
+vsumn sumn 0 dc 0.45
+
+.control
+save v(sip) v(oip) v(oin) v(oqp) v(oqn) i(vsump) i(vsumn)
+
+* 81 points a band, edges included
+let f_lo = vector(2)
+let f_hi = vector(2)
+let f_lo[0] = 1.6e6
+let f_hi[0] = 2.4e6
+let f_lo[1] = 3.2e6
+let f_hi[1] = 4.8e6
+let worst = vector(2)
+let ok = 1
+
+let range = 0
+while range < 2
+  alterparam rb = $&range
+
+  * OPERATING POINT
+  * No DC current flows through the core, so every output must sit at the drive level.
+  alterparam img = 0
+  reset
+  op
+  let spread = abs(v(oip) - v(sip)) + abs(v(oin) - v(sip)) + abs(v(oqp) - v(sip)) + abs(v(oqn) - v(sip))
+  if spread > 0.01
+    let ok = 0
+  end
+  echo "# range $&range: outputs off the drive level by $&spread V in all"
+  destroy all
+
+  * WANTED AND IMAGE SWEEPS
+  let lo = f_lo[range]
+  let hi = f_hi[range]
+  ac lin 81 $&lo $&hi
+  let wanted = mag(i(vsump) - i(vsumn))
+  set wanted_plot = $curplot
+  alterparam img = 1
+  reset
+  ac lin 81 $&lo $&hi
+  let irr = 20 * log10({$wanted_plot}.wanted / mag(i(vsump) - i(vsumn)))
+  let worst[range] = vecmin(irr)
+  destroy all
+  let range = range + 1
+end
+
+let band_a = worst[0]
+let band_b = worst[1]
+let irr_db = vecmin(worst)
+echo "# range A (1.6 to 2.4 MHz): $&band_a dB"
+echo "# range B (3.2 to 4.8 MHz): $&band_b dB"
+if ok > 0.5
+  echo "irr_db = $&irr_db"
+else
+  echo "# no figure: an output is off the drive level, so the core is not connected as drawn (IRR $&irr_db dB)"
+end
+.endc
+
+.end
