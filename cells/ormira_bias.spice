@@ -9,23 +9,31 @@ xi3p pd enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xi3n pd enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives pd to every block, about 0.3 pF
 
 * BETA MULTIPLIER
-xp1 ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA, long L for mirror output resistance
+* The cascodes xc1 and xc2 hold the drain of xm2a-d near that of xm1. Without them that drain
+* followed vdd, and the reference rose 6 % from 1.14 to 1.26 V at ss and -20 C.
+xp1 ncasc pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA, long L for mirror output resistance
 xp2 pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA, matches xp1
+xc1 ncasc ncasc ngate vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ cascode bias, leaves xp1 0.45 V at slow
 xm1 ngate ngate vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ unit of the 1:4 ratio, near weak inversion
-xm2a pgate ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
-xm2b pgate ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
-xm2c pgate ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
-xm2d pgate ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
-xrs source foot vss rppd w=2u l=49u $ 6.4 kohm sets 10 uA at typical
+xc2 pgate ncasc drain2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches xc1
+xm2a drain2 ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
+xm2b drain2 ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
+xm2c drain2 ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
+xm2d drain2 ngate source vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ one of four units, ratio 4
+xrs source foot vss rppd w=2u l=42u $ 5.5 kohm sets 10 uA at typical
 * Footers open the reference and the isum sink in power-down. Parking the gates alone
 * left about 1 uA of subthreshold leakage through xm2a-d at the fast corner.
 xfoot foot enb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 60 ohm on, under 1 % of xrs
 
 * START-UP
-xsup sense pd vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, 0.5 uA standing current
-xsun sense ngate vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ overpowers xsup once ngate is up
+* xsun copies the reference and pulls sense to a few mV against the pull-up, and xsuk
+* then sits at a negative Vgs because its source is on ngate. With no reference current,
+* sense rises and xsuk draws pgate down into ngate.
+xsupa sense pd pullup vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, about 0.25 uA with xsupb
+xsupb pullup pd vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ in series with xsupa
+xsun sense ngate vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ copy of xm1, over 15 times the pull-up
 xsuo sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, holds sense low in power-down
-xsuk pgate sense vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kick into pgate, long L limits its pull
+xsuk pgate sense ngate vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kick from pgate into ngate, long L limits its pull
 
 * POWER-DOWN CLAMPS
 xoffp pgate enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the PMOS gates at vdd
@@ -53,20 +61,20 @@ xrv8 b2 vss vss rhigh w=1u l=27u $ eight equal units, tap at 3/8
 xcv vocm vss cap_cmim w=20u l=20u $ 0.6 pF filters the divider noise
 
 * READY
-* A small copy of the reference current charges xcd against a 2 Mohm leak, so ready rises
-* about 1.8 us after en at the slow corner and never rises while the current is under
-* about half its working value. The followers and the summing nodes need that long to reach
-* their common mode before the reset opens.
+* A timer, not a current monitor. A 1/16 copy of the reference charges xcd against a 2 Mohm
+* leak, so ready rises about 2.2 us after en at the slow corner and 1.4 us at typical, once the
+* followers have brought the filter and the summing nodes to their common mode. The leak holds
+* ready low only while the reference is under about 30 % of its working current.
 xp5 detect pgate vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1/16 of xp1, sets the delay with xcd
-xrd1 detect d1 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd2 d1 d2 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd3 d2 d3 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd4 d3 d4 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd5 d4 d5 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd6 d5 d6 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd7 d6 d7 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xrd8 d7 vss vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the level threshold
-xcd detect vss cap_cmim w=36u l=36u $ 1.9 pF, sets the delay with xp5
+xrd1 detect d1 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd2 d1 d2 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd3 d2 d3 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd4 d3 d4 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd5 d4 d5 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd6 d5 d6 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd7 d6 d7 vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xrd8 d7 vss vss rhigh w=0.5u l=90u $ eight units of 250 kohm, the leak
+xcd detect vss cap_cmim w=33u l=33u $ 1.6 pF, sets the delay with xp5
 xdoff detect pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties xcd in power-down
 xrap ready_n detect vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long L limits crowbar current on the slow ramp
 xran ready_n detect vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L limits crowbar current on the slow ramp
