@@ -86,3 +86,119 @@ the branch's DC level. It leaves the idle half as a weak path that is the same i
 every branch, so matching is untouched, and noise moved from 30.0 to 30.4 nV/rtHz
 in range A and from 27.6 to 28.2 nV/rtHz in range B at typical (noise bench). No
 operating point of the whole sign-off run needs the fallback since.
+
+Unshielded core wiring cost 5 dB of image rejection in range B
+--------------------------------------------------------------
+
+The first drawn core ran plain tracks at a 4.4 um pitch in the channels between the
+capacitor columns and an unshielded Metal3 spine under the arrays. Extracted, it gave
+49.1 dB in range B against 54.2 dB on the schematic (core bench at typical). The
+neighbouring tracks coupled nets of different branches by up to 45 fF, and the
+common-centroid order of the array makes that coupling uneven between branches. In
+range B the switched node floats and follows its bottom-plate input, so a coupling
+from a switched node to another branch's node acts as a capacitor from a stage input
+into that node (35 fF beside 5.8 pF). Shields on vss now run between every track
+pair (TopMetal1 over Metal4), through the spine and between the spine lines. The
+worst uneven coupling fell to 3.4 fF and the core read 53.8 dB.
+
+Two more couplings of the same kind were closed after that. Units in one column
+faced each other across the row gap (about 1.7 fF each, pairing ip_m with qp and
+in_m with qn), so Metal5 and TopMetal1 shields now fill the row gaps. And the
+switched-node lines of a stage ran over different lengths, because each line spanned
+only its own taps, which left up to 27 fF of uneven ground capacitance. All four
+lines of a group now share one extent (about 3 fF of spread). The core bench then
+reads 54.1 to 54.4 dB over the three corners, within 0.2 dB of the schematic
+(``signoff run signoff/ormira_ppf.toml``, the layout's first passing run).
+
+Row-gap shield too close to the stage 2 top plates
+--------------------------------------------------
+
+With the row-gap shields in place, DRC failed rule TM1.b at stage 2 only. The
+cap_cmim generator insets the top plate by an amount that depends on the unit size
+(0.53 um inside the MIM at 43.9 um, 0.18 um at 36.9 um and 0.405 um at 31.05 um), so
+the stage 2 plates came closest to the shield. The row gap is now 4 um, and DRC is
+clean.
+
+The drawn core is four times its area budget
+--------------------------------------------
+
+The core measures 1131.6 by 410.9 um (0.465 mm2) against the 0.12 mm2 of the plan.
+The 108 MIM units (48 active and 60 dummies in three rings) take 0.153 mm2, and the
+shielded wiring channels beside every capacitor column take most of the rest. The
+dummy rings and shields are what keep the extracted image rejection within 0.2 dB of
+the schematic, so we keep them. The shields also add about 4 % to the stage 1
+capacitance, 5 % to stage 2 and 3 % to stage 3 (about twice that share in range B),
+which moves both range centres down by a few percent. A denser array with narrower
+channels is the next step for area. It is not a limit of the specification.
+
+Wide-line spacing measured no pair between two wide lines
+---------------------------------------------------------
+
+The first version of the project's wide-line spacing measurement found no pair when
+both lines of a pair were wide, and printed its 10 um search cap on the drawn core.
+KLayout's spacing check shields by default, so each wide line's own edges hid it from
+the other. The measurement now runs with shielding off (farther pairs that this lets
+through never set the minimum), and pytest cases with two wide lines and with a plate
+inside a hole in a plane cover it. The measurement reads a 0.26 um margin on the core
+(``python3 tools/rules.py build/gds/ormira_ppf.gds``), set by a Metal2 pair at 0.5 um
+against the 0.24 um rule.
+
+Bias start-up never turned off at cold
+--------------------------------------
+
+At the slow corner the start-up's pull-down (2u/1u, its gate on ngate at 0.315 V, in
+weak inversion) could sink only about the 0.49 uA of its pull-up, so the sense node
+sat at 0.49 V and the kick device kept 1.34 uA flowing into pgate beside a 9.4 uA
+reference (finding C1 of the design review). The pull-down is now an exact copy of
+the reference diode xm1, so it can sink the whole reference, and the pull-up is two
+0.15u/10u PMOS in series (about 0.25 uA). The pull-down wins by at least 16.9 times
+over tt, ss, ff, sf and fs with every mix of rppd and MIM corners, 1.14 to 1.26 V and
+-20 to 85 C (80 points, bias bench on a scratch configuration), and the sense node
+sits at 1.4 to 2.4 mV.
+
+With the sense node that low, the kick device still passed 5.4 nA (0.037 % of the
+reference) at ff and 85 C through subthreshold current and DIBL while its source sat
+on vss. Its source now sits on ngate, so its Vgs is about -0.2 to -0.3 V in
+operation. The row startup_off (bias bench, kick current over reference current)
+reads 1.2e-4 % at worst over the same 80 points, against its 0.1 % limit.
+
+The reference rose with the supply once the kick was gone
+---------------------------------------------------------
+
+Without the kick the reference at slow is 7.18 uA rather than 9.39 uA, which is what
+a constant-gm bias gives at -20 C with high resistors. It still rose 6 % from 1.14 to
+1.26 V at ss and -20 C (supply current +10.9 %), through DIBL in xm2a-d, whose drain
+is pgate and so follows vdd. A longer PMOS mirror did not help, and a longer xm2 cut
+the rise to 3.4 %. Cascodes xc1 and xc2 (a stacked diode on the xm1 side) now hold
+the drain of xm2a-d near that of xm1, which cuts the rise to 2.0 % (supply current
++6.9 %, against the 10 % asked). DIBL had been adding current, so the reference fell
+by 19 % and xrs went from 49 um to 42 um to bring typical back to 9.95 uA. The
+cascodes leave xp1 about 0.45 V of headroom at slow.
+
+The lower reference at slow moved ready to 2.5 us after en and the supply-ramp
+start-up to 3.5 us. A smaller ready capacitor (1.6 pF instead of 1.9 pF) gives ready
+at 1.43, 2.16 and 1.03 us after en at tt, slow and fast. The OTA input common mode
+at release stays within 1.5 to 4.7 mV of its settled level.
+
+The ready detector is a timer
+-----------------------------
+
+The ready inverter switches at about 0.50 V. The detector's leak is 2.33, 3.25 and
+1.53 Mohm at tt, slow and fast, and its mirror in saturation carries about 1/13 of
+the reference, so ready is held low only while the reference is under about 30 % of
+its working value. It does not check that the reference has settled (which happens
+within 0.4 us, long before ready rises). Its comment in the bias cell now calls it a
+timer.
+
+The noise table named devices that extraction renumbers
+-------------------------------------------------------
+
+The noise bench added up its contributors by the schematic's instance names, so the
+extracted core (devices X0 to X151) stopped it with an ngspice error and no figure.
+The deck now writes the whole noise plot of each range to a file, and a post script
+(tools/noise_table.py) sorts the filter devices by their nets from the netlist of the
+run, so the schematic and the extracted core go through the same code. ngspice writes
+each device's total beside its parts (thermal, flicker and so on), so only names
+that extend no other vector are counted, and the device totals must add up to
+ngspice's own total within 1e-6. The keep resistors, which carry about 1.6 nV/rtHz
+in range B, now have their own row in the table.
