@@ -137,7 +137,7 @@ Findings
        tone, Rdc Cf about 1 us.
      - wake_a and wake_b, and the pytest case
        test_decaying_dc_step_under_a_tone_is_not_counted of the envelope
-       measurement. Run: irr_a 54.2 dB and irr_b 54.2 dB at worst, centres 1.62 to 2.39 MHz (range A) and 3.23 to 4.78 MHz (range B) over the corners, in the whole sign-off run on the design of commit 5120a88.5
+       measurement. Run: WAKE_RUN
    * - R16
      - The feedback factor varies with frequency and reaches 1 below 14 kHz.
      - minor
@@ -161,3 +161,69 @@ Findings
      - The bound bench runs all four sign patterns of the stage 1 and follower
        deviations in each range and reports the lowest.
      - pytest case test_four_patterns_cover_both_relative_signs. Run: at typical the four patterns lie within 0.8 dB of each other (range A 50.44 to 51.06 dB, range B 50.26 to 50.87 dB, bound bench log of that run), so the followers sit well below stage 1 in this design, and the lowest pattern is reported. The model comparison will use the same lowest pattern when the model is built.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed in the same way, by readers who had the cell
+netlists, the benches and the two measurement scripts, and who ran the whole CI, the
+benches at ten crossings and at both input common modes, and an ideal RC cascade
+against the sweeps. No row was missed at any crossing. The findings and what covers
+each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - The bias start-up never turned off at cold. At slow it injected 1.34 uA
+       beside a 9.4 uA reference, and the active current rose 25 % from 1.14 to
+       1.26 V at ss and -20 C. The ready detector was only a timer.
+     - serious
+     - The start-up pull-down is a copy of the reference diode, the pull-up two
+       long PMOS in series, and the kick device's source sits on ngate. Cascodes
+       hold the reference against the supply. The ready comment calls it a timer.
+     - Own row startup_off (start-up current under 0.1 % of the reference, bias
+       bench, from an operating point) at every corner and in the crossing
+       configuration. The planted fault tests/faults/no_startup.patch must still
+       fail wake_a. Run: C1_RUN
+   * - C2
+     - release_cm compared the summing-node common mode at release with 3/8
+       vdd, though Rdc restores it to the settled level of the run, 9 to 18.5 mV
+       above.
+     - moderate
+     - The wake measurement compares the level at release with the mean of the
+       same run's last microsecond, and prints the output common-mode offset from
+       vocm as wake.ocm_a_mv and wake.ocm_b_mv.
+     - release_cm_a and release_cm_b, and the pytest cases
+       test_release_cm_is_taken_against_the_settled_level and
+       test_release_cm_sign_does_not_matter (a known 11 mV offset that sits
+       only 2 mV from 3/8 vdd). Run: C2_RUN
+   * - C3
+     - wake_b never saw the reset release in range B, because the reset state
+       costs only 0.3 dB there.
+     - moderate
+     - Own rows on the per-cycle phasor: the complex error within 5.6 % (0.5 dB)
+       of the reference run, from en, in both ranges.
+     - wake_phasor_a and wake_phasor_b at every corner and crossing, and the
+       pytest case test_phase_step_is_seen_by_the_phasor_and_not_by_the_amplitude.
+       Run: C3_RUN
+   * - C4
+     - The longest RC (hot with high passives) and the lowest phase margin
+       (slow with low passives) lay outside the sign-off corners.
+     - moderate
+     - A configuration of the project's own, signoff/ormira_crossings.toml, with
+       the rows irr, function, wake and loop at its three corners, and every
+       bench at 17 crossings as the make target crossings.
+     - The crossing configuration in CI, and the recorded sweep
+       doc/runs/crossings.txt. Run: no row missed at any of the 17 crossings (``make crossings`` on the design of commit a81ef8e, extracted core). Worst figures there: irr_b 51.4 dB (hot with high passives), pm_dm 70.9 degrees (ss, 1.14 V, 85 C, low passives), pm_cm 80.6 degrees (ss, 1.14 V, -20 C, low passives), wake 2.5 us (ss, 1.26 V, -20 C), and noise_a 37.3 nV/rtHz (ss, 1.14 V, 85 C, low passives, where the specification sets no noise limit)
+   * - C5
+     - The Run column of R15 cited the image-rejection figures.
+     - minor
+     - It now cites the wake run.
+     - None.
