@@ -140,7 +140,7 @@ def test_phasor_last_failing_cycle_wins_in_both_orders():
     late = np.array([0.9, 1, 1, 0.5, 1, 1], complex)
     assert envelope.phasor_settle_time(starts, early, 1.0, PERIOD, 0) == pytest.approx(4 * PERIOD)
     assert envelope.phasor_settle_time(starts, late, 1.0, PERIOD, 0) == pytest.approx(4 * PERIOD)
-    assert envelope.phasor_settle_time(starts, np.array([1, 1, 1, 0.5], complex), 1.0, PERIOD, 0) is None
+    assert envelope.phasor_settle_time(starts[:4], np.array([1, 1, 1, 0.5], complex), 1.0, PERIOD, 0) is None
 
 
 # COMMON MODE AT RELEASE

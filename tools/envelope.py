@@ -88,13 +88,7 @@ def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLE
         raise TraceError("reference amplitude is not positive")
     with np.errstate(divide="ignore"):
         error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / reference))
-    outside = np.nonzero(error_db > tolerance_db)[0]
-    if outside.size == 0:
-        return max(starts[0] - origin, 0.0)
-    last = outside[-1]
-    if last == amplitudes.size - 1:
-        return None
-    return starts[last] + period - origin
+    return settled_after(error_db > tolerance_db, starts, period, origin)
 
 
 def phasor_settle_time(starts, phasors, reference, period, origin, tolerance=PHASOR_TOLERANCE):
@@ -108,11 +102,16 @@ def phasor_settle_time(starts, phasors, reference, period, origin, tolerance=PHA
     if np.any(np.abs(reference) <= 0):
         raise TraceError("reference phasor is zero")
     error = np.abs(phasors - reference) / np.abs(reference)
-    outside = np.nonzero(error > tolerance)[0]
+    return settled_after(error > tolerance, starts, period, origin)
+
+
+def settled_after(outside, starts, period, origin):
+    """End of the last cycle outside its tolerance, from origin; None if the last cycle is outside."""
+    outside = np.nonzero(outside)[0]
     if outside.size == 0:
         return max(starts[0] - origin, 0.0)
     last = outside[-1]
-    if last == phasors.size - 1:
+    if last == len(starts) - 1:
         return None
     return starts[last] + period - origin
 
