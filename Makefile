@@ -88,7 +88,7 @@ plots: setup gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/ormira.toml function --corner tt,slow,fast --out build/plots
 	$(PYTHON) tools/plot_curves.py build/plots/spec/function doc/img/irr_gain.png \
-	    --label "schematic, function bench AC sweeps, make plots (signoff sim ... function --corner tt,slow,fast)"
+	    --label "extracted core in the whole circuit, function bench AC sweeps (make plots)"
 
 clean:
 	rm -rf build

@@ -7,9 +7,10 @@ followers, rejects the image in a three-stage passive RC polyphase filter, and
 sums the four filter outputs in a capacitive two-stage Miller summer into one
 differential IF. A constant-gm bias feeds every block and powers it down.
 
-Every figure on this page is from the schematics, with junction areas and
-estimated wire loads. The filter core is not laid out yet, so no figure comes
-from an extracted netlist. The rows of the specification and their worst
+The filter core is drawn, and every figure on this page is simulated with its
+extracted netlist (wiring capacitance included) inside the whole circuit. The
+followers, the summer and the bias are simulated from their schematics with junction
+areas and estimated wire loads. The rows of the specification and their worst
 figures over the corners are in the results table of the README.
 
 Pins
@@ -66,8 +67,9 @@ Noise
 The noise bench refers the output noise density to the differential I input by
 dividing by the wanted-sequence gain, with Q driven in the wanted sequence and
 the 1 kohm sources counted. Referred per side, each figure would halve. The
-contributors below, from the noise bench at typical in the whole sign-off run on
-the design of commit 5120a88, add in quadrature to the totals.
+contributors below, from the noise bench at typical in the whole sign-off run (CI)
+on the design of commit 02cc8e9, add in quadrature to the totals. The filter
+devices are sorted into stages by their nets in the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -76,35 +78,44 @@ the design of commit 5120a88, add in quadrature to the totals.
      - Range A, 2 MHz
      - Range B, 4 MHz
    * - PPF stage 3 resistors
-     - 17.5
-     - 17.7
+     - 18.2
+     - 19.1
    * - OTA input pair
-     - 15.0
-     - 14.5
+     - 16.0
+     - 15.9
    * - OTA first-stage loads
-     - 11.6
-     - 10.1
+     - 12.4
+     - 11.1
    * - Rdc across Cf
-     - 11.2
-     - 6.1
+     - 11.8
+     - 6.6
    * - PPF stage 2 resistors
-     - 7.8
-     - 7.9
+     - 8.0
+     - 8.3
    * - PPF stage 1 resistors
-     - 5.7
-     - 5.7
+     - 5.6
+     - 5.6
    * - 1 kohm sources
      - 4.1
      - 4.1
    * - followers
      - 3.0
      - 2.8
+   * - PPF switches
+     - 1.1
+     - 0.0
+   * - keep resistors
+     - 0.0
+     - 1.6
+   * - output load
+     - 0.5
+     - 0.6
    * - everything else
      - 3.7
      - 3.8
    * - total
-     - 30.4
-     - 28.2
+     - 31.9
+     - 30.5
 
 Power-down and wake-up
 ----------------------
@@ -113,6 +124,22 @@ With en low the follower drains are open, the bias reference, its mirrors and
 the Vocm divider are off, the summer's reset switches close across Cf and its
 outputs are held low. The inputs may stay at 0.75 V. When en rises, the bias
 starts, the followers bring the filter to its common mode, and the summer's
-reset opens once the bias reports ready (about 1.5 us after en at typical and
-1.8 us at slow). The output reaches 0.5 dB of its settled amplitude within 2 us at every
-corner.
+reset opens once the bias's ready timer runs out (about 1.4 us after en at typical,
+2.2 us at slow and 1.0 us at fast). The output amplitude is within 0.5 dB of its
+settled value 2 us after en at worst, and its per-cycle phasor within 5.6 % after
+2.5 us at worst (slow), in the whole sign-off run on the design of commit 02cc8e9.
+
+Drawn filter core
+-----------------
+
+.. image:: img/ormira_ppf_layout.png
+
+The filter core (1131.6 by 410.9 um) is drawn by layout/ormira_ppf.py from the kit's
+PCells and pictured by layout/plot_core.py (``make layout-plot``). Stages 1 to 3
+stand left to right. Each stage's sixteen capacitor units form a common-centroid
+array in which every branch has one unit in each quadrant, inside a ring of dummy
+units, and shielded tracks run in the channels between the columns. The resistors,
+with a dummy at each end, and the range switches lie under the Metal3 spine. The
+core is clean in the kit's KLayout DRC deck and matches its schematic in LVS, and
+alone it rejects the image by 54.1 dB at worst over both bands and the three corners
+(core_irr).

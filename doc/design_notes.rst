@@ -92,7 +92,7 @@ Unshielded core wiring cost 5 dB of image rejection in range B
 
 The first drawn core ran plain tracks at a 4.4 um pitch in the channels between the
 capacitor columns and an unshielded Metal3 spine under the arrays. Extracted, it gave
-49.1 dB in range B against 54.2 dB on the schematic (core bench at typical). The
+49.1 dB in range B against 54.2 dB on the schematic (``signoff sim signoff/ormira_ppf.toml core --corner tt`` on that first layout, which was not kept). The
 neighbouring tracks coupled nets of different branches by up to 45 fF, and the
 common-centroid order of the array makes that coupling uneven between branches. In
 range B the switched node floats and follows its bottom-plate input, so a coupling
@@ -108,7 +108,7 @@ switched-node lines of a stage ran over different lengths, because each line spa
 only its own taps, which left up to 27 fF of uneven ground capacitance. All four
 lines of a group now share one extent (about 3 fF of spread). The core bench then
 reads 54.1 to 54.4 dB over the three corners, within 0.2 dB of the schematic
-(``signoff run signoff/ormira_ppf.toml``, the layout's first passing run).
+(core_irr 54.10 to 54.43 dB in the whole sign-off run on the design of commit 02cc8e9).
 
 Row-gap shield too close to the stage 2 top plates
 --------------------------------------------------

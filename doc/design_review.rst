@@ -137,7 +137,7 @@ Findings
        tone, Rdc Cf about 1 us.
      - wake_a and wake_b, and the pytest case
        test_decaying_dc_step_under_a_tone_is_not_counted of the envelope
-       measurement. Run: WAKE_RUN
+       measurement. Run: wake_a 2.0 us (slow) and wake_b 1.25 us (tt) at worst, and the per-cycle phasor settles within 2.5 us (range A) and 2.25 us (range B), in the whole sign-off run (CI) on the design of commit 02cc8e9, with the core extracted.
    * - R16
      - The feedback factor varies with frequency and reaches 1 below 14 kHz.
      - minor
@@ -191,7 +191,7 @@ each are below.
      - Own row startup_off (start-up current under 0.1 % of the reference, bias
        bench, from an operating point) at every corner and in the crossing
        configuration. The planted fault tests/faults/no_startup.patch must still
-       fail wake_a. Run: C1_RUN
+       fail wake_a. Run: startup_off 5.2e-5 % at worst (fast) in the whole sign-off run (CI) on the design of commit 02cc8e9, with the core extracted, and 2.8e-7 % at worst at the three crossings of signoff/ormira_crossings.toml in the same CI. Over 80 points (tt, ss, ff, sf and fs with every mix of rppd and MIM corners, 1.14 and 1.26 V, -20 and 85 C, a scratch configuration of the bias bench) the worst is 1.2e-4 %, and the pull-down wins by at least 16.9 times. The supply current rises 6.9 % from 1.14 to 1.26 V at ss and -20 C (supply bench with --at vdd=1.14,1.26 at slow). The no_startup fault was caught (wake_a) in the same CI.
    * - C2
      - release_cm compared the summing-node common mode at release with 3/8
        vdd, though Rdc restores it to the settled level of the run, 9 to 18.5 mV
@@ -203,7 +203,7 @@ each are below.
      - release_cm_a and release_cm_b, and the pytest cases
        test_release_cm_is_taken_against_the_settled_level and
        test_release_cm_sign_does_not_matter (a known 11 mV offset that sits
-       only 2 mV from 3/8 vdd). Run: C2_RUN
+       only 2 mV from 3/8 vdd). Run: 4.7 mV (range A) and 4.6 mV (range B) at worst, at fast, in the whole sign-off run (CI) on the design of commit 02cc8e9, with the core extracted, and 4.8 mV at worst at the crossings.
    * - C3
      - wake_b never saw the reset release in range B, because the reset state
        costs only 0.3 dB there.
@@ -212,7 +212,7 @@ each are below.
        of the reference run, from en, in both ranges.
      - wake_phasor_a and wake_phasor_b at every corner and crossing, and the
        pytest case test_phase_step_is_seen_by_the_phasor_and_not_by_the_amplitude.
-       Run: C3_RUN
+       Run: wake_phasor_a 2.5 us and wake_phasor_b 2.25 us at worst (slow), in the whole sign-off run (CI) on the design of commit 02cc8e9, with the core extracted. At slow the reset opens about 2.2 us after en, and wake_b alone reads 0.5 us there, so the phasor rows are the ones that see the release.
    * - C4
      - The longest RC (hot with high passives) and the lowest phase margin
        (slow with low passives) lay outside the sign-off corners.
