@@ -30,7 +30,7 @@ cloadn outn 0 2p
 
 .control
 * The deck writes each range's noise plot, with its gain and operating state, to
-* noise_a.raw and noise_b.raw. tools/noise_table.py judges the state, sorts the
+* noise_a.txt and noise_b.txt. tools/noise_table.py judges the state, sorts the
 * contributors by the nets of the netlist in this folder and prints the figures.
 set filetype=ascii
 let centre = vector(2)
@@ -81,9 +81,9 @@ while range < 2
   let bench_rst = rsts[range]
   let bench_cm = cms[range]
   if range < 0.5
-    write noise_a.raw
+    write noise_a.txt
   else
-    write noise_b.raw
+    write noise_b.txt
   end
   destroy all
   let range = range + 1

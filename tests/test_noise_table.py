@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import noise_table  # noqa: E402
 
-# Contributions typed into noise_known/noise_a.raw, referred to the input with
-# its gain of 2; noise_b.raw holds the same output noise with a gain of 4.
+# Contributions typed into noise_known/noise_a.txt, referred to the input with
+# its gain of 2; noise_b.txt holds the same output noise with a gain of 4.
 KNOWN_A = {
     "PPF stage 1": 10.0, "PPF stage 2": 6.0, "PPF stage 3": 4.0, "PPF switches": 1.0,
     "keep resistors": 0.5, "summer Rdc": 5.0, "OTA input pair": 10.0, "OTA loads": 2.5,
@@ -90,7 +90,7 @@ def test_broken_ladder_is_refused():
 
 # REFUSALS
 def test_silent_rppd_prints_no_figure(tmp_path, capsys):
-    folder = run_folder(tmp_path, replace={"noise_a.raw": "noise_silent_a.raw"})
+    folder = run_folder(tmp_path, replace={"noise_a.txt": "noise_silent_a.txt"})
     assert noise_table.main([str(folder)]) == 0
     out = capsys.readouterr().out
     assert "vn_a_nv" not in figures(out)
@@ -115,11 +115,11 @@ def test_operating_state_refusals(change, reason):
 
 # BAD INPUTS
 @pytest.mark.parametrize("replace, remove", [
-    ({}, "noise_b.raw"),
+    ({}, "noise_b.txt"),
     ({}, "cells.spice"),
-    ({"noise_a.raw": "noise_truncated_a.raw"}, None),
-    ({"noise_a.raw": "noise_badnumber_a.raw"}, None),
-    ({"noise_a.raw": "noise_known/noise_b.raw"}, None),
+    ({"noise_a.txt": "noise_truncated_a.txt"}, None),
+    ({"noise_a.txt": "noise_badnumber_a.txt"}, None),
+    ({"noise_a.txt": "noise_known/noise_b.txt"}, None),
 ])
 def test_bad_input_fails(tmp_path, capsys, replace, remove):
     folder = run_folder(tmp_path, replace=replace, remove=remove)

@@ -376,20 +376,20 @@ def check_state(values):
 def measure_range(folder, cells, suffix):
     """Input-referred noise of each group in nV/rtHz, the ladder resistors, and reasons to refuse."""
     level, centre = RANGES[suffix]
-    values, repeated = read_raw(Path(folder) / f"noise_{suffix}.raw")
+    values, repeated = read_raw(Path(folder) / f"noise_{suffix}.txt")
     needed = ["frequency", "onoise_spectrum", "bench_range", "bench_gain", "bench_vdd",
               "bench_ready", "bench_pd", "bench_rst", "bench_cm"]
     missing = [n for n in needed if n not in values]
     if missing:
-        raise NoiseError(f"noise_{suffix}.raw lacks {', '.join(missing)}")
+        raise NoiseError(f"noise_{suffix}.txt lacks {', '.join(missing)}")
     if abs(values["frequency"] - centre) > 1e-6 * centre or values["bench_range"] != level:
-        raise NoiseError(f"noise_{suffix}.raw holds range {values['bench_range']:g} "
+        raise NoiseError(f"noise_{suffix}.txt holds range {values['bench_range']:g} "
                          f"at {values['frequency']:g} Hz, not range {level} at {centre:g} Hz")
 
     power, ladder = classify(cells, device_totals(values, repeated))
     total = values["onoise_spectrum"] ** 2
     if abs(sum(power.values()) - total) > SUM_TOLERANCE * total:
-        raise NoiseError(f"noise_{suffix}.raw: the devices add up to {math.sqrt(sum(power.values())):.6g} V/rtHz, "
+        raise NoiseError(f"noise_{suffix}.txt: the devices add up to {math.sqrt(sum(power.values())):.6g} V/rtHz, "
                          f"the total is {math.sqrt(total):.6g}")
 
     refusals = check_state(values)
@@ -432,7 +432,7 @@ def report(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder with run.sp and noise_a.raw, noise_b.raw (default $SIGNOFF_DIR)")
+                        help="run folder with run.sp and noise_a.txt, noise_b.txt (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if not args.folder:
         print("noise_table: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
