@@ -24,14 +24,15 @@ def signal(amplitude, step=0.0, tau_step=1e-6, tau_tone=None, stop=12e-6, phase=
 
 
 def settle(time, run, reference):
-    starts, amplitudes = envelope.cycle_amplitudes(time, run, TONE, RELEASE)
-    _, reference_amplitudes = envelope.cycle_amplitudes(time, reference, TONE, RELEASE)
-    return envelope.settle_time(starts, amplitudes, reference_amplitudes, PERIOD, RELEASE)
+    starts, phasors = envelope.cycle_phasors(time, run, TONE, RELEASE)
+    _, reference_phasors = envelope.cycle_phasors(time, reference, TONE, RELEASE)
+    return envelope.settle_time(starts, np.abs(phasors), np.abs(reference_phasors), PERIOD, RELEASE)
 
 
 def test_amplitude_known_answer():
     time, trace = signal(0.17)
-    _, amplitudes = envelope.cycle_amplitudes(time, trace, TONE, RELEASE)
+    _, phasors = envelope.cycle_phasors(time, trace, TONE, RELEASE)
+    amplitudes = np.abs(phasors)
     assert amplitudes == pytest.approx(0.17, rel=1e-3)
 
 

@@ -71,12 +71,6 @@ def cycle_phasors(time, signal, frequency, start):
     return starts, coefficients[2] - 1j * coefficients[3]
 
 
-def cycle_amplitudes(time, signal, frequency, start):
-    """Amplitude of the tone over each whole cycle from start."""
-    starts, phasors = cycle_phasors(time, signal, frequency, start)
-    return starts, np.abs(phasors)
-
-
 def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLERANCE_DB):
     """Time from origin after which every cycle stays within tolerance of the reference.
 
