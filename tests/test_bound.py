@@ -27,6 +27,16 @@ def device(text, name):
     raise KeyError(name)
 
 
+def branches_by_name(branches):
+    return {branch.source: branch for branch in branches.values()}
+
+
+def one_stage(sign):
+    """Stage 1's I branches by sign and Q by the opposite, in R, C and switch."""
+    signs, _ = bound.structural_signs((sign, 1, 1))
+    return {key: value for key, value in signs.items() if key[0] == 0}
+
+
 # NUMBERS
 def test_parse_value_suffixes():
     assert bound.parse_value("77u") == pytest.approx(77e-6)
@@ -57,11 +67,28 @@ def test_cmim_sigma_uses_total_area():
 
 def test_follower_deviation_sign_and_size():
     follower = device(CELLS, "xfollower")
-    delvto, factuo = bound.follower_deviation(follower, +1)
+    delvto, factuo, length = bound.follower_deviation(follower, +1, "in")
     assert delvto == pytest.approx(-3 * 3.9e-3 / math.sqrt(10), rel=1e-6)
     assert factuo == pytest.approx(1 + 3 * 0.005 / math.sqrt(10), rel=1e-9)
-    delvto_down, factuo_down = bound.follower_deviation(follower, -1)
+    assert length == pytest.approx(0.5 + 0.006, rel=1e-9)
+    delvto_down, factuo_down, length_down = bound.follower_deviation(follower, -1, "in")
     assert delvto_down == pytest.approx(-delvto) and factuo_down < 1
+    assert length_down == pytest.approx(0.5 - 0.006, rel=1e-9)
+
+
+def test_current_source_shortens_for_more_gm():
+    source = device(CELLS, "xsource")
+    _, _, length = bound.follower_deviation(source, +1, "in")
+    assert length == pytest.approx(2 - 0.006, rel=1e-9)
+
+
+def test_follower_copy_moves_the_lengths():
+    cells = bound.read_netlist(CELLS)
+    text = bound.follower_copy(CELLS, cells["ormira_follower"], +1, "copy")
+    copy = bound.read_netlist(text)["copy"]
+    sizes = {d.name: bound.size_um(d, "l") for d in copy.devices}
+    assert sizes["xfollower"] == pytest.approx(0.506) and sizes["xsource"] == pytest.approx(1.994)
+    assert all(d.model == "bound_lv_nmos" for d in copy.devices if d.name != "xswitch")
 
 
 # BRANCHES
@@ -91,7 +118,7 @@ def test_garbled_netlist_fails():
 def test_deviation_moves_i_and_q_opposite(sign):
     cells = bound.read_netlist(CELLS)
     branches = bound.stage_one_branches(cells["ormira_ppf"])
-    edited = "\n".join(bound.deviate_ppf(CELLS, cells["ormira_ppf"], branches, "a", sign))
+    edited = "\n".join(bound.deviate_ppf(CELLS, [branches_by_name(branches)], "a", one_stage(sign)))
     d_r, d_c, d_on = bound.branch_deltas(branches["s1ip"], "a")
     assert d_r == pytest.approx(0.004019, rel=0.01)
     length_i = bound.size_um(device(edited, "xr1ip"), "l")
@@ -106,6 +133,28 @@ def test_deviation_moves_i_and_q_opposite(sign):
     assert bound.size_um(device(edited, "xr2ip"), "l") == pytest.approx(77)
 
 
+@pytest.mark.parametrize("stage2", [+1, -1])
+def test_pattern_moves_stage_two_relative_to_stage_one(stage2):
+    text = bound.build_netlist(CELLS, TOP, "/models", "a", *bound.structural_signs((-1, stage2, +1)))
+    stages = bound.filter_stages(bound.read_netlist(CELLS)["ormira_ppf"], 2)
+    d_r1 = bound.branch_deltas(stages[0]["ip"], "a")[0]
+    d_r2 = bound.branch_deltas(stages[1]["ip"], "a")[0]
+    assert bound.size_um(device(text, "xr1ip"), "l") == pytest.approx(77 * (1 - d_r1), rel=1e-5)
+    assert bound.size_um(device(text, "xr2ip"), "l") == pytest.approx(77 * (1 - stage2 * d_r2), rel=1e-5)
+    assert bound.size_um(device(text, "xr2qp"), "l") == pytest.approx(77 * (1 + stage2 * d_r2), rel=1e-5)
+    area = bound.size_um(device(text, "xk2in"), "w") * bound.size_um(device(text, "xk2in"), "l")
+    d_c2 = bound.branch_deltas(stages[1]["in"], "a")[1]
+    assert area == pytest.approx(50 * 50 * (1 - stage2 * d_c2), rel=1e-5)
+
+
+def test_stages_follow_the_chain_in_the_extracted_netlist():
+    stages = bound.filter_stages(bound.read_netlist(EXTRACTED)["ormira_ppf"], 2)
+    assert {name: branch.node for name, branch in stages[1].items()} == \
+        {"ip": "oip", "qp": "oqp", "in": "oin", "qn": "oqn"}
+    assert [s.name for s in stages[1]["qp"].switches] == ["x32"]
+    assert stages[1]["ip"].to == "net_9_n12_3"
+
+
 def test_range_b_counts_only_the_fixed_half():
     branch = bound.stage_one_branches(bound.read_netlist(CELLS)["ormira_ppf"])["s1ip"]
     _, c_a, _ = bound.branch_deltas(branch, "a")
@@ -115,19 +164,19 @@ def test_range_b_counts_only_the_fixed_half():
 
 # FOLLOWER COPIES
 def test_followers_split_by_input_net():
-    text = bound.build_netlist(CELLS, TOP, "/models", "a", +1, -1)
-    assert text.count(".subckt ormira_follower_bound_i") == 1
-    assert "xfip ip fip nbias pd vdd vss ormira_follower_bound_i" in text
-    assert "xfqn qn fqn nbias pd vdd vss ormira_follower_bound_q" in text
+    text = bound.build_netlist(CELLS, TOP, "/models", "a", *bound.structural_signs((+1, +1, -1)))
+    assert text.count(".subckt ormira_follower_bound_ip") == 1
+    assert "xfip ip fip nbias pd vdd vss ormira_follower_bound_ip" in text
+    assert "xfqn qn fqn nbias pd vdd vss ormira_follower_bound_qn" in text
     cells = bound.read_netlist(text)
-    follower_i = [d for d in cells["ormira_follower_bound_i"].devices if d.name == "xfollower"][0]
+    follower_i = [d for d in cells["ormira_follower_bound_in"].devices if d.name == "xfollower"][0]
     # followers opposite to stage 1: the I followers lose gm
     assert float(follower_i.params["delvto"]) > 0 and float(follower_i.params["factuo"]) < 1
 
 
 def test_top_without_four_followers_fails():
     with pytest.raises(bound.NetlistError):
-        bound.build_netlist(CELLS, TOP.replace("xfqn qn", "xfqn fip"), "/models", "a", +1, +1)
+        bound.build_netlist(CELLS, TOP.replace("xfqn qn", "xfqn fip"), "/models", "a", *bound.structural_signs((1, 1, 1)))
 
 
 # MEASUREMENT
@@ -146,14 +195,15 @@ def test_band_irr_rejects_bad_sweeps():
 
 
 def test_worst_case_in_both_orders():
-    first = {("a", 1, 1): 45.0, ("a", 1, -1): 41.0}
-    second = {("a", 1, -1): 41.0, ("a", 1, 1): 45.0}
-    assert bound.worst_case(first)["a"] == (41.0, 1, -1)
-    assert bound.worst_case(second)["a"] == (41.0, 1, -1)
+    first = {("a", (1, 1, 1)): 45.0, ("a", (1, -1, -1)): 41.0}
+    second = {("a", (1, -1, -1)): 41.0, ("a", (1, 1, 1)): 45.0}
+    assert bound.worst_case(first)["a"] == (41.0, (1, -1, -1))
+    assert bound.worst_case(second)["a"] == (41.0, (1, -1, -1))
 
 
-def test_four_patterns_cover_both_relative_signs():
-    assert sorted(bound.patterns()) == [(-1, -1), (-1, 1), (1, -1), (1, 1)]
+def test_eight_patterns_cover_every_relative_sign():
+    assert len(set(bound.patterns())) == 8
+    assert all(set(pattern) <= {-1, 1} for pattern in bound.patterns())
 
 
 def test_operating_point_refuses_a_stuck_reset():
@@ -258,7 +308,7 @@ def test_extracted_branches_found_by_nets():
 def test_extracted_deviation_leaves_parasitics_alone(sign):
     cells = bound.read_netlist(EXTRACTED)
     branches = bound.stage_one_branches(cells["ormira_ppf"])
-    edited = "\n".join(bound.deviate_ppf(EXTRACTED, cells["ormira_ppf"], branches, "a", sign))
+    edited = "\n".join(bound.deviate_ppf(EXTRACTED, [branches_by_name(branches)], "a", one_stage(sign)))
     d_r, d_c, _ = bound.branch_deltas(branches["net_7_n12_3"], "a")
     assert bound.size_um(device(edited, "x0"), "l") == pytest.approx(77 * (1 + sign * d_r), rel=1e-5)
     assert bound.size_um(device(edited, "x1"), "l") == pytest.approx(77 * (1 - sign * d_r), rel=1e-5)
@@ -272,6 +322,37 @@ def test_extracted_deviation_leaves_parasitics_alone(sign):
 
 
 def test_extracted_netlist_builds_with_the_top():
-    text = bound.build_netlist(EXTRACTED, TOP, "/models", "b", -1, +1)
-    assert "xfqp qp fqp nbias pd vdd vss ormira_follower_bound_q" in text
+    text = bound.build_netlist(EXTRACTED, TOP, "/models", "b", *bound.structural_signs((-1, +1, +1)))
+    assert "xfqp qp fqp nbias pd vdd vss ormira_follower_bound_qp" in text
     assert text.count(".subckt ormira_ppf") == 1
+
+
+# THE MODEL'S SEARCHED PATTERN
+def test_searched_signs_move_single_parts():
+    sys.path.insert(0, str(ROOT))
+    from model import search
+    vectors = search.element_space()
+    pattern = [0] * len(vectors)
+    names = [v.name for v in vectors]
+    pattern[names.index("stage 3 ip R")] = 1
+    pattern[names.index("stage 2 qn C")] = -1
+    pattern[names.index("follower qn device")] = -1
+    signs, follower_signs = bound.searched_signs(vectors, pattern)
+    assert follower_signs["qn"] == {"device": -1, "source": 0}
+    assert follower_signs["ip"] == {"device": 0, "source": 0}
+    cells_text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text()
+                           for name in ("ormira_ppf", "ormira_follower"))
+    text = bound.build_netlist(cells_text, TOP, "/models", "a", signs, follower_signs)
+    stages = bound.filter_stages(bound.read_netlist(cells_text)["ormira_ppf"], 3)
+    d_r = bound.branch_deltas(stages[2]["ip"], "a")[0]
+    d_c = bound.branch_deltas(stages[1]["qn"], "a")[1]
+    assert bound.size_um(device(text, "xr3ip"), "l") == pytest.approx(77 * (1 + d_r), rel=1e-5)
+    assert bound.size_um(device(text, "xr3qp"), "l") == pytest.approx(77)
+    assert bound.size_um(device(text, "xr1ip"), "l") == pytest.approx(77)
+    area = bound.size_um(device(text, "xc2qn_s1"), "w") * bound.size_um(device(text, "xc2qn_s1"), "l")
+    assert area == pytest.approx(36.9 ** 2 * (1 - d_c), rel=1e-5)
+    follower_qn = bound.read_netlist(text)["ormira_follower_bound_qn"]
+    assert float([d for d in follower_qn.devices if d.name == "xsf"][0].params["delvto"]) > 0
+    assert float([d for d in follower_qn.devices if d.name == "xcs"][0].params["delvto"]) == 0
+    follower_ip = bound.read_netlist(text)["ormira_follower_bound_ip"]
+    assert float([d for d in follower_ip.devices if d.name == "xsf"][0].params["delvto"]) == 0

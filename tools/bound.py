@@ -17,8 +17,11 @@ RPPD_LENGTH_UM15 = 0.01      # l, um^1.5 / sqrt(W)
 CMIM_PCT_UM = 1.0            # capacitance, %um / sqrt(area)
 NMOS_VT_MV_UM = 3.9          # delvto, mV um / sqrt(W L)
 NMOS_BETA_PCT_UM = 0.5       # factuo, %um / sqrt(W L)
+NMOS_L_UM = 0.002            # l, um, once a device whatever its size
 
 SIGMAS = 3.0
+SEARCHED = "searched"
+FOLLOWER_PARTS = ("device", "source")
 
 # Range switches sit at the PPF common mode with the gate at vdd, so about
 # 0.35 V of overdrive at typical; 0.3 V keeps the Ron spread on the safe side.
@@ -130,7 +133,7 @@ def size_um(device, key):
     return parse_value(device.params[key]) * 1e6
 
 
-# STAGE 1 BRANCHES
+# FILTER BRANCHES
 @dataclass
 class Branch:
     node: str
@@ -139,49 +142,86 @@ class Branch:
     fixed: list
     switched: list
     switches: list
+    source: str = ""
+    to: str = ""
+    keep: list = field(default_factory=list)
 
 
-def stage_one_branches(ppf):
-    ports = set(ppf.ports)
-    if not set(STAGE1_INPUTS) <= ports:
-        raise NetlistError(f"{ppf.name} lacks the stage-1 inputs {sorted(STAGE1_INPUTS)}")
+def stage_branches(ppf, inputs, behind=()):
+    """The branches fed through rppd from a stage's input nets ({net: side}), found by nets;
+    nets behind the stage (earlier stages' inputs) are not branches."""
     resistors = [d for d in ppf.devices if d.model == "rppd"]
     capacitors = [d for d in ppf.devices if d.model == "cap_cmim"]
     switches = [d for d in ppf.devices if d.model == "sg13_lv_nmos"]
+    keepers = [d for d in ppf.devices if d.model == "rhigh"]
 
     branches = {}
     for resistor in resistors:
         ends = resistor.nodes[:2]
         for port, other in ((ends[0], ends[1]), (ends[1], ends[0])):
-            if port in STAGE1_INPUTS and other not in STAGE1_INPUTS:
-                branch = branches.setdefault(other, Branch(other, STAGE1_INPUTS[port], [], [], [], []))
-                if branch.side != STAGE1_INPUTS[port]:
+            if port in inputs and other not in inputs and other not in behind:
+                branch = branches.setdefault(other, Branch(other, inputs[port], [], [], [], [], source=port))
+                if branch.side != inputs[port]:
                     raise NetlistError(f"node {other} is fed by resistors from both I and Q")
+                if branch.source != port:
+                    raise NetlistError(f"node {other} is fed by resistors from {branch.source} and {port}")
                 branch.resistors.append(resistor)
-    if len(branches) != 4:
-        raise NetlistError(f"found {len(branches)} stage-1 branches in {ppf.name}, expected 4")
 
     for branch in branches.values():
+        targets = set()
         for capacitor in capacitors:
             plates = capacitor.nodes[:2]
-            if branch.node in plates and any(p in STAGE1_INPUTS for p in plates):
+            if branch.node in plates and any(p in inputs for p in plates):
                 branch.fixed.append(capacitor)
+                targets.update(p for p in plates if p in inputs)
         for switch in switches:
             drain, source = switch.nodes[0], switch.nodes[2]
             if branch.node not in (drain, source):
                 continue
             middle = source if drain == branch.node else drain
             hung = [c for c in capacitors
-                    if middle in c.nodes[:2] and any(p in STAGE1_INPUTS for p in c.nodes[:2])]
+                    if middle in c.nodes[:2] and any(p in inputs for p in c.nodes[:2])]
             if hung:
                 branch.switches.append(switch)
                 branch.switched.extend(hung)
+                targets.update(p for c in hung for p in c.nodes[:2] if p in inputs)
+                branch.keep.extend(k for k in keepers if set(k.nodes[:2]) == {middle, branch.node})
         if not branch.fixed or not branch.switched:
             raise NetlistError(f"branch {branch.node} lacks its fixed or switched capacitors")
+        if len(targets) != 1:
+            raise NetlistError(f"the capacitors of branch {branch.node} reach {sorted(targets)}, not one input")
+        branch.to = targets.pop()
+    return branches
+
+
+def stage_one_branches(ppf):
+    ports = set(ppf.ports)
+    if not set(STAGE1_INPUTS) <= ports:
+        raise NetlistError(f"{ppf.name} lacks the stage-1 inputs {sorted(STAGE1_INPUTS)}")
+    branches = stage_branches(ppf, STAGE1_INPUTS)
+    if len(branches) != 4:
+        raise NetlistError(f"found {len(branches)} stage-1 branches in {ppf.name}, expected 4")
     sides = sorted(b.side for b in branches.values())
     if sides != ["i", "i", "q", "q"]:
         raise NetlistError(f"stage-1 branches are not two I and two Q: {sides}")
     return branches
+
+
+def filter_stages(ppf, count):
+    """Each stage's branches keyed by the input that feeds its chain (ip, qp, in, qn)."""
+    stages = []
+    inputs = dict(STAGE1_INPUTS)
+    names = {net: net for net in STAGE1_INPUTS}
+    behind = set()
+    for number in range(1, count + 1):
+        branches = stage_one_branches(ppf) if number == 1 else stage_branches(ppf, inputs, behind)
+        if len(branches) != 4:
+            raise NetlistError(f"found {len(branches)} branches in stage {number} of {ppf.name}, expected 4")
+        stages.append({names[b.source]: b for b in branches.values()})
+        names = {b.node: names[b.source] for b in branches.values()}
+        behind.update(inputs)
+        inputs = {b.node: b.side for b in branches.values()}
+    return stages
 
 
 # THREE-SIGMA DEVIATIONS
@@ -226,21 +266,32 @@ def format_number(value):
     return f"{value:.6g}"
 
 
-def deviate_ppf(text, ppf, branches, band, sign):
-    """Netlist text with stage-1 I branches moved by +sign and Q by -sign (RC up for +)."""
+def deviate_ppf(text, stages, band, signs):
+    """Netlist text with each branch part moved by its sign times 3 sigma (RC up for +).
+
+    signs maps (stage index, branch, kind) to -1, 0 or +1, kind being r, c or ron;
+    stages holds each stage's branches by name (filter_stages).
+    """
     lines = text.splitlines()
     edits = {}
-    for branch in branches.values():
-        direction = sign if branch.side == "i" else -sign
+    for (stage, name, kind), sign in signs.items():
+        if not sign:
+            continue
+        branch = stages[stage][name]
         d_r, d_c, d_on = branch_deltas(branch, band)
-        for resistor in branch.resistors:
-            edits[resistor.line] = {"l": size_um(resistor, "l") * (1 + direction * d_r)}
-        for capacitor in branch.fixed + branch.switched:
-            scale = math.sqrt(1 + direction * d_c)
-            edits[capacitor.line] = {"w": size_um(capacitor, "w") * scale,
-                                     "l": size_um(capacitor, "l") * scale}
-        for switch in branch.switches:
-            edits[switch.line] = {"w": size_um(switch, "w") / (1 + direction * d_on)}
+        if kind == "r":
+            for resistor in branch.resistors:
+                edits[resistor.line] = {"l": size_um(resistor, "l") * (1 + sign * d_r)}
+        elif kind == "c":
+            for capacitor in branch.fixed + branch.switched:
+                scale = math.sqrt(1 + sign * d_c)
+                edits[capacitor.line] = {"w": size_um(capacitor, "w") * scale,
+                                         "l": size_um(capacitor, "l") * scale}
+        elif kind == "ron":
+            for switch in branch.switches:
+                edits[switch.line] = {"w": size_um(switch, "w") / (1 + sign * d_on)}
+        else:
+            raise NetlistError(f"no deviation of kind {kind!r}")
     return apply_edits(lines, edits)
 
 
@@ -263,10 +314,18 @@ def apply_edits(lines, edits):
 
 
 # FOLLOWERS
-def follower_deviation(device, direction):
-    """delvto and factuo that move one follower NMOS towards more gm (direction +1)."""
+def follower_deviation(device, direction, input_net):
+    """delvto, factuo and l in um that move one follower NMOS towards more gm (direction +1).
+
+    More gm needs more current from the current source: a lower threshold, more beta and a
+    shorter channel. The follower device itself gains gm at a fixed current when it is longer
+    (6 nm longer lowered Rout by 3.2 ohm at typical), and at 0.13 um its length is what
+    spreads Rout most.
+    """
     vt, beta = mos_sigmas(device)
-    return -direction * SIGMAS * vt, 1 + direction * SIGMAS * beta
+    longer = 1 if device.nodes[1] == input_net else -1
+    length = size_um(device, "l") + direction * longer * SIGMAS * NMOS_L_UM
+    return -direction * SIGMAS * vt, 1 + direction * SIGMAS * beta, length
 
 
 def wrapper_subckt(model_dir):
@@ -290,36 +349,45 @@ def renamed_lines(text, block, new_name):
     return lines
 
 
+def follower_part(device, follower):
+    """'device' for the follower transistor (gate on the cell's input), 'source' for the rest."""
+    return "device" if device.nodes[1] == follower.ports[0] else "source"
+
+
 def follower_copy(text, follower, direction, new_name):
+    """A copy of the follower with its NMOS moved by direction, one sign for all or {part: sign}."""
     lines = renamed_lines(text, follower, new_name)
     offset = follower.start
+    lengths = {}
     for device in follower.devices:
         if device.model != "sg13_lv_nmos":
             continue
-        delvto, factuo = follower_deviation(device, direction)
+        sign = direction.get(follower_part(device, follower), 0) if isinstance(direction, dict) else direction
+        delvto, factuo, length = follower_deviation(device, sign, follower.ports[0])
         line, count = re.subn(r"\bsg13_lv_nmos\b", "bound_lv_nmos", lines[device.line - offset], count=1)
         if count != 1:
             raise NetlistError(f"{device.name}: the model name is not on its first line")
         lines[device.line - offset] = line + f" delvto={delvto:.6g} factuo={factuo:.8g}"
-    return "\n".join(lines)
+        lengths[device.line - offset] = {"l": length}
+    return "\n".join(apply_edits(lines, lengths))
 
 
 def top_copy(top_text, top, new_name, follower_names):
-    """The top with each follower instance pointed at the I or Q copy by its input net."""
+    """The top with each follower instance pointed at its own copy by its input net."""
     lines = renamed_lines(top_text, top, new_name)
     offset = top.start
-    found = {"i": 0, "q": 0}
+    found = []
     for device in top.devices:
         if device.model != FOLLOWER_CELL:
             continue
-        side = STAGE1_INPUTS.get(device.nodes[0])
-        if side is None:
+        net = device.nodes[0]
+        if net not in STAGE1_INPUTS:
             raise NetlistError(f"follower {device.name} is not driven from ip, in, qp or qn")
-        found[side] += 1
+        found.append(net)
         number = device.line - offset
-        lines[number] = re.sub(rf"\b{FOLLOWER_CELL}\b", follower_names[side], lines[number], count=1)
-    if found != {"i": 2, "q": 2}:
-        raise NetlistError(f"expected two I and two Q followers in {top.name}, found {found}")
+        lines[number] = re.sub(rf"\b{FOLLOWER_CELL}\b", follower_names[net], lines[number], count=1)
+    if sorted(found) != sorted(STAGE1_INPUTS):
+        raise NetlistError(f"expected one follower on each of ip, in, qp and qn in {top.name}, found {found}")
     return "\n".join(lines)
 
 
@@ -421,20 +489,55 @@ def run_deck(folder, deck):
 
 
 def patterns():
-    """(stage-1 sign, follower sign relative to it) for both orders of both."""
-    return list(itertools.product((+1, -1), (+1, -1)))
+    """(stage 1, stage 2, followers) signs, the last two relative to stage 1, in every combination.
+
+    Stage 2 is in because the model's basis search found that moving it opposite to stage 1
+    costs about 0.4 dB more than stage 1 and the followers alone.
+    """
+    return list(itertools.product((+1, -1), repeat=3))
+
+
+def pattern_label(pattern):
+    if pattern == SEARCHED:
+        return "the model's searched pattern"
+    stage1, stage2, followers = pattern
+    return f"stage1 {stage1:+d} stage2 {stage1 * stage2:+d} followers {stage1 * followers:+d}"
+
+
+def structural_signs(pattern):
+    """Element signs of a pattern: I branches by the stage's sign and Q by the opposite, in R, C and
+    switch alike; I followers by their sign and Q followers by the opposite."""
+    stage1, stage2, followers = pattern
+    signs = {}
+    for stage, sign in ((0, stage1), (1, stage1 * stage2)):
+        for name, side in STAGE1_INPUTS.items():
+            for kind in ("r", "c", "ron"):
+                signs[(stage, name, kind)] = sign if side == "i" else -sign
+    follower_signs = {name: (1 if side == "i" else -1) * followers * stage1 for name, side in STAGE1_INPUTS.items()}
+    return signs, {name: {part: sign for part in FOLLOWER_PARTS} for name, sign in follower_signs.items()}
+
+
+def searched_signs(vectors, pattern):
+    """Element signs of a pattern found by the model's basis search (model.search)."""
+    signs, follower_signs = {}, {name: {part: 0 for part in FOLLOWER_PARTS} for name in STAGE1_INPUTS}
+    for vector, sign in zip(vectors, pattern):
+        if vector.kind == "follower":
+            follower_signs[vector.branch][vector.part] = int(sign)
+        else:
+            signs[(vector.stage, vector.branch, vector.kind)] = int(sign)
+    return signs, follower_signs
 
 
 def worst_case(results):
-    """Lowest IRR and its pattern from {(band, rc, follower): irr}; ties keep the first."""
+    """Lowest IRR and its pattern from {(band, pattern): irr}; ties keep the first."""
     worst = {}
-    for (band, rc, follower), irr in results.items():
+    for (band, pattern), irr in results.items():
         if band not in worst or irr < worst[band][0]:
-            worst[band] = (irr, rc, follower)
+            worst[band] = (irr, pattern)
     return worst
 
 
-def build_netlist(cells_text, top_text, model_dir, band, rc_sign, follower_sign):
+def build_netlist(cells_text, top_text, model_dir, band, signs, follower_signs):
     cells = read_netlist(cells_text)
     tops = read_netlist(top_text)
     for name in (PPF_CELL, FOLLOWER_CELL):
@@ -442,16 +545,66 @@ def build_netlist(cells_text, top_text, model_dir, band, rc_sign, follower_sign)
             raise NetlistError(f"the netlist holds no {name}")
     if TOP_CELL not in tops:
         raise NetlistError(f"the top file holds no {TOP_CELL}")
-    branches = stage_one_branches(cells[PPF_CELL])
-    ppf_lines = deviate_ppf(cells_text, cells[PPF_CELL], branches, band, rc_sign)
-    ppf_text = "\n".join(ppf_lines)
+    moved = [stage for (stage, _, _), sign in signs.items() if sign]
+    stages = filter_stages(cells[PPF_CELL], max(moved, default=0) + 1)
+    ppf_text = "\n".join(deviate_ppf(cells_text, stages, band, signs))
 
-    names = {"i": "ormira_follower_bound_i", "q": "ormira_follower_bound_q"}
+    names = {net: f"ormira_follower_bound_{net}" for net in STAGE1_INPUTS}
     follower = cells[FOLLOWER_CELL]
-    copies = [follower_copy(cells_text, follower, follower_sign * rc_sign, names["i"]),
-              follower_copy(cells_text, follower, -follower_sign * rc_sign, names["q"])]
+    copies = [follower_copy(cells_text, follower, follower_signs[net], names[net]) for net in STAGE1_INPUTS]
     top = top_copy(top_text, tops[TOP_CELL], "ormira_bound", names)
     return "\n".join([ppf_text, wrapper_subckt(model_dir), *copies, top, ""])
+
+
+def pattern_folder(work, band, pattern):
+    if pattern == SEARCHED:
+        return Path(work) / f"bound_{band}_searched"
+    stage1, stage2, followers = pattern
+    return Path(work) / f"bound_{band}_s1{stage1:+d}_s2{stage2:+d}_sf{followers:+d}"
+
+
+def simulate_pattern(header, cells_text, top_text, model_dir, vdd, work, band, pattern, signs):
+    """Wanted and image sweeps of the whole circuit with one pattern: (frequencies, wanted, image)."""
+    folder = pattern_folder(work, band, pattern)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = build_netlist(cells_text, top_text, model_dir, band, *signs)
+    (folder / "netlist.spice").write_text(text)
+    log = run_deck(folder, deck_text(Path(header).resolve(), "netlist.spice", band, "ormira_bound"))
+    check_operating_point(log, vdd)
+    frequencies, wanted = read_complex(folder / "wanted.txt")
+    _, image = read_complex(folder / "image.txt")
+    return frequencies, wanted, image
+
+
+def searched_patterns(work):
+    """{band: (element signs, search result)} from the model's basis search at signoff's corner,
+    with the model's parameters measured by block simulations in work/model."""
+    # model_params reads netlists through this module, so it must find this copy of it
+    sys.modules.setdefault("bound", sys.modules[__name__])
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    import model_params
+    from model import parameters, search
+    try:
+        params = parameters.load(model_params.measure_here(Path(work) / "model"))
+    except (model_params.MeasureError, parameters.ParameterError) as error:
+        raise NetlistError(f"model: {error}") from None
+    found = {}
+    for band in BANDS:
+        result = search.basis_search(params, band)
+        found[band] = (searched_signs(result.vectors, result.pattern), result)
+    return found, params
+
+
+def run_patterns(header, cells_text, top_text, model_dir, vdd, work, searched):
+    """{(band, pattern): (frequencies, wanted, image)} for the eight patterns and the searched one."""
+    sweeps = {}
+    for band in BANDS:
+        for pattern in patterns():
+            sweeps[(band, pattern)] = simulate_pattern(header, cells_text, top_text, model_dir, vdd, work,
+                                                       band, pattern, structural_signs(pattern))
+        sweeps[(band, SEARCHED)] = simulate_pattern(header, cells_text, top_text, model_dir, vdd, work,
+                                                    band, SEARCHED, searched[band][0])
+    return sweeps
 
 
 def main():
@@ -468,24 +621,17 @@ def main():
         cells_text = netlist.read_text()
         top_text = top_path.read_text()
         model_dir = model_dir_from_header(header.read_text())
-        results = {}
-        for band in BANDS:
-            for rc_sign, follower_sign in patterns():
-                folder = work / f"bound_{band}_rc{rc_sign:+d}_sf{follower_sign:+d}"
-                folder.mkdir(parents=True, exist_ok=True)
-                text = build_netlist(cells_text, top_text, model_dir, band, rc_sign, follower_sign)
-                (folder / "netlist.spice").write_text(text)
-                log = run_deck(folder, deck_text(header.resolve(), "netlist.spice", band, "ormira_bound"))
-                check_operating_point(log, vdd)
-                _, wanted = read_complex(folder / "wanted.txt")
-                _, image = read_complex(folder / "image.txt")
-                results[(band, rc_sign, follower_sign)] = band_irr_db(wanted, image)
-                print(f"# range {band} stage1 {rc_sign:+d} followers {follower_sign * rc_sign:+d}: "
-                      f"{results[(band, rc_sign, follower_sign)]:.2f} dB")
+        searched, _ = searched_patterns(work)
+        sweeps = run_patterns(header, cells_text, top_text, model_dir, vdd, work, searched)
+        results = {key: band_irr_db(wanted, image) for key, (_, wanted, image) in sweeps.items()}
     except (OSError, NetlistError, ValueError) as error:
         print(f"bound: {error}", file=sys.stderr)
         return 1
-    for band, (irr, rc_sign, follower_sign) in sorted(worst_case(results).items()):
+    for (band, pattern), irr in results.items():
+        print(f"# range {band} {pattern_label(pattern)}: {irr:.2f} dB")
+    for band, (irr, pattern) in sorted(worst_case(results).items()):
+        print(f"# range {band}: the model's searched pattern gives {searched[band][1].pattern_db:.2f} dB in the model")
+        print(f"# range {band}: lowest with {pattern_label(pattern)}")
         print(f"irr_{band}_db = {irr:.3f}")
     return 0
 

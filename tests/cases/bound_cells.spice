@@ -25,7 +25,21 @@ xs1ip s1ip_m gate s1ip vss sg13_lv_nmos w=20u l=0.13u
 xs1qp s1qp_m gate s1qp vss sg13_lv_nmos w=20u l=0.13u
 xs1in s1in_m gate s1in vss sg13_lv_nmos w=20u l=0.13u
 xs1qn s1qn_m gate s1qn vss sg13_lv_nmos w=20u l=0.13u
-* stage 2 is not touched
+* stage 2
 xr2ip s1ip oip vss rppd w=2u l=77u
+xr2qp s1qp oqp vss rppd w=2u l=77u
+xr2in s1in oin vss rppd w=2u l=77u
+xr2qn s1qn oqn vss rppd w=2u l=77u
 xc2ip s1qn oip cap_cmim w=50u l=50u
+xc2qp s1ip oqp cap_cmim w=50u l=50u
+xc2in s1qp oin cap_cmim w=50u l=50u
+xc2qn s1in oqn cap_cmim w=50u l=50u
+xk2ip s1qn oip_m cap_cmim w=50u l=50u
+xk2qp s1ip oqp_m cap_cmim w=50u l=50u
+xk2in s1qp oin_m cap_cmim w=50u l=50u
+xk2qn s1in oqn_m cap_cmim w=50u l=50u
+xs2ip oip_m gate oip vss sg13_lv_nmos w=20u l=0.13u
+xs2qp oqp_m gate oqp vss sg13_lv_nmos w=20u l=0.13u
+xs2in oin_m gate oin vss sg13_lv_nmos w=20u l=0.13u
+xs2qn oqn_m gate oqn vss sg13_lv_nmos w=20u l=0.13u
 .ends ormira_ppf

@@ -30,6 +30,20 @@ X16 net_11_n12_3 range_a net_12_n40_1 vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p
 X17 net_14_n40_1 range_a net_13_n12_3 vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p ps=40.68u w=20u l=0.13u pre_layout=0
 X18 net_7_n12_3 oip vss rppd l=77u w=2u b=0
 X19 oip net_9_n12_3 cap_cmim l=50u w=50u
+X21 oqp net_9_n12_3 vss rppd l=77u w=2u b=0
+X22 net_11_n12_3 oin vss rppd l=77u w=2u b=0
+X23 oqn net_13_n12_3 vss rppd l=77u w=2u b=0
+X24 oqp net_11_n12_3 cap_cmim l=50u w=50u
+X25 net_13_n12_3 oin cap_cmim l=50u w=50u
+X26 oqn net_7_n12_3 cap_cmim l=50u w=50u
+X27 net_30_n40_1 net_9_n12_3 cap_cmim l=50u w=50u
+X28 net_31_n40_1 net_11_n12_3 cap_cmim l=50u w=50u
+X29 net_13_n12_3 net_32_n40_1 cap_cmim l=50u w=50u
+X30 net_33_n40_1 net_7_n12_3 cap_cmim l=50u w=50u
+X31 oip range_a net_30_n40_1 vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p ps=40.68u w=20u l=0.13u pre_layout=0
+X32 net_31_n40_1 range_a oqp vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p ps=40.68u w=20u l=0.13u pre_layout=0
+X33 oin range_a net_32_n40_1 vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p ps=40.68u w=20u l=0.13u pre_layout=0
+X34 net_33_n40_1 range_a oqn vss sg13_lv_nmos ad=6.8p pd=40.68u as=6.8p ps=40.68u w=20u l=0.13u pre_layout=0
 X20 range_a range_b vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
 Cw0 ip net_7_n12_3 4.6126e-16
 Cw1 qp net_7_n12_3 1.82589e-14

@@ -1,0 +1,1 @@
+"""Ormira's model of the polyphase filter's image rejection, gain and noise."""

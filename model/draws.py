@@ -1,0 +1,35 @@
+"""Mismatch draws about one corner: each resistor, capacitor unit and switch its own draw,
+and each follower's transistor and current source by a share of the worst-case bench's 3 sigma."""
+import numpy as np
+
+from .parameters import BRANCHES, RANGES
+from .ppf import Deviations, band
+from .search import SIGMAS, band_irr
+
+LIMIT_DB = 40.0
+
+
+def draw(params, count, seed):
+    """One set of deviations, used in both ranges, so each draw is one chip."""
+    generator = np.random.default_rng(seed)
+    deviations = Deviations(count)
+    for stage, branches in enumerate(params.stages):
+        for column, name in enumerate(BRANCHES):
+            values = branches[name]
+            deviations.r[:, stage, column] = generator.standard_normal(count) * values.r_sigma
+            deviations.ron[:, stage, column] = generator.standard_normal(count) * values.ron_sigma
+            units = np.array(values.c_unit_sigma)
+            deviations.c_units[(stage, name)] = generator.standard_normal((count, units.size)) * units
+    deviations.follower[:] = generator.standard_normal(deviations.follower.shape) / SIGMAS
+    return deviations
+
+
+def band_minimum(params, deviations):
+    """{range: lowest IRR over the band of each draw}."""
+    return {name: band_irr(params, name, deviations, band(params, name))[0].min(axis=1) for name in RANGES}
+
+
+def yield_share(minimum, limit=LIMIT_DB):
+    """Share of draws, in %, with at least limit dB over both bands."""
+    both = np.logical_and.reduce([minimum[name] >= limit for name in RANGES])
+    return 100.0 * both.mean()

@@ -1,0 +1,179 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+FORMAT = "ormira model parameters 1"
+BRANCHES = ("ip", "qp", "in", "qn")
+FOLLOWER_PARTS = ("device", "source")
+RANGES = ("a", "b")
+STAGES = 3
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclass
+class BranchValues:
+    to: str                  # branch whose input the capacitors reach
+    r: float                 # rppd, ohm
+    r_bulk_c: float          # rppd capacitance to the substrate, F, half at each end
+    r_sigma: float           # relative one-sigma of r
+    c_fixed: list            # unit capacitances of the fixed half, F
+    c_switched: list         # unit capacitances of the switched half, F
+    c_unit_sigma: list       # relative one-sigma of each unit, fixed units first
+    c_sigma: dict            # relative one-sigma of the branch capacitance in use, per range
+    ron: float               # range switch on, ohm
+    ron_sigma: float         # relative one-sigma of ron
+    off_g: float             # range switch off, S
+    off_c: float             # range switch off, F
+    r_keep: float            # rhigh across the switch, ohm
+
+
+@dataclass
+class FollowerMove:
+    rout_up: float           # output resistance with the part at the bench's +3 sigma (more gm), ohm
+    gain_up: float
+    rout_down: float         # at -3 sigma
+    gain_down: float
+
+
+@dataclass
+class FollowerValues:
+    level: float             # output DC level, V
+    rout: float              # output resistance, ohm
+    gain: float              # input to open output
+    noise: float             # open-output noise, V/rtHz
+    parts: dict              # 'device' (the follower transistor) and 'source' -> FollowerMove
+
+
+@dataclass
+class SummerValues:
+    frequency: float
+    load: dict               # load[o][b]: current into input o per volt on input b, S (complex)
+    weight: dict             # differential output per volt on each input (complex)
+    noise: float             # input-referred to the differential I pair, V/rtHz
+
+
+@dataclass
+class Parameters:
+    corner: dict
+    temperature: float       # K
+    ranges: dict             # name -> (low, centre, high), Hz
+    source_r: float
+    stages: list             # per stage, {branch: BranchValues}
+    follower: dict           # range -> FollowerValues
+    summer: dict             # range -> SummerValues
+
+
+def positive(value, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise ParameterError(f"{where} is {value!r}, not a positive number")
+    return float(value)
+
+
+def finite(value, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ParameterError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def complex_pair(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise ParameterError(f"{where} is {value!r}, not a [real, imaginary] pair")
+    return complex(finite(value[0], where), finite(value[1], where))
+
+
+def section(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise ParameterError(f"{where} lacks {key}")
+    return data[key]
+
+
+def read_branch(data, where):
+    fields = {}
+    for key in ("r", "r_sigma", "ron", "ron_sigma", "r_keep"):
+        fields[key] = positive(section(data, key, where), f"{where}.{key}")
+    for key in ("r_bulk_c", "off_g", "off_c"):
+        fields[key] = finite(section(data, key, where), f"{where}.{key}")
+        if fields[key] < 0:
+            raise ParameterError(f"{where}.{key} is negative")
+    to = section(data, "to", where)
+    if to not in BRANCHES:
+        raise ParameterError(f"{where}.to is {to!r}, not a branch")
+    fields["to"] = to
+    for key in ("c_fixed", "c_switched", "c_unit_sigma"):
+        units = section(data, key, where)
+        if not isinstance(units, list) or not units:
+            raise ParameterError(f"{where}.{key} is not a list of units")
+        fields[key] = [positive(u, f"{where}.{key}") for u in units]
+    if len(fields["c_unit_sigma"]) != len(fields["c_fixed"]) + len(fields["c_switched"]):
+        raise ParameterError(f"{where}.c_unit_sigma does not give one sigma a unit")
+    sigma = section(data, "c_sigma", where)
+    fields["c_sigma"] = {r: positive(section(sigma, r, f"{where}.c_sigma"), f"{where}.c_sigma.{r}")
+                         for r in RANGES}
+    return BranchValues(**fields)
+
+
+def from_dict(data):
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        raise ParameterError(f"not a parameter file of format {FORMAT!r}")
+    corner = section(data, "corner", "file")
+    temperature = finite(section(corner, "temp", "corner"), "corner.temp") + 273.15
+
+    ranges = {}
+    for name in RANGES:
+        band = section(section(data, "ranges", "file"), name, "ranges")
+        low, centre, high = (positive(section(band, k, f"ranges.{name}"), f"ranges.{name}.{k}")
+                             for k in ("low", "centre", "high"))
+        if not low < centre < high:
+            raise ParameterError(f"range {name} is not low < centre < high")
+        ranges[name] = (low, centre, high)
+
+    stages = []
+    listed = section(data, "stages", "file")
+    if not isinstance(listed, list) or len(listed) != STAGES:
+        raise ParameterError(f"stages is not a list of {STAGES}")
+    for number, stage in enumerate(listed, 1):
+        stages.append({b: read_branch(section(stage, b, f"stage {number}"), f"stage {number}.{b}")
+                       for b in BRANCHES})
+
+    follower = {}
+    for name in RANGES:
+        block = section(section(data, "follower", "file"), name, "follower")
+        values = {k: positive(section(block, k, f"follower.{name}"), f"follower.{name}.{k}")
+                  for k in ("level", "rout", "gain", "noise")}
+        parts = {}
+        for part in FOLLOWER_PARTS:
+            move = section(section(block, "parts", f"follower.{name}"), part, f"follower.{name}.parts")
+            parts[part] = FollowerMove(**{k: positive(section(move, k, f"follower.{name}.{part}"),
+                                                      f"follower.{name}.{part}.{k}")
+                                          for k in FollowerMove.__dataclass_fields__})
+        follower[name] = FollowerValues(parts=parts, **values)
+
+    summer = {}
+    for name in RANGES:
+        block = section(section(data, "summer", "file"), name, "summer")
+        summer[name] = SummerValues(
+            frequency=positive(section(block, "frequency", f"summer.{name}"), f"summer.{name}.frequency"),
+            load={o: {b: complex_pair(section(section(section(block, "load", f"summer.{name}"), o, "load"), b,
+                                              f"load.{o}"), f"summer.{name}.load.{o}.{b}")
+                      for b in BRANCHES} for o in BRANCHES},
+            weight={b: complex_pair(section(section(block, "weight", f"summer.{name}"), b, "weight"),
+                                    f"summer.{name}.weight.{b}") for b in BRANCHES},
+            noise=positive(section(block, "noise", f"summer.{name}"), f"summer.{name}.noise"))
+
+    source_r = positive(section(section(data, "sources", "file"), "r", "sources"), "sources.r")
+    return Parameters(corner, temperature, ranges, source_r, stages, follower, summer)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"no parameter file {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path} is not JSON: {error}") from None
+    return from_dict(data)

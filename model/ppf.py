@@ -1,0 +1,198 @@
+import math
+
+import numpy as np
+
+from .network import GROUND, Element, MultiPort, Network
+from .parameters import BRANCHES, FOLLOWER_PARTS, STAGES
+
+BOLTZMANN = 1.380649e-23
+BAND_POINTS = 33
+CHUNK = 50          # draws solved at once, to bound the memory
+
+# Wanted sequence: I = cos, Q = sin (Q lagging); the image has Q leading.
+WANTED = {"ip": 1, "qp": -1j, "in": -1, "qn": 1j}
+IMAGE = {"ip": 1, "qp": 1j, "in": -1, "qn": -1j}
+
+
+class Deviations:
+    """Relative deviations of a batch of draws; each follower's parts in units of the bench's 3 sigma."""
+
+    def __init__(self, draws=1):
+        self.draws = draws
+        self.r = np.zeros((draws, STAGES, len(BRANCHES)))
+        self.c = np.zeros((draws, STAGES, len(BRANCHES)))
+        self.ron = np.zeros((draws, STAGES, len(BRANCHES)))
+        self.follower = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS)))
+        self.c_units = {}    # (stage, branch) -> (draws, units), fixed units first
+
+    def part(self, start, stop):
+        piece = Deviations(0)
+        piece.draws = min(stop, self.draws) - start
+        for key in ("r", "c", "ron", "follower"):
+            setattr(piece, key, getattr(self, key)[start:stop])
+        piece.c_units = {key: units[start:stop] for key, units in self.c_units.items()}
+        return piece
+
+
+def follower_values(follower, z):
+    """Output resistance and gain (draws, branch) of followers whose parts move by z (draws, branch,
+    part) times the bench's 3 sigma; the parts' moves add."""
+    rout = np.full(z.shape[:2], follower.rout)
+    gain = np.full(z.shape[:2], follower.gain)
+    for index, part in enumerate(FOLLOWER_PARTS):
+        move, step = follower.parts[part], z[..., index]
+        up = step >= 0
+        rout = rout + np.where(up, step * (move.rout_up - follower.rout), -step * (move.rout_down - follower.rout))
+        gain = gain + np.where(up, step * (move.gain_up - follower.gain), -step * (move.gain_down - follower.gain))
+    return rout, gain
+
+
+def stage_input(stage, branch):
+    return f"f_{branch}" if stage == 0 else f"s{stage}_{branch}"
+
+
+def branch_capacitors(values, deviation, units):
+    """(fixed, switched) capacitance of a branch over the draws."""
+    fixed = np.zeros(deviation.shape)
+    switched = np.zeros(deviation.shape)
+    for number, unit in enumerate(values.c_fixed + values.c_switched):
+        own = units[:, number] if units is not None else 0.0
+        scaled = unit * (1 + deviation + own)
+        if number < len(values.c_fixed):
+            fixed = fixed + scaled
+        else:
+            switched = switched + scaled
+    return fixed, switched
+
+
+def filter_elements(params, range_name, deviations):
+    """The three stages: each branch a resistor to its node, the fixed half of its capacitor
+    to the next branch's input, and the switched half through the range switch."""
+    elements = []
+    for stage, branches in enumerate(params.stages):
+        for column, name in enumerate(BRANCHES):
+            values = branches[name]
+            source = stage_input(stage, name)
+            node = f"s{stage + 1}_{name}"
+            middle = f"m{stage + 1}_{name}"
+            target = stage_input(stage, values.to)
+            tag = f"stage {stage + 1} {name}"
+
+            r = values.r * (1 + deviations.r[:, stage, column])
+            elements.append(Element(f"{tag} r", source, node, "r", r, noisy=True))
+            if values.r_bulk_c > 0:
+                elements.append(Element(f"{tag} r bulk in", source, GROUND, "c", values.r_bulk_c / 2))
+                elements.append(Element(f"{tag} r bulk out", node, GROUND, "c", values.r_bulk_c / 2))
+
+            fixed, switched = branch_capacitors(values, deviations.c[:, stage, column],
+                                                deviations.c_units.get((stage, name)))
+            elements.append(Element(f"{tag} c fixed", node, target, "c", fixed))
+            elements.append(Element(f"{tag} c switched", middle, target, "c", switched))
+
+            if range_name == "a":
+                ron = values.ron * (1 + deviations.ron[:, stage, column])
+                elements.append(Element(f"{tag} switch", middle, node, "r", ron, noisy=True))
+            else:
+                if values.off_g > 0:
+                    elements.append(Element(f"{tag} switch off g", middle, node, "y", values.off_g))
+                elements.append(Element(f"{tag} switch off c", middle, node, "c", values.off_c))
+            elements.append(Element(f"{tag} keep", middle, node, "r", values.r_keep, noisy=True))
+    return elements
+
+
+def receive_network(params, range_name, deviations):
+    """Followers as Thevenin sources into the filter, loaded by the summer's inputs.
+
+    Returns the network, the followers' gains (draws, branch) and the summer's weights.
+    """
+    rout, gain = follower_values(params.follower[range_name], deviations.follower)
+    summer = params.summer[range_name]
+    elements = []
+    for column, name in enumerate(BRANCHES):
+        elements.append(Element(f"follower {name} rout", f"v_{name}", f"f_{name}", "r", rout[:, column]))
+    elements += filter_elements(params, range_name, deviations)
+    # The summing nodes are no perfect ground, so every input's current depends on all four.
+    load = np.array([[summer.load[o][b] for b in BRANCHES] for o in BRANCHES])
+    elements.append(MultiPort("summer inputs", [f"s{STAGES}_{name}" for name in BRANCHES],
+                              load.real, load.imag / (2 * math.pi * summer.frequency)))
+    network = Network(elements, [f"v_{name}" for name in BRANCHES])
+    weights = {f"s{STAGES}_{name}": summer.weight[name] for name in BRANCHES}
+    return network, gain, weights
+
+
+def band(params, range_name, points=BAND_POINTS):
+    low, _, high = params.ranges[range_name]
+    return np.linspace(low, high, points)
+
+
+def outputs(params, range_name, frequencies, deviations, sequence):
+    """Summer output (draws, frequencies) for the four inputs driven with unit phasors."""
+    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    pieces = []
+    for start in range(0, deviations.draws, CHUNK):
+        network, gain, weights = receive_network(params, range_name, deviations.part(start, start + CHUNK))
+        sources = {f"v_{name}": (gain[:, column] * sequence[name])[:, None]
+                   for column, name in enumerate(BRANCHES)}
+        voltages = network.solve(omega, sources)
+        pieces.append(sum(weight * voltages[..., network.index[net]] for net, weight in weights.items()))
+    return np.concatenate(pieces)
+
+
+def irr_db(params, range_name, frequencies, deviations=None):
+    """Image rejection (draws, frequencies) in dB."""
+    deviations = deviations or Deviations()
+    wanted = outputs(params, range_name, frequencies, deviations, WANTED)
+    image = outputs(params, range_name, frequencies, deviations, IMAGE)
+    return 20 * np.log10(np.abs(wanted) / np.abs(image))
+
+
+def gain_db(params, range_name, frequencies, deviations=None):
+    """Wanted-sequence gain from the differential I input, in dB."""
+    deviations = deviations or Deviations()
+    wanted = outputs(params, range_name, frequencies, deviations, WANTED)
+    return 20 * np.log10(np.abs(wanted) / abs(WANTED["ip"] - WANTED["in"]))
+
+
+def noise(params, range_name, frequency):
+    """Output noise referred to the differential I input, V/rtHz, by contributor group."""
+    deviations = Deviations()
+    network, gain, weights = receive_network(params, range_name, deviations)
+    omega = np.array([2 * math.pi * frequency])
+    z, held = network.adjoint(omega, weights)
+    four_kt = 4 * BOLTZMANN * params.temperature
+
+    power = {}
+
+    def add(group, value):
+        power[group] = power.get(group, 0.0) + float(value)
+
+    for element in network.elements:
+        if not element.noisy:
+            continue
+        transfer = 0
+        for net, sign in ((element.a, 1), (element.b, -1)):
+            if net in network.index:
+                transfer = transfer + sign * z[0, 0, network.index[net]]
+        group = element.name.split()[0:2]
+        if element.name.endswith(" r"):
+            label = f"PPF {group[0]} {group[1]} resistors"
+        elif element.name.endswith("switch"):
+            label = "PPF switches"
+        else:
+            label = "keep resistors"
+        add(label, four_kt / element.value[0] * abs(transfer) ** 2)
+
+    for column, name in enumerate(BRANCHES):
+        through = abs(held[0, 0, network.held.index(f"v_{name}")]) ** 2
+        add("followers", params.follower[range_name].noise ** 2 * through)
+        add("sources", four_kt * params.source_r * gain[0, column] ** 2 * through)
+
+    summer = params.summer[range_name]
+    pair = abs(summer.weight["ip"] - summer.weight["in"]) / 2
+    add("summer", (summer.noise * pair) ** 2)
+
+    wanted = outputs(params, range_name, [frequency], deviations, WANTED)[0, 0]
+    referral = abs(wanted) / abs(WANTED["ip"] - WANTED["in"])
+    table = {group: math.sqrt(p) / referral for group, p in power.items()}
+    table["total"] = math.sqrt(sum(power.values())) / referral
+    return table

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import bound  # noqa: E402
+
+FORMAT = "ormira model parameters 1"
+RANGES = {"a": (1.6e6, 2.0e6, 2.4e6), "b": (3.2e6, 4.0e6, 4.8e6)}
+BRANCHES = ("ip", "qp", "in", "qn")
+STAGES = 3
+SOURCE_R = 1e3
+LOAD = "rload outp outn 20k\ncloadp outp 0 2p\ncloadn outn 0 2p"
+SUMMER_INPUTS = {"ip": "inp_i", "qp": "inp_q", "in": "inn_i", "qn": "inn_q"}
+DC_STEP = 1e-3
+SIZE_KEYS = ("w", "l", "b", "ng", "m", "as", "ad", "ps", "pd")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# BLOCK DECK: BIAS, SUMMER AND FOLLOWERS
+COPIES = {f"{part}_{way}": (part, sign) for part in bound.FOLLOWER_PARTS for way, sign in (("up", 1), ("down", -1))}
+
+
+def follower_copies(cells_text, cells, model_dir):
+    """Copies of the follower with the worst-case bench's +3 or -3 sigma on one part: the
+    follower transistor or its current source."""
+    follower = cells[bound.FOLLOWER_CELL]
+    return "\n".join([bound.wrapper_subckt(model_dir)] +
+                     [bound.follower_copy(cells_text, follower, {part: sign}, f"ormira_follower_{name}")
+                      for name, (part, sign) in COPIES.items()])
+
+
+def echo_complex(name, expression):
+    """Control lines that print a complex AC result as 'name = real,imag'."""
+    return [f"let re_{name} = real({expression})", f"let im_{name} = imag({expression})",
+            f'echo "{name} = $&re_{name},$&im_{name}"']
+
+
+def block_deck(header, netlist, copies):
+    control = ["op", "let nbias_level = v(nbias)", "alter vcopy dc = $&nbias_level", "op",
+               'echo "nbias = $&v(nbias) $&v(nbc)"', 'echo "ready = $&v(ready)"', 'echo "pd = $&v(pd)"',
+               "let cm = (v(outp) + v(outn)) / 2", 'echo "summer_cm = $&cm"', 'echo "level = $&v(fo_nom)"']
+    for name, (_, centre, _) in RANGES.items():
+        analysis = f"ac lin 1 {centre:g} {centre:g}"
+        control += [analysis]
+        for copy in ("nom", *COPIES):
+            control += echo_complex(f"gain_{copy}_{name}", f"v(fo_{copy})")
+        control += ["destroy all"]
+        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 0), ("if", 1)) for c in ("nom", *COPIES)]
+        control += [analysis]
+        for copy in ("nom", *COPIES):
+            control += echo_complex(f"rout_{copy}_{name}", f"v(fo_{copy})")
+        control += ["destroy all"]
+        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 1), ("if", 0)) for c in ("nom", *COPIES)]
+        for branch in BRANCHES:
+            control += [f"alter @vs_{o}[acmag] = {1 if o == branch else 0}" for o in BRANCHES]
+            control += [analysis]
+            for other in BRANCHES:
+                control += echo_complex(f"load_{other}_{branch}_{name}", f"-i(vs_{other})")
+            control += echo_complex(f"weight_{branch}_{name}", "v(outp) - v(outn)")
+            control += ["destroy all"]
+        control += [f"alter @vs_{o}[acmag] = 0" for o in BRANCHES]
+        for probe, source, label in (("v(fo_quiet)", "vf_quiet", "follower_noise"),
+                                     ("v(outp,outn)", "vs_ip", "summer_noise")):
+            control += [f"noise {probe} {source} lin 1 {centre:g} {centre:g} 1",
+                        "let spectrum = onoise_spectrum", f'echo "{label}_{name} = $&spectrum"',
+                        "destroy all"]
+    control = "\n".join(control)
+    summer_sources = "\n".join(f"vs_{b} s_{b} 0 dc 0.35 ac 0" for b in BRANCHES)
+    followers = []
+    for copy in ("nom", *COPIES):
+        cell = "ormira_follower" if copy == "nom" else f"ormira_follower_{copy}"
+        followers += [f"vf_{copy} fs_{copy} 0 dc 0.75 ac 1", f"rf_{copy} fs_{copy} fi_{copy} {SOURCE_R:g}",
+                      f"xf_{copy} fi_{copy} fo_{copy} nbc pd vdd 0 {cell}", f"if_{copy} 0 fo_{copy} dc 0 ac 0"]
+    followers = "\n".join(followers)
+    return f"""* Ormira model parameters: bias, summer and followers at one corner
+.include {header}
+.include {netlist}
+.include {copies}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en nbias isum vocm pd ready vdd 0 ormira_bias
+
+* SUMMER, inputs held at the follower level
+{summer_sources}
+xsum s_ip s_qp s_in s_qn outp outn outp outn vocm isum ready pd vdd 0 ormira_summer
+{LOAD}
+
+* FOLLOWERS
+* The followers' gates are held at the bias cell's nbias level by a source set after the
+* operating point, so their noise leaves out the bias, which all four followers share and
+* the differential output cancels.
+vcopy nbc 0 dc 0.3
+{followers}
+vf_quiet fi_quiet 0 dc 0.75 ac 0
+xf_quiet fi_quiet fo_quiet nbc pd vdd 0 ormira_follower
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+# DEVICE DECK: THE FILTER'S PARTS ALONE
+def size_key(device):
+    return (device.model,) + tuple((k, device.params[k].lower()) for k in SIZE_KEYS if k in device.params)
+
+
+def instance_text(name, nodes, device):
+    sizes = " ".join(f"{k}={device.params[k]}" for k in SIZE_KEYS if k in device.params)
+    return f"{name} {' '.join(nodes)} {device.model} {sizes}"
+
+
+def device_deck(header, kinds, level, vdd):
+    """Every size of resistor, capacitor and switch at the filter's DC level."""
+    lines = [f"* Ormira model parameters: the filter's parts at {level:.4f} V",
+             f".include {header}", "vdd vdd 0 {vdd}", f"vgate g_on 0 {vdd:g}", "vgoff g_off 0 0"]
+    dc, ac = [], []
+    for number, (key, device) in enumerate(kinds.items()):
+        model = key[0]
+        if model in ("rppd", "rhigh"):
+            lines += [instance_text(f"xd{number}", [f"a{number}", f"b{number}", "0"], device),
+                      f"va{number} a{number} 0 dc {level + DC_STEP:.6g} ac 1",
+                      f"vb{number} b{number} 0 dc {level:.6g} ac 1"]
+            dc.append(f'echo "dc{number} = $&i(vb{number})"')
+            ac.append((f"bulk{number}", f"-(i(va{number}) + i(vb{number}))"))
+        elif model == "cap_cmim":
+            lines += [instance_text(f"xd{number}", [f"a{number}", "0"], device),
+                      f"va{number} a{number} 0 dc {level:.6g} ac 1"]
+            ac.append((f"cap{number}", f"-i(va{number})"))
+        elif model == "sg13_lv_nmos":
+            lines += [instance_text(f"xd{number}", [f"a{number}", "g_on", f"b{number}", "0"], device),
+                      f"va{number} a{number} 0 dc {level + DC_STEP:.6g} ac 0",
+                      f"vb{number} b{number} 0 dc {level:.6g} ac 0",
+                      instance_text(f"xo{number}", [f"c{number}", "g_off", f"e{number}", "0"], device),
+                      f"vc{number} c{number} 0 dc {level:.6g} ac 1",
+                      f"ve{number} e{number} 0 dc {level:.6g} ac 0"]
+            dc.append(f'echo "dc{number} = $&i(vb{number})"')
+            ac.append((f"off{number}", f"i(ve{number})"))
+        else:
+            raise MeasureError(f"no measurement for {model}")
+    lines += [".control", "op", *dc]
+    for name, (_, centre, _) in RANGES.items():
+        lines.append(f"ac lin 1 {centre:g} {centre:g}")
+        for label, expression in ac:
+            lines += echo_complex(f"{label}_{name}", expression)
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RUNS
+def run(folder, name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return log
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_values(log):
+    """name = value pairs that the decks echo; a complex value prints as 'real,imag'."""
+    values = {}
+    for name, real, imag in re.findall(rf"(\w+) = ({NUMBER})(?:,\s*({NUMBER}))?", log):
+        values[name] = complex(float(real), float(imag)) if imag else float(real)
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"the run printed no {name}")
+    value = values[name]
+    if not math.isfinite(abs(value)):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+# PARAMETERS
+def measure(header, netlist, folder, corner):
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_text = netlist.read_text()
+    cells = bound.read_netlist(cells_text)
+    for name in (bound.PPF_CELL, bound.FOLLOWER_CELL, "ormira_summer", "ormira_bias"):
+        if name not in cells:
+            raise MeasureError(f"the netlist holds no {name}")
+    model_dir = bound.model_dir_from_header(header.read_text())
+    vdd = corner["vdd"]
+
+    (folder / "followers.spice").write_text(follower_copies(cells_text, cells, model_dir))
+    blocks = read_values(run(folder, "blocks", block_deck(header, netlist, folder.resolve() / "followers.spice")))
+    if need(blocks, "ready") < 0.9 * vdd or need(blocks, "pd") > 0.1 * vdd:
+        raise MeasureError(f"the bias is not running (ready {blocks['ready']:.3f} V, pd {blocks['pd']:.3f} V)")
+    if abs(need(blocks, "summer_cm") - 0.375 * vdd) > 0.1:
+        raise MeasureError(f"the summer's output common mode is {blocks['summer_cm']:.3f} V")
+    level = need(blocks, "level")
+
+    stages = bound.filter_stages(cells[bound.PPF_CELL], STAGES)
+    kinds = {}
+    for stage in stages:
+        for branch in stage.values():
+            for device in branch.resistors + branch.fixed + branch.switched + branch.switches + branch.keep:
+                kinds.setdefault(size_key(device), device)
+    parts = read_values(run(folder, "devices", device_deck(header, kinds, level, vdd)))
+    measured = {}
+    omega = {name: 2 * math.pi * RANGES[name][1] for name in RANGES}
+    for number, (key, device) in enumerate(kinds.items()):
+        model = key[0]
+        if model in ("rppd", "rhigh"):
+            measured[key] = {"r": DC_STEP / abs(need(parts, f"dc{number}")),
+                             "bulk": need(parts, f"bulk{number}_a").imag / omega["a"]}
+        elif model == "cap_cmim":
+            measured[key] = {"c": need(parts, f"cap{number}_a").imag / omega["a"]}
+        else:
+            through = need(parts, f"off{number}_b")
+            measured[key] = {"r": DC_STEP / abs(need(parts, f"dc{number}")),
+                             "off_g": max(through.real, 0.0), "off_c": max(through.imag / omega["b"], 0.0)}
+
+    stage_values = []
+    for stage in stages:
+        values = {}
+        names = {branch.node: name for name, branch in stage.items()}
+        inputs = {branch.source: name for name, branch in stage.items()}
+        for name, branch in stage.items():
+            if len(branch.resistors) != 1:
+                raise MeasureError(f"branch {branch.node} has {len(branch.resistors)} resistors; the model takes one")
+            if not branch.keep:
+                raise MeasureError(f"branch {branch.node} has no keep resistor across its switch")
+            resistor = measured[size_key(branch.resistors[0])]
+            switches = [measured[size_key(s)] for s in branch.switches]
+            keep = [measured[size_key(k)]["r"] for k in branch.keep]
+            values[name] = {
+                "to": inputs.get(branch.to, names.get(branch.to)),
+                "r": resistor["r"],
+                "r_bulk_c": resistor["bulk"],
+                "r_sigma": bound.rppd_sigma(branch.resistors),
+                "c_fixed": [measured[size_key(c)]["c"] for c in branch.fixed],
+                "c_switched": [measured[size_key(c)]["c"] for c in branch.switched],
+                "c_unit_sigma": [bound.cmim_sigma([c]) for c in branch.fixed + branch.switched],
+                "c_sigma": {"a": bound.cmim_sigma(branch.fixed + branch.switched),
+                            "b": bound.cmim_sigma(branch.fixed)},
+                "ron": 1 / sum(1 / s["r"] for s in switches),
+                "ron_sigma": bound.switch_sigma(branch.switches),
+                "off_g": sum(s["off_g"] for s in switches),
+                "off_c": sum(s["off_c"] for s in switches),
+                "r_keep": 1 / sum(1 / r for r in keep),
+            }
+            if values[name]["to"] is None:
+                raise MeasureError(f"branch {branch.node} reaches {branch.to}, which is no input of its stage")
+        stage_values.append(values)
+
+    summer = {}
+    pair = {}
+    for name in RANGES:
+        load = {o: {b: need(blocks, f"load_{o}_{b}_{name}") for b in BRANCHES} for o in BRANCHES}
+        weight = {b: need(blocks, f"weight_{b}_{name}") for b in BRANCHES}
+        pair[name] = abs(weight["ip"] - weight["in"]) / 2
+        summer[name] = {"frequency": RANGES[name][1],
+                        "load": {o: {b: [v.real, v.imag] for b, v in row.items()} for o, row in load.items()},
+                        "weight": {b: [v.real, v.imag] for b, v in weight.items()},
+                        "noise": need(blocks, f"summer_noise_{name}") / pair[name]}
+
+    def real_part(name):
+        value = need(blocks, name)
+        return value.real if isinstance(value, complex) else value
+
+    follower = {}
+    for name in RANGES:
+        parts = {part: {f"{key}_{way}": (real_part(f"rout_{part}_{way}_{name}") if key == "rout"
+                                         else abs(need(blocks, f"gain_{part}_{way}_{name}")))
+                        for key in ("rout", "gain") for way in ("up", "down")}
+                 for part in bound.FOLLOWER_PARTS}
+        follower[name] = {"level": level, "rout": real_part(f"rout_nom_{name}"),
+                          "gain": abs(need(blocks, f"gain_nom_{name}")),
+                          "noise": need(blocks, f"follower_noise_{name}"), "parts": parts}
+
+    return {"format": FORMAT,
+            "generated_by": "tools/model_params.py from block simulations at this corner",
+            "corner": corner,
+            "ranges": {n: {"low": lo, "centre": c, "high": hi} for n, (lo, c, hi) in RANGES.items()},
+            "sources": {"r": SOURCE_R},
+            "stages": stage_values,
+            "follower": follower,
+            "summer": summer}
+
+
+def corner_from_environment():
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set") from None
+
+
+def measure_here(folder):
+    """Parameters at the corner that signoff names, written to folder/parameters.json."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set") from None
+    parameters = measure(header, netlist, folder, corner_from_environment())
+    path = Path(folder) / "parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measure the model's parameters at signoff's corner")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("model_params: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        path = measure_here(Path(args.folder) / "model")
+    except (OSError, MeasureError, bound.NetlistError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    print(f"# parameters in {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import envelope  # noqa: E402
+
+DPI = 80
+
+
+class PlotError(Exception):
+    pass
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+# MONTE CARLO, BOUND AND MODEL DRAWS
+def read_samples(path, row):
+    """Per-sample values of one row from a values.csv that signoff wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with path.open() as handle:
+        values = [float(r["value"]) for r in csv.DictReader(handle)
+                  if r["row"] == row and "sample" in r["where"]]
+    if len(values) < 10:
+        raise PlotError(f"{path} holds {len(values)} samples of {row}")
+    return np.array(values)
+
+
+def read_figure(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", Path(log).read_text(), re.MULTILINE)
+    if not match:
+        raise PlotError(f"{log} prints no {name}")
+    return float(match.group(1))
+
+
+def histogram(samples_csv, draws_txt, bound_log, output, label):
+    draws = np.loadtxt(draws_txt, ndmin=2)
+    if draws.shape[1] != 3 or draws.shape[0] < 100:
+        raise PlotError(f"{draws_txt} does not hold the model's draws")
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.0), sharey=True)
+    for axis, band, column in ((axes[0], "a", 0), (axes[1], "b", 1)):
+        samples = read_samples(samples_csv, f"irr_mismatch_{band}")
+        bound = read_figure(bound_log, f"irr_{band}_db")
+        bins = np.linspace(min(bound, samples.min(), draws[:, column].min()) - 0.3, 55.0, 40)
+        axis.hist(draws[:, column], bins=bins, density=True, alpha=0.45, color="tab:blue",
+                  label=f"model, {draws.shape[0]} draws")
+        axis.hist(samples, bins=bins, density=True, alpha=0.55, color="tab:orange",
+                  label=f"transistors, {samples.size} samples")
+        axis.axvline(bound, color="black", linewidth=1.2, label=f"worst-case bound {bound:.1f} dB")
+        axis.set_title(f"range {band.upper()}", fontsize=9)
+        axis.set_xlabel("lowest image rejection over the band (dB)")
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("density")
+    figure.suptitle(label, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+# WAKE-UP
+def wake(folder, vdd, release, output, label):
+    run = envelope.read_trace(Path(folder) / "wake_a.txt")
+    reference = envelope.read_trace(Path(folder) / "wake_a_ref.txt")
+    released = envelope.crossing_time(run["time"], run["ready"], 0.5 * vdd)
+    if released is None:
+        raise PlotError("ready never rises in the wake run")
+    plt = pyplot()
+    figure, (signal_axis, level_axis) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    time = run["time"] * 1e6
+    signal_axis.plot(reference["time"] * 1e6, reference["vout"] * 1e3, color="0.75", linewidth=0.6,
+                     label="enabled throughout")
+    signal_axis.plot(time, run["vout"] * 1e3, color="tab:blue", linewidth=0.6, label="woken at 2 us")
+    signal_axis.set_ylabel("differential output (mV)")
+    level_axis.plot(time, run["ready"], color="tab:green", label="ready")
+    level_axis.plot(time, run["outcm"], color="tab:red", label="output common mode")
+    level_axis.plot(time, run["vsum"], color="tab:purple", label="summing nodes")
+    level_axis.set_ylabel("level (V)")
+    level_axis.set_xlabel("time (us)")
+    for axis in (signal_axis, level_axis):
+        axis.axvline(release * 1e6, color="black", linewidth=0.8, linestyle=":")
+        axis.axvline(released * 1e6, color="black", linewidth=0.8, linestyle="--")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6, loc="lower right")
+    signal_axis.annotate("en", (release * 1e6, signal_axis.get_ylim()[1]), fontsize=7, ha="right", va="top")
+    signal_axis.annotate("reset released", (released * 1e6, signal_axis.get_ylim()[1]), fontsize=7,
+                         ha="left", va="top")
+    figure.suptitle(label, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+# NOISE CONTRIBUTORS
+CONTRIBUTOR = re.compile(r"^#\s+(.+?)\s{2,}(\d+\.\d+)\s+(\d+\.\d+)\s*$")
+
+
+def read_contributors(log):
+    """The noise bench's contributor table: {group: (range A, range B)} in nV/rtHz."""
+    table = {}
+    for line in Path(log).read_text().splitlines():
+        match = CONTRIBUTOR.match(line)
+        if match:
+            table[match.group(1).strip()] = (float(match.group(2)), float(match.group(3)))
+    if "total" not in table or len(table) < 5:
+        raise PlotError(f"{log} holds no contributor table")
+    return table
+
+
+def noise(log, output, label):
+    table = read_contributors(log)
+    total = table.pop("total")
+    groups = sorted(table, key=lambda g: table[g][0])
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    rows = np.arange(len(groups))
+    axis.barh(rows + 0.2, [table[g][0] for g in groups], height=0.4, color="tab:blue",
+              label=f"range A, 2 MHz (total {total[0]:.1f})")
+    axis.barh(rows - 0.2, [table[g][1] for g in groups], height=0.4, color="tab:red",
+              label=f"range B, 4 MHz (total {total[1]:.1f})")
+    axis.set_yticks(rows)
+    axis.set_yticklabels(groups, fontsize=7)
+    axis.set_xlabel("noise at the differential I input (nV/rtHz)")
+    axis.grid(True, axis="x", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle(label, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the datasheet's curves from recorded runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("histogram")
+    one.add_argument("samples_csv", type=Path)
+    one.add_argument("draws", type=Path)
+    one.add_argument("bound_log", type=Path)
+    one.add_argument("output", type=Path)
+    one.add_argument("--label", required=True)
+    one = commands.add_parser("wake")
+    one.add_argument("folder", type=Path)
+    one.add_argument("output", type=Path)
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--release", type=float, required=True)
+    one.add_argument("--label", required=True)
+    one = commands.add_parser("noise")
+    one.add_argument("log", type=Path)
+    one.add_argument("output", type=Path)
+    one.add_argument("--label", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "histogram":
+            histogram(args.samples_csv, args.draws, args.bound_log, args.output, args.label)
+        elif args.command == "wake":
+            wake(args.folder, args.vdd, args.release, args.output, args.label)
+        else:
+            noise(args.log, args.output, args.label)
+    except (OSError, ValueError, PlotError, envelope.TraceError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
