@@ -13,7 +13,9 @@ SIGMAS = 3.0
 I_BRANCHES = ("ip", "in")
 
 # A basis vector matters when it moves the image by at least this share of the largest move.
-MATTERS = 0.1
+# At 10 % the search left out the C and switch vectors of stages 1 and 2, which together
+# cost 0.4 dB at typical in range A.
+MATTERS = 0.02
 ANGLES = 360
 
 
