@@ -202,3 +202,96 @@ each device's total beside its parts (thermal, flicker and so on), so only names
 that extend no other vector are counted, and the device totals must add up to
 ngspice's own total within 1e-6. The keep resistors, which carry about 1.6 nV/rtHz
 in range B, now have their own row in the table.
+
+The worst-case bench's patterns left out stage 2
+------------------------------------------------
+
+The model's basis search (every resistor, capacitor and switch of every branch and
+each follower, one at a time at 3 sigma, then the signs that line their image
+contributions up) found at typical that moving stage 2 opposite to stage 1 costs
+about 0.4 dB more than the bench's four patterns of stage 1 and the followers (model
+50.05 dB against 50.45 dB in range A; the circuit with the extracted core gave
+50.08 dB with that pattern). At slow it also moved stage 3's I resistors, 0.38 dB
+worse again in the model and 0.55 dB on the circuit (48.71 against 49.26 dB). Runs:
+``signoff sim signoff/ormira.toml bound --corner tt`` and ``--corner slow`` on the
+working copy before the follower fix below; not kept.
+
+Fix: the bench now runs eight patterns (stage 1, stage 2 relative to it and the
+followers relative to it, both signs each) and, at each corner, the pattern that the
+model's search finds with parameters measured in the bench's own folder. Its figure
+is the lowest of the nine. A first search that kept only the vectors moving the image
+by 10 % of the largest move dropped the capacitor and switch vectors of stages 1 and
+2, and read 0.24 dB milder than the eight patterns in the model at typical. The
+threshold is now 2 %.
+
+The worst-case bench left out the follower's length mismatch
+-------------------------------------------------------------
+
+The kit draws every MOS's length with 2 nm and its width with 4 nm of one sigma,
+whatever its size, beside the area-scaled threshold and beta terms that the bench's
+formula held. At the follower's 0.13 um that is 1.5 % of the length, drawn once for
+all eight fingers. The kit's own mismatch models give a follower output resistance
+spread of 1.39 ohm a sigma, 1.36 ohm from the follower transistor alone and 0.68 ohm
+from its current source alone (``make spread``, doc/runs/kit_spread.txt, 60 followers
+a case). The bench's threshold and beta moves gave about 0.9 ohm a sigma, nearly all
+from the current source, and the model's 1000 draws spread by 0.21 dB against 0.35 dB
+for the 200 Monte Carlo samples of the transistors.
+
+Fix: the follower deviation also moves each NMOS's length by 3 sigma (6 nm). The
+follower transistor gets longer for more gm, because at a fixed current that lowers
+its output resistance (6 nm longer gave 3.2 ohm less at typical, scratch deck not
+kept), and the current source gets shorter, for more current. The model takes the
+follower transistor and its current source as two parts of each follower. The bench's
+3 sigma now moves the output resistance from 388.09 ohm to 384.50 and 392.89 ohm
+(transistor) and 385.41 and 390.80 ohm (current source), about 1.4 and 0.9 ohm a
+sigma (``make model``, doc/runs/model_tt.txt). The bound fell from 50.45 and 50.16 dB
+to about 47.7 and 47.4 dB at typical, and the model's draws now spread like the
+transistors' samples (see the datasheet). The range switches are left as they were,
+because their Ron formula (1.22 % a sigma) already covers the kit's 1.08 %, length
+draw included.
+
+The summing nodes are no virtual ground for the model
+-----------------------------------------------------
+
+The first model loaded each filter output with the admittance that one summer input
+shows with the other three held still. Driving the inputs one at a time shows that
+each input's current depends on the others by about 24 % of its own term at 2 MHz,
+because the OTA's loop gain is only about 10 there. The model now takes the summer's
+inputs as a four-port (four by four admittances and four output weights at each range
+centre, tools/model_params.py), and the model and the extracted core then agree within
+0.1 dB at the range centres under the worst-case pattern.
+
+The off switch read a negative capacitance at fast
+--------------------------------------------------
+
+At the fast corner the through admittance of an off range switch (gate low, both ends
+at the filter's level, bulk at ground) came out as -1e-26 F, a numerical zero, and
+the parameter reader refused the file, so the agreement bench stopped. The through
+capacitance is now floored at zero. The switch's capacitance to its gate and bulk,
+a few fF at each end beside pF capacitors, is left out of the model.
+
+A summer input capacitor slip is not caught
+-------------------------------------------
+
+The first planted fault for the model, tests/faults/summer_cin_slip.patch, gives the
+negative-side Q input capacitor the feedback capacitor's size (0.5 pF). No row caught
+it: the irr bench read 54.41 and 54.34 dB at typical with the fault in (``signoff run
+signoff/ormira.toml --only faults``, fault copy, not kept), because the filter has
+already rejected the image at its four outputs and the summer only adds them. By the
+sequence sums the wanted gain falls by about 1.1 dB (hand calculation), well inside
+function_gain's -3 dB. The patch stays in tests/faults as a listed miss and no
+[[fault]] entry runs it. The second circuit fault is now a slip in the summer's Rdc
+(tests/faults/summer_rdc_slip.patch, 200 kohm in place of 2 Mohm on one side), which
+raises noise_a to 44.7 nV/rtHz at typical and the model's noise at 2 MHz from 30.6 to
+42.6 nV/rtHz (noise and agreement benches at typical with the patch applied to the
+working copy, not kept), and fails noise_a.
+
+The model's noise reads 4 to 6 % low
+------------------------------------
+
+The model counts the filter's resistors and switches, the keep resistors, the 1 kohm
+sources, the followers and the summer's input-referred noise. It leaves out the output
+load and the bias and common-mode circuits, which the noise bench puts at about
+3.8 nV/rtHz in all, so the model reads 4.1 % (range A) and 5.5 % (range B) under the
+noise bench at typical (``make model``, doc/runs/model_tt.txt), inside the 10 % of the
+project's rows model_noise_a and model_noise_b.

@@ -32,8 +32,10 @@ def read_samples(path, row):
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     with path.open() as handle:
-        values = [float(r["value"]) for r in csv.DictReader(handle)
-                  if r["row"] == row and "sample" in r["where"]]
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise PlotError(f"{path} is not a values.csv of signoff")
+    values = [float(r["value"]) for r in rows if r["row"] == row and "sample" in r["where"]]
     if len(values) < 10:
         raise PlotError(f"{path} holds {len(values)} samples of {row}")
     return np.array(values)
@@ -55,7 +57,7 @@ def histogram(samples_csv, draws_txt, bound_log, output, label):
     for axis, band, column in ((axes[0], "a", 0), (axes[1], "b", 1)):
         samples = read_samples(samples_csv, f"irr_mismatch_{band}")
         bound = read_figure(bound_log, f"irr_{band}_db")
-        bins = np.linspace(min(bound, samples.min(), draws[:, column].min()) - 0.3, 55.0, 40)
+        bins = np.arange(np.floor(min(bound, samples.min(), draws[:, column].min())) - 0.2, 55.0, 0.1)
         axis.hist(draws[:, column], bins=bins, density=True, alpha=0.45, color="tab:blue",
                   label=f"model, {draws.shape[0]} draws")
         axis.hist(samples, bins=bins, density=True, alpha=0.55, color="tab:orange",
