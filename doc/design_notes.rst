@@ -244,9 +244,11 @@ kept), and the current source gets shorter, for more current. The model takes th
 follower transistor and its current source as two parts of each follower. The bench's
 3 sigma now moves the output resistance from 388.09 ohm to 384.50 and 392.89 ohm
 (transistor) and 385.41 and 390.80 ohm (current source), about 1.4 and 0.9 ohm a
-sigma (``make model``, doc/runs/model_tt.txt). The bound fell from 50.45 and 50.16 dB
-to about 47.7 and 47.4 dB at typical, and the model's draws now spread like the
-transistors' samples (see the datasheet). The range switches are left as they were,
+sigma (``make model``, doc/runs/model_tt.txt). With this and the searched pattern the
+bound fell from 50.45 and 50.16 dB to 47.51 and 47.33 dB at typical (same record), and
+the model's 1000 draws now spread by 0.34 and 0.35 dB a sigma against 0.35 and 0.36 dB
+for the transistors' 200 samples (doc/runs/model_draws_tt.txt and
+doc/runs/monte_carlo_200_extracted_samples.csv). The range switches are left as they were,
 because their Ron formula (1.22 % a sigma) already covers the kit's 1.08 %, length
 draw included.
 
@@ -292,6 +294,6 @@ The model's noise reads 4 to 6 % low
 The model counts the filter's resistors and switches, the keep resistors, the 1 kohm
 sources, the followers and the summer's input-referred noise. It leaves out the output
 load and the bias and common-mode circuits, which the noise bench puts at about
-3.8 nV/rtHz in all, so the model reads 4.1 % (range A) and 5.5 % (range B) under the
+3.7 nV/rtHz in all, so the model reads 4.1 % (range A) and 5.5 % (range B) under the
 noise bench at typical (``make model``, doc/runs/model_tt.txt), inside the 10 % of the
 project's rows model_noise_a and model_noise_b.

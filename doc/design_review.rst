@@ -71,15 +71,17 @@ Findings
      - Rows irr_bound_a and irr_bound_b and the goals
        bound_below_mismatch_a_db and _b. A pytest case checks that the
        follower change of the bound bench moves the drain current by the
-       intended amount. Run: bound 50.4 dB and 50.3 dB, 2.4 dB and 2.6 dB below the worst of 30 samples, in the whole sign-off run on the design of commit 5120a88.
+       intended amount. The kit's length mismatch, which the first follower
+       deviation left out, is finding M2 below. Run: bound 47.51 dB and 47.33 dB, 5.0 dB and 5.3 dB below the worst of 30 samples, in ``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c, after the fixes of M1 and M2.
    * - R6
      - In power-down the inputs stay at 0.75 V and the followers leak the
        network up, so the summer wakes with its pair cut off.
      - moderate
      - Follower drains open in power-down, reset switches closed, outputs held
        low, input common mode at Vocm.
-     - wake_a and wake_b at slow. The crossing run at slow and cold with 0.80 V
-       input common mode has not been made yet (listed as pending).
+     - wake_a and wake_b at slow, and the crossing slow_vcm080 (slow and cold with
+       0.80 V input common mode) in ``make crossings`` (doc/runs/crossings.txt,
+       design of commit a81ef8e), where no row was missed.
        Run: wake_a 2.0 us and wake_b 1.5 us at worst, OTA input common mode at release within 15.1 mV of 3/8 vdd, in the whole sign-off run on the design of commit 5120a88.
    * - R7
      - A hard pull-down on the idle switch node in range B costs 4 to 8 dB of
@@ -98,8 +100,10 @@ Findings
      - minor
      - Zeros at 1.37, 1.93 and 2.75 MHz, capacitors as unit arrays, the bound
        bench scales each unit by its branch's 3-sigma.
-     - irr_a and irr_b at every corner. The crossing runs and the extracted
-       bound wait for the drawn core (pending).
+     - irr_a and irr_b at every corner, the crossing runs and the extracted
+       bound. Run: irr 51.4 dB at worst over the 17 crossings (``make crossings``,
+       doc/runs/crossings.txt, design of commit a81ef8e), and the bound on the
+       extracted core in the release run (irr_bound 47.51 and 47.33 dB at typical with the extracted core).
    * - R10
      - Power-down leakage at the fast corner could not be bounded by hand.
      - minor
@@ -111,7 +115,13 @@ Findings
        resistance left in.
      - minor
      - The test drives one stage from ideal sources into an open circuit.
-     - The model's unit test. The model is not built yet (pending).
+     - The model's unit tests (tests/test_model.py): one stage from ideal sources
+       into an open circuit peaks at b_max = 1/sqrt(1 - x^2) and within 0.2 dB of
+       4/x^2 at x = 1 %, and follows the reference's closed forms within 1e-6 dB at
+       eight values of b. Four planted model bugs (a swapped sign, doubled
+       capacitors, swapped I and Q outputs, the wanted sequence driven as the
+       image) each fail them (tests/test_model_mutants.py). Run: every pytest
+       case in the CI run.
    * - R12
      - Resistive summing cannot meet 40 nV/rtHz referred to the differential I
        input.
@@ -158,9 +168,12 @@ Findings
      - Follower deviations of the natural sign cancel part of the stage 1
        deviation, so the bound reads up to 11 dB optimistic.
      - serious
-     - The bound bench runs all four sign patterns of the stage 1 and follower
-       deviations in each range and reports the lowest.
-     - pytest case test_four_patterns_cover_both_relative_signs. Run: at typical the four patterns lie within 0.8 dB of each other (range A 50.44 to 51.06 dB, range B 50.26 to 50.87 dB, bound bench log of that run), so the followers sit well below stage 1 in this design, and the lowest pattern is reported. The model comparison will use the same lowest pattern when the model is built.
+     - The bound bench runs all the sign patterns of the stage 1 and follower
+       deviations in each range and reports the lowest (four at first, nine now).
+     - pytest case test_eight_patterns_cover_every_relative_sign. The bench now
+       runs eight patterns (stage 2 added, finding M1) and the model's searched
+       pattern, and the agreement bench compares model and circuit with the
+       lowest of those nine. Run: in ``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c the model's searched pattern is the lowest of the nine at every corner, and the agreement bench uses it.
 
 Review of the first circuit
 ---------------------------
@@ -227,3 +240,61 @@ each are below.
      - minor
      - It now cites the wake run.
      - None.
+
+Findings while building the model
+---------------------------------
+
+The model's basis search, a check of the kit's own mismatch models against the
+bench's sigma formulas and the planted faults of the model brought the findings
+below. Their causes and fixes are also in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - M1
+     - The worst-case bench's four patterns left out stage 2. Moving it opposite
+       to stage 1 costs 0.4 dB more at typical, and at slow the search also moves
+       stage 3 (0.55 dB on the circuit).
+     - moderate
+     - Eight patterns with stage 2, and the model's searched pattern at each
+       corner, measured in the bench's own folder. The bench reports the lowest.
+     - Rows irr_bound_a and irr_bound_b, pytest cases
+       test_pattern_moves_stage_two_relative_to_stage_one and
+       test_searched_signs_move_single_parts. Run: at typical the eight patterns give 47.66 to 52.87 dB (range A) and the searched pattern 47.51 dB, the lowest, and likewise in range B and at slow and fast (``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c, bound and agreement bench logs; ``make model``, doc/runs/model_tt.txt to model_fast.txt).
+   * - M2
+     - The bench's follower deviation left out the kit's length mismatch (2 nm a
+       sigma, 1.5 % of 0.13 um), the largest part of the follower's output
+       resistance spread (1.36 of 1.39 ohm a sigma in the kit's models). The model's
+       draws spread by 0.21 dB against 0.35 dB for the transistors.
+     - serious
+     - The follower deviation moves each NMOS's length by 3 sigma as well, and
+       the model takes the follower transistor and its current source as two
+       parts.
+     - pytest cases test_follower_deviation_sign_and_size,
+       test_current_source_shortens_for_more_gm and
+       test_follower_copy_moves_the_lengths. Runs: ``make spread``
+       (doc/runs/kit_spread.txt) and ``make model`` (doc/runs/model_tt.txt): the
+       bench's 3 sigma moves Rout by 3.6 to 4.8 ohm (transistor) and 2.7 ohm
+       (current source), and the model's draws spread by 0.34 and 0.35 dB against
+       0.35 and 0.36 dB for the 200 Monte Carlo samples.
+   * - M3
+     - A planted slip of one summer input capacitor (0.5 pF in place of 1 pF)
+       passes every row: the filter has rejected the image before the summer,
+       and the gain falls by only about 1.1 dB.
+     - minor
+     - None in the design. The case stays in tests/faults/summer_cin_slip.patch
+       as a listed miss, and the second circuit fault is the Rdc slip.
+     - Listed miss, not run by CI. Run: irr 54.41 and 54.34 dB at typical with the
+       patch (the faults check of the working copy, not kept).
+   * - M4
+     - The summer's summing nodes are no virtual ground at 2 MHz: each input's
+       current depends on the others by about 24 % of its own term.
+     - moderate
+     - The model takes the summer's inputs as a measured four-port.
+     - Rows agree_a and agree_b at every corner. Run: the model and the circuit agree within 0.107 dB at worst (fast, 2 MHz) in ``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c.

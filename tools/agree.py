@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -57,10 +56,7 @@ def noise_run(header, netlist, work):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, work, vdd = bound.signoff_environment()
     except KeyError as missing:
         print(f"agree: {missing} is not set", file=sys.stderr)
         return 2

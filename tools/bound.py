@@ -607,12 +607,15 @@ def run_patterns(header, cells_text, top_text, model_dir, vdd, work, searched):
     return sweeps
 
 
+def signoff_environment():
+    """Header, netlist, run folder and supply that signoff hands a command bench."""
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, work, vdd = signoff_environment()
     except KeyError as missing:
         print(f"bound: {missing} is not set", file=sys.stderr)
         return 2
