@@ -35,7 +35,6 @@ class MultiPort:
         self.conductance = np.asarray(conductance, dtype=float)
         self.capacitance = np.asarray(capacitance, dtype=float)
         self.noisy = False
-        self.value = np.ones(1)
 
 
 class Network:
@@ -51,7 +50,7 @@ class Network:
                     nets.append(net)
         self.nets = nets
         self.index = {net: n for n, net in enumerate(nets)}
-        self.draws = max(e.value.shape[0] for e in self.elements)
+        self.draws = max(e.value.shape[0] for e in self.elements if isinstance(e, Element))
 
     def matrices(self, omega):
         """Y between free nets and Y from held nets to free nets, (draws, frequencies, ...)."""

@@ -236,7 +236,6 @@ def measure(header, netlist, folder, corner):
     stage_values = []
     for stage in stages:
         values = {}
-        names = {branch.node: name for name, branch in stage.items()}
         inputs = {branch.source: name for name, branch in stage.items()}
         for name, branch in stage.items():
             if len(branch.resistors) != 1:
@@ -247,7 +246,7 @@ def measure(header, netlist, folder, corner):
             switches = [measured[size_key(s)] for s in branch.switches]
             keep = [measured[size_key(k)]["r"] for k in branch.keep]
             values[name] = {
-                "to": inputs.get(branch.to, names.get(branch.to)),
+                "to": inputs.get(branch.to),
                 "r": resistor["r"],
                 "r_bulk_c": resistor["bulk"],
                 "r_sigma": bound.rppd_sigma(branch.resistors),
