@@ -3,8 +3,8 @@ and each follower's transistor and current source by a share of the worst-case b
 import numpy as np
 
 from .parameters import BRANCHES, RANGES
-from .ppf import Deviations, band
-from .search import SIGMAS, band_irr
+from .ppf import Deviations, band, irr_db
+from .search import SIGMAS
 
 LIMIT_DB = 40.0
 
@@ -26,7 +26,7 @@ def draw(params, count, seed):
 
 def band_minimum(params, deviations):
     """{range: lowest IRR over the band of each draw}."""
-    return {name: band_irr(params, name, deviations, band(params, name))[0].min(axis=1) for name in RANGES}
+    return {name: irr_db(params, name, band(params, name), deviations).min(axis=1) for name in RANGES}
 
 
 def yield_share(minimum, limit=LIMIT_DB):

@@ -138,12 +138,17 @@ def outputs(params, range_name, frequencies, deviations, sequence):
     return np.concatenate(pieces)
 
 
-def irr_db(params, range_name, frequencies, deviations=None):
-    """Image rejection (draws, frequencies) in dB."""
+def irr_and_image(params, range_name, frequencies, deviations=None):
+    """Image rejection in dB and the image output, each (draws, frequencies)."""
     deviations = deviations or Deviations()
     wanted = outputs(params, range_name, frequencies, deviations, WANTED)
     image = outputs(params, range_name, frequencies, deviations, IMAGE)
-    return 20 * np.log10(np.abs(wanted) / np.abs(image))
+    return 20 * np.log10(np.abs(wanted) / np.abs(image)), image
+
+
+def irr_db(params, range_name, frequencies, deviations=None):
+    """Image rejection (draws, frequencies) in dB."""
+    return irr_and_image(params, range_name, frequencies, deviations)[0]
 
 
 def gain_db(params, range_name, frequencies, deviations=None):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .parameters import BRANCHES, FOLLOWER_PARTS, STAGES
-from .ppf import IMAGE, WANTED, Deviations, band, outputs
+from .ppf import Deviations, band, irr_and_image, irr_db
 
 SIGMAS = 3.0
 I_BRANCHES = ("ip", "in")
@@ -84,20 +84,12 @@ def bench_pattern(pattern, vectors):
     return signs
 
 
-def band_irr(params, range_name, deviations, frequencies):
-    wanted = outputs(params, range_name, frequencies, deviations, WANTED)
-    image = outputs(params, range_name, frequencies, deviations, IMAGE)
-    irr = 20 * np.log10(np.abs(wanted) / np.abs(image))
-    return irr, image
-
-
 def bench_patterns(params, range_name, frequencies=None):
     """IRR (pattern, frequency) of the bench's patterns, in the order of bench_patterns_signs."""
     vectors = element_space()
     frequencies = band(params, range_name) if frequencies is None else np.asarray(frequencies)
     rows = np.array([bench_pattern(pattern, vectors) for pattern in bench_patterns_signs()])
-    irr, _ = band_irr(params, range_name, pattern_deviations(params, range_name, rows, vectors), frequencies)
-    return irr
+    return irr_db(params, range_name, frequencies, pattern_deviations(params, range_name, rows, vectors))
 
 
 @dataclass
@@ -113,12 +105,12 @@ def basis_search(params, range_name):
     """Each basis vector alone at 3 sigma, then the worst sign pattern of those that matter."""
     vectors = element_space()
     frequencies = band(params, range_name)
-    nominal, image_nominal = band_irr(params, range_name, Deviations(), frequencies)
+    nominal, image_nominal = irr_and_image(params, range_name, frequencies, Deviations())
     nominal_db = float(nominal.min())
 
     identity = np.eye(len(vectors))
-    single, image_single = band_irr(params, range_name,
-                                    pattern_deviations(params, range_name, identity, vectors), frequencies)
+    singles = pattern_deviations(params, range_name, identity, vectors)
+    single, image_single = irr_and_image(params, range_name, frequencies, singles)
     losses = sorted(((nominal_db - float(single[n].min()), vectors[n]) for n in range(len(vectors))),
                     key=lambda item: -item[0])
 
@@ -132,7 +124,8 @@ def basis_search(params, range_name):
             projection = np.real(moves[:, point] * np.exp(-1j * angle))
             candidates.add(tuple(np.where(matters, np.sign(projection), 0).astype(int)))
     rows = np.array(sorted(candidates), dtype=float)
-    irr, _ = band_irr(params, range_name, pattern_deviations(params, range_name, rows, vectors), frequencies)
+    deviations = pattern_deviations(params, range_name, rows, vectors)
+    irr, _ = irr_and_image(params, range_name, frequencies, deviations)
     worst = int(np.argmin(irr.min(axis=1)))
     return SearchResult(nominal_db, losses, rows[worst], float(irr[worst].min()), vectors)
 
