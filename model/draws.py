@@ -1,10 +1,9 @@
-"""Mismatch draws about one corner: each resistor, capacitor unit and switch its own draw,
-and each follower's transistor and current source by a share of the worst-case bench's 3 sigma."""
+"""Mismatch draws about one corner: each resistor, capacitor unit and switch its own draw, and
+each follower part's threshold, beta and length their own."""
 import numpy as np
 
 from .parameters import BRANCHES, RANGES
 from .ppf import Deviations, band, irr_db
-from .search import SIGMAS
 
 LIMIT_DB = 40.0
 
@@ -20,7 +19,7 @@ def draw(params, count, seed):
             deviations.ron[:, stage, column] = generator.standard_normal(count) * values.ron_sigma
             units = np.array(values.c_unit_sigma)
             deviations.c_units[(stage, name)] = generator.standard_normal((count, units.size)) * units
-    deviations.follower[:] = generator.standard_normal(deviations.follower.shape) / SIGMAS
+    deviations.follower[:] = generator.standard_normal(deviations.follower.shape)
     return deviations
 
 

@@ -3,9 +3,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-FORMAT = "ormira model parameters 1"
+FORMAT = "ormira model parameters 2"
 BRANCHES = ("ip", "qp", "in", "qn")
 FOLLOWER_PARTS = ("device", "source")
+FOLLOWER_PARAMETERS = ("vt", "beta", "l")
 RANGES = ("a", "b")
 STAGES = 3
 
@@ -26,6 +27,8 @@ class BranchValues:
     c_sigma: dict            # relative one-sigma of the branch capacitance in use, per range
     ron: float               # range switch on, ohm
     ron_sigma: float         # relative one-sigma of ron
+    ron_per_vt: float        # relative change of ron per volt of threshold, measured
+    ron_per_beta: float      # relative change of ron per unit of relative beta, measured
     off_g: float             # range switch off, S
     off_c: float             # range switch off, F
     r_keep: float            # rhigh across the switch, ohm
@@ -33,7 +36,7 @@ class BranchValues:
 
 @dataclass
 class FollowerMove:
-    rout_up: float           # output resistance with the part at the bench's +3 sigma (more gm), ohm
+    rout_up: float           # output resistance with one parameter of one part at +3 sigma, ohm
     gain_up: float
     rout_down: float         # at -3 sigma
     gain_down: float
@@ -45,7 +48,7 @@ class FollowerValues:
     rout: float              # output resistance, ohm
     gain: float              # input to open output
     noise: float             # open-output noise, V/rtHz
-    parts: dict              # 'device' (the follower transistor) and 'source' -> FollowerMove
+    parts: dict              # 'device' (the follower transistor) and 'source' -> parameter -> FollowerMove
 
 
 @dataclass
@@ -95,6 +98,8 @@ def read_branch(data, where):
     fields = {}
     for key in ("r", "r_sigma", "ron", "ron_sigma", "r_keep"):
         fields[key] = positive(section(data, key, where), f"{where}.{key}")
+    for key in ("ron_per_vt", "ron_per_beta"):
+        fields[key] = finite(section(data, key, where), f"{where}.{key}")
     for key in ("r_bulk_c", "off_g", "off_c"):
         fields[key] = finite(section(data, key, where), f"{where}.{key}")
         if fields[key] < 0:
@@ -146,10 +151,13 @@ def from_dict(data):
                   for k in ("level", "rout", "gain", "noise")}
         parts = {}
         for part in FOLLOWER_PARTS:
-            move = section(section(block, "parts", f"follower.{name}"), part, f"follower.{name}.parts")
-            parts[part] = FollowerMove(**{k: positive(section(move, k, f"follower.{name}.{part}"),
-                                                      f"follower.{name}.{part}.{k}")
-                                          for k in FollowerMove.__dataclass_fields__})
+            moves = section(section(block, "parts", f"follower.{name}"), part, f"follower.{name}.parts")
+            parts[part] = {}
+            for parameter in FOLLOWER_PARAMETERS:
+                where = f"follower.{name}.{part}.{parameter}"
+                move = section(moves, parameter, f"follower.{name}.{part}")
+                parts[part][parameter] = FollowerMove(**{k: positive(section(move, k, where), f"{where}.{k}")
+                                                         for k in FollowerMove.__dataclass_fields__})
         follower[name] = FollowerValues(parts=parts, **values)
 
     summer = {}

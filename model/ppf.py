@@ -3,11 +3,12 @@ import math
 import numpy as np
 
 from .network import GROUND, Element, MultiPort, Network
-from .parameters import BRANCHES, FOLLOWER_PARTS, STAGES
+from .parameters import BRANCHES, FOLLOWER_PARAMETERS, FOLLOWER_PARTS, STAGES
 
 BOLTZMANN = 1.380649e-23
 BAND_POINTS = 33
 CHUNK = 50          # draws solved at once, to bound the memory
+MOVE_SIGMAS = 3.0   # the followers' parameters are measured at +3 and -3 sigma
 
 # Wanted sequence: I = cos, Q = sin (Q lagging); the image has Q leading.
 WANTED = {"ip": 1, "qp": -1j, "in": -1, "qn": 1j}
@@ -15,14 +16,15 @@ IMAGE = {"ip": 1, "qp": 1j, "in": -1, "qn": -1j}
 
 
 class Deviations:
-    """Relative deviations of a batch of draws; each follower's parts in units of the bench's 3 sigma."""
+    """Relative deviations of a batch of draws; each follower part's threshold, beta and length
+    in sigmas."""
 
     def __init__(self, draws=1):
         self.draws = draws
         self.r = np.zeros((draws, STAGES, len(BRANCHES)))
         self.c = np.zeros((draws, STAGES, len(BRANCHES)))
         self.ron = np.zeros((draws, STAGES, len(BRANCHES)))
-        self.follower = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS)))
+        self.follower = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS), len(FOLLOWER_PARAMETERS)))
         self.c_units = {}    # (stage, branch) -> (draws, units), fixed units first
 
     def part(self, start, stop):
@@ -35,15 +37,19 @@ class Deviations:
 
 
 def follower_values(follower, z):
-    """Output resistance and gain (draws, branch) of followers whose parts move by z (draws, branch,
-    part) times the bench's 3 sigma; the parts' moves add."""
+    """Output resistance and gain (draws, branch) of followers whose parts' parameters move by
+    z sigmas (draws, branch, part, parameter); each move is taken on a straight line to its
+    measured 3 sigma point on its own side, and the moves add."""
     rout = np.full(z.shape[:2], follower.rout)
     gain = np.full(z.shape[:2], follower.gain)
     for index, part in enumerate(FOLLOWER_PARTS):
-        move, step = follower.parts[part], z[..., index]
-        up = step >= 0
-        rout = rout + np.where(up, step * (move.rout_up - follower.rout), -step * (move.rout_down - follower.rout))
-        gain = gain + np.where(up, step * (move.gain_up - follower.gain), -step * (move.gain_down - follower.gain))
+        for column, parameter in enumerate(FOLLOWER_PARAMETERS):
+            move, step = follower.parts[part][parameter], z[..., index, column] / MOVE_SIGMAS
+            up = step >= 0
+            rout = rout + np.where(up, step * (move.rout_up - follower.rout),
+                                   -step * (move.rout_down - follower.rout))
+            gain = gain + np.where(up, step * (move.gain_up - follower.gain),
+                                   -step * (move.gain_down - follower.gain))
     return rout, gain
 
 
@@ -65,38 +71,38 @@ def branch_capacitors(values, deviation, units):
     return fixed, switched
 
 
+def branch_elements(tag, source, node, middle, target, values, range_name, r, fixed, switched, ron):
+    """One branch: the resistor from its input to its node, the fixed half of its capacitor to the
+    next branch's input, and the switched half through the range switch, on or off."""
+    elements = [Element(f"{tag} r", source, node, "r", r, noisy=True)]
+    if values.r_bulk_c > 0:
+        elements.append(Element(f"{tag} r bulk in", source, GROUND, "c", values.r_bulk_c / 2))
+        elements.append(Element(f"{tag} r bulk out", node, GROUND, "c", values.r_bulk_c / 2))
+    elements.append(Element(f"{tag} c fixed", node, target, "c", fixed))
+    elements.append(Element(f"{tag} c switched", middle, target, "c", switched))
+    if range_name == "a":
+        elements.append(Element(f"{tag} switch", middle, node, "r", ron, noisy=True))
+    else:
+        if values.off_g > 0:
+            elements.append(Element(f"{tag} switch off g", middle, node, "y", values.off_g))
+        elements.append(Element(f"{tag} switch off c", middle, node, "c", values.off_c))
+    elements.append(Element(f"{tag} keep", middle, node, "r", values.r_keep, noisy=True))
+    return elements
+
+
 def filter_elements(params, range_name, deviations):
-    """The three stages: each branch a resistor to its node, the fixed half of its capacitor
-    to the next branch's input, and the switched half through the range switch."""
+    """The three stages, branch by branch."""
     elements = []
     for stage, branches in enumerate(params.stages):
         for column, name in enumerate(BRANCHES):
             values = branches[name]
-            source = stage_input(stage, name)
-            node = f"s{stage + 1}_{name}"
-            middle = f"m{stage + 1}_{name}"
-            target = stage_input(stage, values.to)
-            tag = f"stage {stage + 1} {name}"
-
-            r = values.r * (1 + deviations.r[:, stage, column])
-            elements.append(Element(f"{tag} r", source, node, "r", r, noisy=True))
-            if values.r_bulk_c > 0:
-                elements.append(Element(f"{tag} r bulk in", source, GROUND, "c", values.r_bulk_c / 2))
-                elements.append(Element(f"{tag} r bulk out", node, GROUND, "c", values.r_bulk_c / 2))
-
             fixed, switched = branch_capacitors(values, deviations.c[:, stage, column],
                                                 deviations.c_units.get((stage, name)))
-            elements.append(Element(f"{tag} c fixed", node, target, "c", fixed))
-            elements.append(Element(f"{tag} c switched", middle, target, "c", switched))
-
-            if range_name == "a":
-                ron = values.ron * (1 + deviations.ron[:, stage, column])
-                elements.append(Element(f"{tag} switch", middle, node, "r", ron, noisy=True))
-            else:
-                if values.off_g > 0:
-                    elements.append(Element(f"{tag} switch off g", middle, node, "y", values.off_g))
-                elements.append(Element(f"{tag} switch off c", middle, node, "c", values.off_c))
-            elements.append(Element(f"{tag} keep", middle, node, "r", values.r_keep, noisy=True))
+            elements += branch_elements(
+                f"stage {stage + 1} {name}", stage_input(stage, name), f"s{stage + 1}_{name}",
+                f"m{stage + 1}_{name}", stage_input(stage, values.to), values, range_name,
+                values.r * (1 + deviations.r[:, stage, column]), fixed, switched,
+                values.ron * (1 + deviations.ron[:, stage, column]))
     return elements
 
 

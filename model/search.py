@@ -1,16 +1,20 @@
-"""Worst-case patterns: the bench's four, and the basis search of the reference's section
+"""Worst-case patterns: the specification's four, and the basis search of the reference's section
 "Worst mismatch combination" (Martinez Perez et al., "Estimation of the mismatch degradation
-of image rejection in passive polyphase filters")."""
+of image rejection in passive polyphase filters"). Every vector is counted in sigmas of its
+own part: a filter part's R, C or switch, or one parameter (threshold, beta, length) of a
+follower's transistor or current source."""
 import itertools
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from .parameters import BRANCHES, FOLLOWER_PARTS, STAGES
-from .ppf import Deviations, band, irr_and_image, irr_db
+from .parameters import BRANCHES, FOLLOWER_PARAMETERS, FOLLOWER_PARTS, STAGES
+from .ppf import MOVE_SIGMAS, Deviations, band, irr_and_image, irr_db
 
 SIGMAS = 3.0
 I_BRANCHES = ("ip", "in")
+KIND_LABELS = {"r": "R", "c": "C", "ron": "switch"}
 
 # A basis vector matters when it moves the image by at least this share of the largest move.
 # At 10 % the search left out the C and switch vectors of stages 1 and 2, which together
@@ -22,83 +26,112 @@ ANGLES = 360
 @dataclass
 class Vector:
     name: str
-    kind: str        # r, c, ron or follower
-    stage: int       # 0-based; None for a follower
+    kind: str          # r, c, ron or follower
+    stage: int         # 0-based; None for a follower
     branch: str
-    part: str = ""   # a follower's device or current source
+    part: str = ""     # a follower's device or current source
+    parameter: str = ""  # a follower part's vt, beta or l
 
 
 def element_space():
     vectors = []
     for stage in range(STAGES):
         for branch in BRANCHES:
-            for kind in ("r", "c", "ron"):
-                label = {"r": "R", "c": "C", "ron": "switch"}[kind]
+            for kind, label in KIND_LABELS.items():
                 vectors.append(Vector(f"stage {stage + 1} {branch} {label}", kind, stage, branch))
     for branch in BRANCHES:
         for part in FOLLOWER_PARTS:
-            vectors.append(Vector(f"follower {branch} {part}", "follower", None, branch, part))
+            for parameter in FOLLOWER_PARAMETERS:
+                vectors.append(Vector(f"follower {branch} {part} {parameter}", "follower", None, branch,
+                                      part, parameter))
     return vectors
 
 
-def three_sigma(params, range_name, vector):
-    """The vector's deviation at the kit's 3 sigma; a follower moves by the bench's 3 sigma."""
+def sigma(params, range_name, vector):
+    """Relative one sigma of a filter part in this range; a follower parameter is counted in sigmas."""
     if vector.kind == "follower":
         return 1.0
     values = params.stages[vector.stage][vector.branch]
-    sigma = {"r": values.r_sigma, "c": values.c_sigma[range_name], "ron": values.ron_sigma}[vector.kind]
-    return SIGMAS * sigma
+    return {"r": values.r_sigma, "c": values.c_sigma[range_name], "ron": values.ron_sigma}[vector.kind]
 
 
-def pattern_deviations(params, range_name, patterns, vectors):
-    """Deviations for each row of signs (patterns: rows of -1, 0, +1 over the vectors)."""
-    patterns = np.atleast_2d(patterns)
-    deviations = Deviations(patterns.shape[0])
+def pattern_deviations(params, range_name, rows, vectors):
+    """Deviations for each row of sigmas over the vectors (rows: draws by vectors)."""
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    deviations = Deviations(rows.shape[0])
     for column, vector in enumerate(vectors):
-        step = patterns[:, column] * three_sigma(params, range_name, vector)
+        step = rows[:, column] * sigma(params, range_name, vector)
         branch = BRANCHES.index(vector.branch)
         if vector.kind == "follower":
-            deviations.follower[:, branch, FOLLOWER_PARTS.index(vector.part)] += step
+            deviations.follower[:, branch, FOLLOWER_PARTS.index(vector.part),
+                                FOLLOWER_PARAMETERS.index(vector.parameter)] += step
         else:
             getattr(deviations, vector.kind)[:, vector.stage, branch] += step
     return deviations
 
 
-def bench_patterns_signs():
-    """The worst-case bench's patterns: (stage 1, stage 2, followers), the last two relative to stage 1."""
-    return list(itertools.product((+1, -1), repeat=3))
+# THE SPECIFICATION'S PATTERN
+def follower_gm_direction(params, range_name):
+    """{(part, parameter): share} of one follower's parameters that lowers its output
+    resistance fastest, as a unit vector in sigmas. Moved by 3 along it, the follower's Rout
+    drops by 3 sigma of its own spread."""
+    follower = params.follower[range_name]
+    slopes = {(part, parameter): (follower.parts[part][parameter].rout_up
+                                  - follower.parts[part][parameter].rout_down) / (2 * MOVE_SIGMAS)
+              for part in FOLLOWER_PARTS for parameter in FOLLOWER_PARAMETERS}
+    spread = math.sqrt(sum(s ** 2 for s in slopes.values()))
+    if not spread > 0:
+        raise ValueError("the follower's output resistance moves with none of its parameters")
+    return {key: -slope / spread for key, slope in slopes.items()}, spread
 
 
-def bench_pattern(pattern, vectors):
-    """Signs of one bench pattern: a stage's I branches by its sign and Q by the opposite
-    (R, C and switch), stage 3 left alone, the I followers by their sign and Q by the opposite."""
-    stage1, stage2, followers = pattern
-    stage_signs = {0: stage1, 1: stage1 * stage2}
-    signs = np.zeros(len(vectors))
+def spec_patterns_signs():
+    """The specification's patterns: (stage 1, followers), the second relative to the first."""
+    return list(itertools.product((+1, -1), repeat=2))
+
+
+def spec_pattern(params, range_name, pattern, vectors):
+    """Sigmas over the vectors of one pattern: stage 1's I branches at 3 sigma by its sign in
+    R, C and switch, Q branches opposite; the I followers 3 sigma towards more gm by their
+    sign (along follower_gm_direction), the Q followers opposite."""
+    stage1, followers = pattern
+    direction, _ = follower_gm_direction(params, range_name)
+    row = np.zeros(len(vectors))
     for column, vector in enumerate(vectors):
         side = 1 if vector.branch in I_BRANCHES else -1
         if vector.kind == "follower":
-            signs[column] = side * followers * stage1
-        elif vector.stage in stage_signs:
-            signs[column] = side * stage_signs[vector.stage]
-    return signs
+            row[column] = SIGMAS * side * followers * stage1 * direction[(vector.part, vector.parameter)]
+        elif vector.stage == 0:
+            row[column] = SIGMAS * side * stage1
+    return row
 
 
-def bench_patterns(params, range_name, frequencies=None):
-    """IRR (pattern, frequency) of the bench's patterns, in the order of bench_patterns_signs."""
+def spec_patterns(params, range_name, frequencies=None):
+    """IRR (pattern, frequency) of the specification's patterns, in the order of spec_patterns_signs."""
     vectors = element_space()
     frequencies = band(params, range_name) if frequencies is None else np.asarray(frequencies)
-    rows = np.array([bench_pattern(pattern, vectors) for pattern in bench_patterns_signs()])
+    rows = np.array([spec_pattern(params, range_name, p, vectors) for p in spec_patterns_signs()])
     return irr_db(params, range_name, frequencies, pattern_deviations(params, range_name, rows, vectors))
 
 
+def pattern_label(pattern):
+    stage1, followers = pattern
+    return f"stage1 {stage1:+d} followers {stage1 * followers:+d}"
+
+
+# BASIS SEARCH
 @dataclass
 class SearchResult:
     nominal_db: float
     losses: list           # (loss dB, vector) for every basis vector, worst first
-    pattern: np.ndarray    # signs over the vectors; 0 for those that do not matter
+    pattern: np.ndarray    # sigmas over the vectors: +3, -3, or 0 for those that do not matter
     pattern_db: float
     vectors: list
+
+    @property
+    def length(self):
+        """Distance of the pattern from typical, in sigmas."""
+        return float(np.linalg.norm(self.pattern))
 
 
 def basis_search(params, range_name):
@@ -108,7 +141,7 @@ def basis_search(params, range_name):
     nominal, image_nominal = irr_and_image(params, range_name, frequencies, Deviations())
     nominal_db = float(nominal.min())
 
-    identity = np.eye(len(vectors))
+    identity = SIGMAS * np.eye(len(vectors))
     singles = pattern_deviations(params, range_name, identity, vectors)
     single, image_single = irr_and_image(params, range_name, frequencies, singles)
     losses = sorted(((nominal_db - float(single[n].min()), vectors[n]) for n in range(len(vectors))),
@@ -123,7 +156,7 @@ def basis_search(params, range_name):
         for angle in np.linspace(0, 2 * np.pi, ANGLES, endpoint=False):
             projection = np.real(moves[:, point] * np.exp(-1j * angle))
             candidates.add(tuple(np.where(matters, np.sign(projection), 0).astype(int)))
-    rows = np.array(sorted(candidates), dtype=float)
+    rows = SIGMAS * np.array(sorted(candidates), dtype=float)
     deviations = pattern_deviations(params, range_name, rows, vectors)
     irr, _ = irr_and_image(params, range_name, frequencies, deviations)
     worst = int(np.argmin(irr.min(axis=1)))
@@ -133,12 +166,7 @@ def basis_search(params, range_name):
 def pattern_stages(result):
     """Which parts the worst pattern moves: stage numbers and 'followers'."""
     parts = set()
-    for sign, vector in zip(result.pattern, result.vectors):
-        if sign:
+    for value, vector in zip(result.pattern, result.vectors):
+        if value:
             parts.add("followers" if vector.kind == "follower" else f"stage {vector.stage + 1}")
     return sorted(parts)
-
-
-def pattern_label(pattern):
-    stage1, stage2, followers = pattern
-    return f"stage1 {stage1:+d} stage2 {stage1 * stage2:+d} followers {stage1 * followers:+d}"

@@ -1,22 +1,34 @@
-"""One stage as in the reference: driven from ideal sources into an open circuit."""
+"""One stage as in the reference: driven from ideal sources into an open circuit, built from
+the same branch elements as the filter."""
 import math
 
 import numpy as np
 
-from .network import Element, Network
-from .parameters import BRANCHES
+from .network import Network
+from .parameters import BRANCHES, BranchValues
+from .ppf import branch_elements
 
 NEXT = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}
 I_BRANCHES = ("ip", "in")
 
 
+def reference_branch(r, c):
+    """A branch with all of its capacitor in the fixed half and no substrate capacitance. The
+    switched half is empty, so its switch and keep resistor carry no current."""
+    return BranchValues(to="", r=r, r_bulk_c=0.0, r_sigma=0.0, c_fixed=[c], c_switched=[0.0],
+                        c_unit_sigma=[0.0, 0.0], c_sigma={}, ron=r, ron_sigma=0.0, ron_per_vt=0.0,
+                        ron_per_beta=0.0, off_g=0.0, off_c=0.0, r_keep=r)
+
+
 def stage_network(x, r=1e4, c=1e-11):
     """I branches with R (1 + x), Q branches with R (1 - x); each capacitor reaches the next input."""
     elements = []
+    values = reference_branch(r, c)
     for name in BRANCHES:
         deviation = x if name in I_BRANCHES else -x
-        elements.append(Element(f"{name} r", name, f"out_{name}", "r", r * (1 + deviation)))
-        elements.append(Element(f"{name} c", f"out_{name}", NEXT[name], "c", c))
+        elements += branch_elements(name, name, f"out_{name}", f"idle_{name}", NEXT[name], values, "a",
+                                    np.array([r * (1 + deviation)]), np.array([c]), np.array([0.0]),
+                                    np.array([r]))
     return Network(elements, list(BRANCHES))
 
 

@@ -11,8 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import draws, parameters, ppf, reference, search, stage  # noqa: E402
+from model import direction, draws, parameters, ppf, reference, search, stage  # noqa: E402
 from model.network import Element, MultiPort, Network  # noqa: E402
+
+from conftest import design_parameters  # noqa: E402
 
 X = 0.01
 
@@ -87,38 +89,6 @@ def test_adjoint_equals_direct_injection():
 
 
 # PARAMETERS
-def design_parameters():
-    """Parameters in the shape of Ormira's at typical, for the tests."""
-    units = {1: 2.9e-12, 2: 2.05e-12, 3: 1.45e-12}
-    following = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}
-    stages = []
-    for number in (1, 2, 3):
-        stages.append({b: {"to": following[b], "r": 1e4, "r_bulk_c": 1.8e-14, "r_sigma": 1.34e-3,
-                           "c_fixed": [units[number]] * 2, "c_switched": [units[number]] * 2,
-                           "c_unit_sigma": [2.3e-4] * 4, "c_sigma": {"a": 1.15e-4, "b": 1.6e-4},
-                           "ron": 126.0, "ron_sigma": 1.2e-2, "off_g": 0.0, "off_c": 1e-17, "r_keep": 2e6}
-                       for b in parameters.BRANCHES})
-    parts = {"device": {"rout_up": 384.8, "gain_up": 0.876, "rout_down": 392.4, "gain_down": 0.878},
-             "source": {"rout_up": 385.8, "gain_up": 0.877, "rout_down": 390.3, "gain_down": 0.877}}
-    follower = {"level": 0.35, "rout": 388.0, "gain": 0.877, "noise": 2.6e-9, "parts": parts}
-    summer = {}
-    for name, centre in (("a", 2e6), ("b", 4e6)):
-        y = 2 * math.pi * centre * 1e-12
-        load = {o: {b: [0.0, y if o == b else 0.0] for b in parameters.BRANCHES} for o in parameters.BRANCHES}
-        weight = {b: [1.86 if b in ("ip", "qp") else -1.86, 0.0] for b in parameters.BRANCHES}
-        summer[name] = {"frequency": centre, "load": load, "weight": weight, "noise": 2e-8}
-    return {"format": parameters.FORMAT, "corner": {"name": "tt", "vdd": 1.2, "temp": 27},
-            "ranges": {"a": {"low": 1.6e6, "centre": 2e6, "high": 2.4e6},
-                       "b": {"low": 3.2e6, "centre": 4e6, "high": 4.8e6}},
-            "sources": {"r": 1e3}, "stages": stages,
-            "follower": {"a": follower, "b": copy.deepcopy(follower)}, "summer": summer}
-
-
-@pytest.fixture
-def params():
-    return parameters.from_dict(design_parameters())
-
-
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(parameters.ParameterError):
         parameters.load(tmp_path / "absent.json")
@@ -141,6 +111,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda d: d["summer"]["b"]["weight"].update(qn="loud"),
     lambda d: d["follower"]["a"].update(rout=float("nan")),
     lambda d: d["follower"]["b"]["parts"].pop("source"),
+    lambda d: d["follower"]["a"]["parts"]["device"].pop("l"),
+    lambda d: d["stages"][0]["qn"].pop("ron_per_vt"),
     lambda d: d.update(format="another format"),
 ])
 def test_incomplete_parameters_fail(change):
@@ -196,20 +168,45 @@ def test_noise_refers_to_the_differential_input(params):
 
 
 # PATTERNS
-def test_bench_patterns_match_the_bound_bench():
-    sys.path.insert(0, str(ROOT / "tools"))
-    import bound
-    assert search.bench_patterns_signs() == bound.patterns()
-
-
-def test_bench_pattern_moves_i_and_q_opposite():
+def test_spec_pattern_moves_i_and_q_opposite(params):
     vectors = search.element_space()
-    signs = dict(zip((v.name for v in vectors), search.bench_pattern((+1, -1, -1), vectors)))
-    assert signs["stage 1 ip R"] == 1 and signs["stage 1 qp C"] == -1 and signs["stage 1 in switch"] == 1
-    assert signs["stage 2 ip R"] == -1 and signs["stage 2 qn R"] == 1
-    assert signs["stage 3 ip R"] == 0
-    assert signs["follower ip device"] == -1 and signs["follower ip source"] == -1
-    assert signs["follower qp device"] == 1
+    sigmas = dict(zip((v.name for v in vectors), search.spec_pattern(params, "a", (+1, -1), vectors)))
+    assert sigmas["stage 1 ip R"] == 3 and sigmas["stage 1 qp C"] == -3 and sigmas["stage 1 in switch"] == 3
+    assert sigmas["stage 2 ip R"] == 0 and sigmas["stage 3 qn C"] == 0
+    # followers opposite to stage 1: the I followers move towards less gm, the Q ones towards more
+    assert sigmas["follower ip device l"] < 0 < sigmas["follower qp device l"]
+    assert sigmas["follower ip source vt"] > 0 > sigmas["follower qn source vt"]
+    follower = [sigmas[f"follower ip {part} {parameter}"] for part in parameters.FOLLOWER_PARTS
+                for parameter in parameters.FOLLOWER_PARAMETERS]
+    assert np.linalg.norm(follower) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_follower_gm_direction_follows_the_rout_slopes(params):
+    direction, spread = search.follower_gm_direction(params, "a")
+    # slopes in ohm a sigma: the device's length dominates, then the source's threshold
+    slopes = {"device l": (384.92 - 392.44) / 6, "source vt": (390.17 - 386.03) / 6}
+    assert direction[("device", "l")] == pytest.approx(-slopes["device l"] / spread, rel=1e-9)
+    assert direction[("source", "vt")] == pytest.approx(-slopes["source vt"] / spread, rel=1e-9)
+    assert 1.3 < spread < 1.6
+    # moved by 3 along it, each parameter takes its own side's measured line
+    expected = 388.0
+    for (part, parameter), share in direction.items():
+        move = params.follower["a"].parts[part][parameter]
+        expected += share * ((move.rout_up - 388.0) if share > 0 else (388.0 - move.rout_down))
+    assert expected == pytest.approx(388.0 - 3 * spread, abs=0.7)
+    vectors = search.element_space()
+    row = np.zeros(len(vectors))
+    for column, vector in enumerate(vectors):
+        if vector.kind == "follower" and vector.branch == "qp":
+            row[column] = 3 * direction[(vector.part, vector.parameter)]
+    deviations = search.pattern_deviations(params, "a", row, vectors)
+    rout, _ = ppf.follower_values(params.follower["a"], deviations.follower)
+    assert rout[0, parameters.BRANCHES.index("qp")] == pytest.approx(expected, rel=1e-12)
+    assert rout[0, parameters.BRANCHES.index("ip")] == pytest.approx(388.0)
+
+
+def test_four_spec_patterns_cover_both_relative_signs():
+    assert sorted(search.spec_patterns_signs()) == [(-1, -1), (-1, 1), (1, -1), (1, 1)]
 
 
 def test_basis_search_lands_on_stage_one_and_the_followers(params):
@@ -217,9 +214,51 @@ def test_basis_search_lands_on_stage_one_and_the_followers(params):
     worst_five = [vector for _, vector in result.losses[:5]]
     assert all(v.kind == "follower" or v.stage == 0 for v in worst_five)
     assert {"stage 1", "followers"} <= set(search.pattern_stages(result))
-    bench = search.bench_patterns(params, "a").min(axis=1).min()
     assert result.pattern_db < result.nominal_db - 2
-    assert result.pattern_db == pytest.approx(bench, abs=0.3)
+    # every part moved sits at 3 sigma, so the corner lies 3 sqrt(N) sigma out
+    moved = np.count_nonzero(result.pattern)
+    assert set(np.abs(result.pattern[result.pattern != 0])) == {3.0}
+    assert result.length == pytest.approx(3 * math.sqrt(moved))
+
+
+# THE STATISTICAL BOUND
+def test_candidate_lines_up_with_the_nominal_image():
+    # slopes of two vectors, one in phase with the image and one in quadrature: with the nominal
+    # image real the first moves it most, with it imaginary the second
+    slopes = np.array([[1.0 + 0j], [1j]])
+    assert direction.candidates(np.array([1.0 + 0j]), slopes, 3.0)[0] == pytest.approx([1.0, 0.0], abs=1e-12)
+    assert direction.candidates(np.array([1j]), slopes, 3.0)[0] == pytest.approx([0.0, 1.0], abs=1e-12)
+    # unequal slopes, in both orders: the unit vector leans to the larger
+    for first, second in ((2.0, 1.0), (1.0, 2.0)):
+        unit = direction.candidates(np.array([1e-9 + 0j]), np.array([[first + 0j], [second + 0j]]), 3.0)[0]
+        assert unit == pytest.approx(np.array([first, second]) / math.hypot(first, second), abs=1e-9)
+
+
+def test_scaled_direction_has_the_stated_length(params):
+    minima = draws.band_minimum(params, draws.draw(params, 3000, 11))["a"]
+    found = direction.statistical_bound(params, "a", minima)
+    assert np.linalg.norm(found.unit) == pytest.approx(1.0, rel=1e-12)
+    assert np.linalg.norm(found.sigmas) == pytest.approx(found.length, rel=1e-12)
+    assert 2.8 < found.length < 4.0
+    # the model at that length sits on the draws' tail
+    assert found.model_db == pytest.approx(found.quantile_db, abs=0.01)
+    assert found.quantile_db == pytest.approx(np.quantile(minima, 0.00135))
+    assert direction.share_below(minima, found.model_db) == pytest.approx(0.135, abs=0.1)
+    assert 1.6e6 <= found.frequency <= 2.4e6
+
+
+def test_tail_share_known_answer():
+    minima = np.arange(1000.0)
+    assert direction.share_below(minima, 10.0) == pytest.approx(1.0)
+    assert direction.share_below(minima[::-1], 10.0) == pytest.approx(1.0)
+    assert direction.tail_quantile(minima, 0.01) == pytest.approx(9.99)
+
+
+def test_too_few_or_garbled_draws_fail():
+    with pytest.raises(ValueError):
+        direction.tail_quantile(np.arange(500.0))
+    with pytest.raises(ValueError):
+        direction.tail_quantile(np.append(np.arange(1000.0), np.nan))
 
 
 # DRAWS

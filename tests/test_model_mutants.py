@@ -12,9 +12,8 @@ MUTANTS = sorted((ROOT / "tests" / "faults").glob("model_*.patch"))
 def copy_project(target):
     shutil.copytree(ROOT / "model", target / "model", ignore=shutil.ignore_patterns("__pycache__"))
     (target / "tests").mkdir()
-    shutil.copy(ROOT / "tests" / "test_model.py", target / "tests")
-    (target / "tools").mkdir()
-    shutil.copy(ROOT / "tools" / "bound.py", target / "tools")
+    for name in ("test_model.py", "conftest.py"):
+        shutil.copy(ROOT / "tests" / name, target / "tests")
 
 
 def run_tests(folder):

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
+import netlist  # noqa: E402
 import noise_table  # noqa: E402
 
 # Contributions typed into noise_known/noise_a.txt, referred to the input with
@@ -43,7 +44,7 @@ def figures(text):
 # KNOWN ANSWER
 def test_contributors_known_answer(tmp_path):
     folder = run_folder(tmp_path)
-    cells = noise_table.read_netlist(folder)
+    cells = netlist.read_deck(folder)
     table_a, resistors, refusals = noise_table.measure_range(folder, cells, "a")
     assert refusals == []
     assert table_a == pytest.approx(KNOWN_A, rel=1e-9)
@@ -63,7 +64,7 @@ def test_figures_are_printed(tmp_path, capsys):
 
 # CLASSIFICATION BY NETS
 def test_schematic_core_by_nets():
-    cells = noise_table.read_netlist(ROOT / "cells" / "ormira_ppf.spice", title=False)
+    cells = netlist.read_deck(ROOT / "cells" / "ormira_ppf.spice", title=False)
     groups, stage_of = noise_table.classify_ppf(cells["ormira_ppf"])
     for branch in ("ip", "in", "qp", "qn"):
         for stage in (1, 2, 3):
@@ -77,13 +78,13 @@ def test_schematic_core_by_nets():
 
 def test_broken_ladder_is_refused():
     path = ROOT / "cells" / "ormira_ppf.spice"
-    core = noise_table.read_netlist(path, title=False)["ormira_ppf"]
+    core = netlist.read_deck(path, title=False)["ormira_ppf"]
     core.devices = [d for d in core.devices if d.name != "xr3ip"]
     with pytest.raises(noise_table.NoiseError, match="output oip"):
         noise_table.classify_ppf(core)
 
-    core = noise_table.read_netlist(path, title=False)["ormira_ppf"]
-    core.devices.append(noise_table.Device("xbridge", ["ip", "s2qp", "vss"], "rppd"))
+    core = netlist.read_deck(path, title=False)["ormira_ppf"]
+    core.devices.append(netlist.Device("xbridge", ["ip", "s2qp", "vss"], "rppd", {}, 0))
     with pytest.raises(noise_table.NoiseError, match="a node of stage 1"):
         noise_table.classify_ppf(core)
 

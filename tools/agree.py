@@ -11,95 +11,74 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
 import bound  # noqa: E402
+import netlist  # noqa: E402
 import noise_table  # noqa: E402
 from model import parameters, ppf, search  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-TOP = ROOT / "cells" / "ormira.spice"
 
 
-def circuit_patterns(header, netlist_text, model_dir, vdd, work, searched):
+def circuit_patterns(circuit, params):
     """{(band, pattern): (band minimum, IRR at the centre)} of the whole circuit, extracted core inside."""
-    sweeps = bound.run_patterns(header, netlist_text, TOP.read_text(), model_dir, vdd, work, searched)
     results = {}
-    for (band, pattern), (frequencies, wanted, image) in sweeps.items():
+    for (band, pattern), (frequencies, wanted, image) in bound.spec_sweeps(circuit, params).items():
         low, high = bound.BANDS[band]
         centre = (low + high) / 2
         point = int(np.argmin(np.abs(frequencies - centre)))
         if abs(frequencies[point] - centre) > 1e-6 * centre:
-            raise bound.NetlistError(f"the sweep of range {band} misses its centre {centre:g} Hz")
+            raise bound.BenchError(f"the sweep of range {band} misses its centre {centre:g} Hz")
         irr = 20 * np.log10(np.abs(wanted) / np.abs(image))
         results[(band, pattern)] = (float(irr.min()), float(irr[point]))
     return results
 
 
-def noise_run(header, netlist, work):
+def noise_run(header, cells_path, work):
     """The noise bench's deck on the same netlist: {range: total nV/rtHz}."""
     folder = work / "noise"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(netlist, folder / "cells.spice")
-    shutil.copy(TOP, folder / "ormira.spice")
+    shutil.copy(cells_path, folder / "cells.spice")
+    shutil.copy(bound.TOP, folder / "ormira.spice")
     lines = NOISE_DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     deck = [lines[0], f".include {Path(header).resolve()}", ".include cells.spice", ".include ormira.spice", *body]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     bound.run_deck(folder, (folder / "run.sp").read_text())
-    cells = noise_table.read_netlist(folder)
+    cells = netlist.read_deck(folder)
     totals = {}
     for suffix in noise_table.RANGES:
         table, _, refusals = noise_table.measure_range(folder, cells, suffix)
         if refusals:
-            raise bound.NetlistError(f"noise run, range {suffix}: {'; '.join(refusals)}")
+            raise bound.BenchError(f"noise run, range {suffix}: {'; '.join(refusals)}")
         totals[suffix] = table["total"]
     return totals
 
 
-def main():
-    try:
-        header, netlist, work, vdd = bound.signoff_environment()
-    except KeyError as missing:
-        print(f"agree: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        searched, params = bound.searched_patterns(work)
-        netlist_text = netlist.read_text()
-        model_dir = bound.model_dir_from_header(header.read_text())
-        circuit = circuit_patterns(header, netlist_text, model_dir, vdd, work, searched)
-        noise = noise_run(header, netlist, work)
-    except (OSError, bound.NetlistError, noise_table.NoiseError, parameters.ParameterError,
-            ValueError) as error:
-        print(f"agree: {error}", file=sys.stderr)
-        return 1
-
+def report(params, sweeps, noise):
+    """Comment lines and figures of the comparison."""
     lines = []
     figures = []
-    if bound.patterns() != search.bench_patterns_signs():
-        print("agree: the model's bench patterns differ from the bench's", file=sys.stderr)
-        return 1
     vectors = search.element_space()
     follower = params.follower["a"]
-    for part, move in follower.parts.items():
-        lines.append(f"# follower {part}: Rout {move.rout_up:.2f} and {move.rout_down:.2f} ohm at the bench's "
-                     f"+3 and -3 sigma, {follower.rout:.2f} ohm without, at 2 MHz")
+    for part, moves in follower.parts.items():
+        for parameter, move in moves.items():
+            lines.append(f"# follower {part} {parameter}: Rout {move.rout_up:.2f} and {move.rout_down:.2f} ohm at "
+                         f"+3 and -3 sigma, {follower.rout:.2f} ohm without, at 2 MHz")
     for band in bound.BANDS:
         _, centre, _ = params.ranges[band]
-        worst_irr, worst = bound.worst_case({k: v[0] for k, v in circuit.items() if k[0] == band})[band]
-        result = searched[band][1]
-        signs = result.pattern if worst == bound.SEARCHED else search.bench_pattern(worst, vectors)
-        deviations = search.pattern_deviations(params, band, signs, vectors)
+        worst_irr, worst = bound.worst_case({k: v[0] for k, v in sweeps.items() if k[0] == band})[band]
+        deviations = search.pattern_deviations(params, band, search.spec_pattern(params, band, worst, vectors),
+                                               vectors)
         model_centre = ppf.irr_db(params, band, [centre], deviations)[0, 0]
-        circuit_centre = circuit[(band, worst)][1]
-        lines.append(f"# range {band}: the bench's lowest pattern is {bound.pattern_label(worst)} "
+        circuit_centre = sweeps[(band, worst)][1]
+        lines.append(f"# range {band}: the bench's lowest pattern is {search.pattern_label(worst)} "
                      f"({worst_irr:.2f} dB over the band on the circuit)")
         lines.append(f"# range {band}: IRR at {centre / 1e6:g} MHz with it, model {model_centre:.2f} dB, "
                      f"extracted core in the circuit {circuit_centre:.2f} dB")
         figures.append(f"delta_{band}_db = {abs(model_centre - circuit_centre):.3f}")
 
+        result = search.basis_search(params, band)
         for loss, vector in result.losses[:5]:
             lines.append(f"# range {band} basis vector {vector.name}: {loss:.3f} dB at 3 sigma")
-        lines.append(f"# range {band}: the basis search's worst pattern gives {result.pattern_db:.2f} dB in the "
-                     f"model and {circuit[(band, bound.SEARCHED)][0]:.2f} dB on the circuit, moving "
-                     f"{', '.join(search.pattern_stages(result))}")
 
         model_irr = ppf.irr_db(params, band, ppf.band(params, band))[0].min()
         model_gain = ppf.gain_db(params, band, [centre])[0, 0]
@@ -113,6 +92,26 @@ def main():
                      f"noise bench {noise[band]:.2f} nV/rtHz")
         figures.append(f"model_noise_{band}_nv = {model_noise:.3f}")
         figures.append(f"noise_{band}_pct = {100 * abs(model_noise - noise[band]) / noise[band]:.2f}")
+    return lines, figures
+
+
+def main():
+    try:
+        header, netlist_path, work, vdd = bound.signoff_environment()
+    except KeyError as missing:
+        print(f"agree: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        params = bound.load_parameters(work)
+        circuit = bound.Circuit(header, netlist_path.read_text(), bound.TOP.read_text(), vdd, work)
+        sweeps = circuit_patterns(circuit, params)
+        noise = noise_run(header, netlist_path, work)
+        lines, figures = report(params, sweeps, noise)
+    except (OSError, netlist.NetlistError, bound.BenchError, noise_table.NoiseError, parameters.ParameterError,
+            ValueError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+
     print("\n".join(lines + figures))
     return 0 if all(math.isfinite(float(f.split("=")[1])) for f in figures) else 1
 

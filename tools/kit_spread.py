@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Spread of the filter's parts and of the follower in the kit's own mismatch models at
-typical, against the one-sigma figures that the worst-case bench takes from tools/bound.py."""
+typical, against the one-sigma figures of the kit's mismatch formulas that the worst-case bench
+and the model take (tools/mismatch.py), with the switch's sensitivities measured here."""
 import argparse
 import os
 import re
@@ -13,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import bound  # noqa: E402
+import mismatch  # noqa: E402
+import model_params  # noqa: E402
+import netlist  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = MODELS.parent / "osdi"
@@ -52,8 +55,8 @@ def values(log, tag, count):
 
 
 def stage_one_parts():
-    ppf = bound.read_netlist(PPF.read_text())["ormira_ppf"]
-    branch = bound.stage_one_branches(ppf)["s1ip"]
+    ppf = netlist.read_netlist(PPF.read_text())["ormira_ppf"]
+    branch = netlist.stage_one_branches(ppf)["s1ip"]
     return branch.resistors[0], branch.fixed[0], branch.switches[0]
 
 
@@ -80,16 +83,25 @@ def parts(folder, seed, count):
     log = run(folder, "parts", lines)
     spread = {tag: values(log, tag, count) for tag in ("r", "c", "s")}
     measured = {tag: v.std(ddof=1) / v.mean() for tag, v in spread.items()}
-    formula = {"r": bound.rppd_sigma([resistor]), "c": bound.cmim_sigma([capacitor]),
-               "s": bound.switch_sigma([switch])}
+    formula = {"r": mismatch.rppd_sigma([resistor]), "c": mismatch.cmim_sigma([capacitor]),
+               "s": mismatch.switch_sigma([switch], *switch_slopes(folder, switch))}
     return measured, formula, resistor, capacitor, switch
+
+
+def switch_slopes(folder, switch):
+    """The switch's Ron sensitivities at typical without mismatch, by the model's device deck."""
+    header = folder / "typical.spice"
+    header.write_text("\n".join(line.replace("_mismatch", "") for line in HEADER) + "\n")
+    deck = model_params.device_deck(header.resolve(), {model_params.size_key(switch): switch}, LEVEL, 1.2, MODELS)
+    values = model_params.read_values(run(folder, "slopes", deck.splitlines()))
+    return model_params.switch_slopes(values, 0, switch)
 
 
 def follower_copy(quiet):
     """The follower with the kit's mismatch turned off in the parts named in quiet."""
     text = FOLLOWER.read_text().replace(".subckt ormira_follower", f".subckt fol_{'_'.join(quiet) or 'all'}")
     text = text.replace(".ends ormira_follower", f".ends fol_{'_'.join(quiet) or 'all'}")
-    cell = bound.read_netlist(FOLLOWER.read_text())["ormira_follower"]
+    cell = netlist.read_netlist(FOLLOWER.read_text())["ormira_follower"]
     lines = text.splitlines()
     for device in cell.devices:
         if device.name in quiet:
@@ -127,7 +139,7 @@ def main(argv=None):
     try:
         measured, formula, resistor, capacitor, switch = parts(args.folder, args.seed, args.count)
         rout = followers(args.folder, args.seed, args.count)
-    except (OSError, SpreadError, bound.NetlistError) as error:
+    except (OSError, SpreadError, netlist.NetlistError, model_params.MeasureError) as error:
         print(f"kit_spread: {error}", file=sys.stderr)
         return 1
     print(f"# {args.count} devices of each kind in one run, seed {args.seed}, typical, kit mismatch models")

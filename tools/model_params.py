@@ -10,9 +10,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import bound  # noqa: E402
+import mismatch  # noqa: E402
+import netlist  # noqa: E402
 
-FORMAT = "ormira model parameters 1"
+FORMAT = "ormira model parameters 2"
 RANGES = {"a": (1.6e6, 2.0e6, 2.4e6), "b": (3.2e6, 4.0e6, 4.8e6)}
 BRANCHES = ("ip", "qp", "in", "qn")
 STAGES = 3
@@ -21,47 +22,77 @@ LOAD = "rload outp outn 20k\ncloadp outp 0 2p\ncloadn outn 0 2p"
 SUMMER_INPUTS = {"ip": "inp_i", "qp": "inp_q", "in": "inn_i", "qn": "inn_q"}
 DC_STEP = 1e-3
 SIZE_KEYS = ("w", "l", "b", "ng", "m", "as", "ad", "ps", "pd")
+SIGMAS = 3.0
+
+# Each follower part's threshold, beta and length, one at a time at +3 and -3 sigma
+MOVES = {f"{part}_{parameter}_{way}": {part: {parameter: sign * SIGMAS}}
+         for part in mismatch.FOLLOWER_PARTS for parameter in mismatch.FOLLOWER_PARAMETERS
+         for way, sign in (("up", 1), ("down", -1))}
 
 
 class MeasureError(Exception):
     pass
 
 
-# BLOCK DECK: BIAS, SUMMER AND FOLLOWERS
-COPIES = {f"{part}_{way}": (part, sign) for part in bound.FOLLOWER_PARTS for way, sign in (("up", 1), ("down", -1))}
-
-
-def follower_copies(cells_text, cells, model_dir):
-    """Copies of the follower with the worst-case bench's +3 or -3 sigma on one part: the
-    follower transistor or its current source."""
-    follower = cells[bound.FOLLOWER_CELL]
-    return "\n".join([bound.wrapper_subckt(model_dir)] +
-                     [bound.follower_copy(cells_text, follower, {part: sign}, f"ormira_follower_{name}")
-                      for name, (part, sign) in COPIES.items()])
-
-
+# DECKS
 def echo_complex(name, expression):
     """Control lines that print a complex AC result as 'name = real,imag'."""
     return [f"let re_{name} = real({expression})", f"let im_{name} = imag({expression})",
             f'echo "{name} = $&re_{name},$&im_{name}"']
 
 
-def block_deck(header, netlist, copies):
+def follower_copies(cells_text, cells, model_dir, moves):
+    """The wrapper on the kit's NMOS and one follower copy for each entry of moves."""
+    follower = cells[netlist.FOLLOWER_CELL]
+    return "\n".join([mismatch.wrapper_subckt(model_dir)] +
+                     [mismatch.follower_copy(cells_text, follower, move, f"ormira_follower_{name}")
+                      for name, move in moves.items()])
+
+
+def follower_deck(header, cells_path, copies_path, names):
+    """The nominal follower and its copies, driven from 1 kohm with the bias cell running."""
+    everyone = ("nom", *names)
     control = ["op", "let nbias_level = v(nbias)", "alter vcopy dc = $&nbias_level", "op",
-               'echo "nbias = $&v(nbias) $&v(nbc)"', 'echo "ready = $&v(ready)"', 'echo "pd = $&v(pd)"',
-               "let cm = (v(outp) + v(outn)) / 2", 'echo "summer_cm = $&cm"', 'echo "level = $&v(fo_nom)"']
+               'echo "ready = $&v(ready)"', 'echo "pd = $&v(pd)"', 'echo "level = $&v(fo_nom)"']
     for name, (_, centre, _) in RANGES.items():
         analysis = f"ac lin 1 {centre:g} {centre:g}"
         control += [analysis]
-        for copy in ("nom", *COPIES):
+        for copy in everyone:
             control += echo_complex(f"gain_{copy}_{name}", f"v(fo_{copy})")
         control += ["destroy all"]
-        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 0), ("if", 1)) for c in ("nom", *COPIES)]
+        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 0), ("if", 1)) for c in everyone]
         control += [analysis]
-        for copy in ("nom", *COPIES):
+        for copy in everyone:
             control += echo_complex(f"rout_{copy}_{name}", f"v(fo_{copy})")
         control += ["destroy all"]
-        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 1), ("if", 0)) for c in ("nom", *COPIES)]
+        control += [f"alter @{k}_{c}[acmag] = {v}" for k, v in (("vf", 1), ("if", 0)) for c in everyone]
+        control += [f"noise v(fo_quiet) vf_quiet lin 1 {centre:g} {centre:g} 1",
+                    "let spectrum = onoise_spectrum", f'echo "follower_noise_{name} = $&spectrum"',
+                    "destroy all"]
+    followers = []
+    for copy in everyone:
+        cell = "ormira_follower" if copy == "nom" else f"ormira_follower_{copy}"
+        followers += [f"vf_{copy} fs_{copy} 0 dc 0.75 ac 1", f"rf_{copy} fs_{copy} fi_{copy} {SOURCE_R:g}",
+                      f"xf_{copy} fi_{copy} fo_{copy} nbc pd vdd 0 {cell}", f"if_{copy} 0 fo_{copy} dc 0 ac 0"]
+    return "\n".join([
+        "* Ormira model parameters: the followers at one corner",
+        f".include {header}", f".include {cells_path}", f".include {copies_path}",
+        "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en nbias isum vocm pd ready vdd 0 ormira_bias",
+        "visum isum 0 0.8", "",
+        "* The followers' gates are held at the bias cell's nbias level by a source set after the",
+        "* operating point, so their noise leaves out the bias, which all four followers share and",
+        "* the differential output cancels.",
+        "vcopy nbc 0 dc 0.3", *followers,
+        "vf_quiet fi_quiet 0 dc 0.75 ac 0", "xf_quiet fi_quiet fo_quiet nbc pd vdd 0 ormira_follower",
+        ".control", *control, ".endc", ".end", ""])
+
+
+def summer_deck(header, cells_path):
+    """The summer with each input driven alone, and its noise."""
+    control = ["op", 'echo "ready = $&v(ready)"', 'echo "pd = $&v(pd)"',
+               "let cm = (v(outp) + v(outn)) / 2", 'echo "summer_cm = $&cm"']
+    for name, (_, centre, _) in RANGES.items():
+        analysis = f"ac lin 1 {centre:g} {centre:g}"
         for branch in BRANCHES:
             control += [f"alter @vs_{o}[acmag] = {1 if o == branch else 0}" for o in BRANCHES]
             control += [analysis]
@@ -70,62 +101,34 @@ def block_deck(header, netlist, copies):
             control += echo_complex(f"weight_{branch}_{name}", "v(outp) - v(outn)")
             control += ["destroy all"]
         control += [f"alter @vs_{o}[acmag] = 0" for o in BRANCHES]
-        for probe, source, label in (("v(fo_quiet)", "vf_quiet", "follower_noise"),
-                                     ("v(outp,outn)", "vs_ip", "summer_noise")):
-            control += [f"noise {probe} {source} lin 1 {centre:g} {centre:g} 1",
-                        "let spectrum = onoise_spectrum", f'echo "{label}_{name} = $&spectrum"',
-                        "destroy all"]
-    control = "\n".join(control)
-    summer_sources = "\n".join(f"vs_{b} s_{b} 0 dc 0.35 ac 0" for b in BRANCHES)
-    followers = []
-    for copy in ("nom", *COPIES):
-        cell = "ormira_follower" if copy == "nom" else f"ormira_follower_{copy}"
-        followers += [f"vf_{copy} fs_{copy} 0 dc 0.75 ac 1", f"rf_{copy} fs_{copy} fi_{copy} {SOURCE_R:g}",
-                      f"xf_{copy} fi_{copy} fo_{copy} nbc pd vdd 0 {cell}", f"if_{copy} 0 fo_{copy} dc 0 ac 0"]
-    followers = "\n".join(followers)
-    return f"""* Ormira model parameters: bias, summer and followers at one corner
-.include {header}
-.include {netlist}
-.include {copies}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-xbias en nbias isum vocm pd ready vdd 0 ormira_bias
-
-* SUMMER, inputs held at the follower level
-{summer_sources}
-xsum s_ip s_qp s_in s_qn outp outn outp outn vocm isum ready pd vdd 0 ormira_summer
-{LOAD}
-
-* FOLLOWERS
-* The followers' gates are held at the bias cell's nbias level by a source set after the
-* operating point, so their noise leaves out the bias, which all four followers share and
-* the differential output cancels.
-vcopy nbc 0 dc 0.3
-{followers}
-vf_quiet fi_quiet 0 dc 0.75 ac 0
-xf_quiet fi_quiet fo_quiet nbc pd vdd 0 ormira_follower
-
-.control
-{control}
-.endc
-.end
-"""
+        control += [f"noise v(outp,outn) vs_ip lin 1 {centre:g} {centre:g} 1",
+                    "let spectrum = onoise_spectrum", f'echo "summer_noise_{name} = $&spectrum"',
+                    "destroy all"]
+    summer_sources = [f"vs_{b} s_{b} 0 dc 0.35 ac 0" for b in BRANCHES]
+    return "\n".join([
+        "* Ormira model parameters: the summer at one corner",
+        f".include {header}", f".include {cells_path}",
+        "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en nbias isum vocm pd ready vdd 0 ormira_bias", "",
+        "* SUMMER, inputs held near the filter's level", *summer_sources,
+        "xsum s_ip s_qp s_in s_qn outp outn outp outn vocm isum ready pd vdd 0 ormira_summer", LOAD,
+        ".control", *control, ".endc", ".end", ""])
 
 
-# DEVICE DECK: THE FILTER'S PARTS ALONE
 def size_key(device):
     return (device.model,) + tuple((k, device.params[k].lower()) for k in SIZE_KEYS if k in device.params)
 
 
-def instance_text(name, nodes, device):
+def instance_text(name, nodes, device, model=None):
     sizes = " ".join(f"{k}={device.params[k]}" for k in SIZE_KEYS if k in device.params)
-    return f"{name} {' '.join(nodes)} {device.model} {sizes}"
+    return f"{name} {' '.join(nodes)} {model or device.model} {sizes}"
 
 
-def device_deck(header, kinds, level, vdd):
-    """Every size of resistor, capacitor and switch at the filter's DC level."""
+def device_deck(header, kinds, level, vdd, model_dir):
+    """Every size of resistor, capacitor and switch at the filter's DC level. Each switch is
+    simulated again through the wrapper, as it is and with its threshold or its beta one sigma high."""
     lines = [f"* Ormira model parameters: the filter's parts at {level:.4f} V",
-             f".include {header}", "vdd vdd 0 {vdd}", f"vgate g_on 0 {vdd:g}", "vgoff g_off 0 0"]
+             f".include {header}", mismatch.wrapper_subckt(model_dir),
+             "vdd vdd 0 {vdd}", f"vgate g_on 0 {vdd:g}", "vgoff g_off 0 0"]
     dc, ac = [], []
     for number, (key, device) in enumerate(kinds.items()):
         model = key[0]
@@ -140,6 +143,7 @@ def device_deck(header, kinds, level, vdd):
                       f"va{number} a{number} 0 dc {level:.6g} ac 1"]
             ac.append((f"cap{number}", f"-i(va{number})"))
         elif model == "sg13_lv_nmos":
+            vt, beta, _ = mismatch.mos_sigmas(device)
             lines += [instance_text(f"xd{number}", [f"a{number}", "g_on", f"b{number}", "0"], device),
                       f"va{number} a{number} 0 dc {level + DC_STEP:.6g} ac 0",
                       f"vb{number} b{number} 0 dc {level:.6g} ac 0",
@@ -147,6 +151,12 @@ def device_deck(header, kinds, level, vdd):
                       f"vc{number} c{number} 0 dc {level:.6g} ac 1",
                       f"ve{number} e{number} 0 dc {level:.6g} ac 0"]
             dc.append(f'echo "dc{number} = $&i(vb{number})"')
+            for tag, setting in (("w", ""), ("vt", f"delvto={vt:.12g}"), ("beta", f"factuo={1 + beta:.12g}")):
+                lines += [instance_text(f"x{tag}{number}", [f"{tag}a{number}", "g_on", f"{tag}b{number}", "0"],
+                                        device, "bound_lv_nmos") + " " + setting,
+                          f"v{tag}a{number} {tag}a{number} 0 dc {level + DC_STEP:.6g}",
+                          f"v{tag}b{number} {tag}b{number} 0 dc {level:.6g}"]
+                dc.append(f'echo "{tag}{number} = $&i(v{tag}b{number})"')
             ac.append((f"off{number}", f"i(ve{number})"))
         else:
             raise MeasureError(f"no measurement for {model}")
@@ -192,33 +202,69 @@ def need(values, name):
     return value
 
 
-# PARAMETERS
-def measure(header, netlist, folder, corner):
-    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
+def real_part(values, name):
+    value = need(values, name)
+    return value.real if isinstance(value, complex) else value
+
+
+def check_bias(values, vdd):
+    if need(values, "ready") < 0.9 * vdd or need(values, "pd") > 0.1 * vdd:
+        raise MeasureError(f"the bias is not running (ready {values['ready']:.3f} V, pd {values['pd']:.3f} V)")
+
+
+def measure_followers(header, cells_path, folder, moves, vdd):
+    """{copy: {range: (rout, gain)}} of the nominal follower ('nom') and of a copy for each
+    entry of moves ({name: {part: {parameter: sigmas}}}), with the level and the noise."""
+    cells_text = Path(cells_path).read_text()
+    cells = netlist.read_netlist(cells_text)
+    if netlist.FOLLOWER_CELL not in cells:
+        raise MeasureError(f"the netlist holds no {netlist.FOLLOWER_CELL}")
+    model_dir = netlist.model_dir_from_header(Path(header).read_text())
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells_text = netlist.read_text()
-    cells = bound.read_netlist(cells_text)
-    for name in (bound.PPF_CELL, bound.FOLLOWER_CELL, "ormira_summer", "ormira_bias"):
+    copies = folder / "followers.spice"
+    copies.write_text(follower_copies(cells_text, cells, model_dir, moves))
+    values = read_values(run(folder, "followers", follower_deck(header, cells_path, copies.resolve(), list(moves))))
+    check_bias(values, vdd)
+    measured = {copy: {name: (real_part(values, f"rout_{copy}_{name}"), abs(need(values, f"gain_{copy}_{name}")))
+                       for name in RANGES} for copy in ("nom", *moves)}
+    noise = {name: need(values, f"follower_noise_{name}") for name in RANGES}
+    return measured, need(values, "level"), noise
+
+
+def switch_slopes(values, number, device):
+    """Relative change of a switch's Ron per volt of threshold and per unit of relative beta,
+    from the device deck's wrapper runs."""
+    vt, beta, _ = mismatch.mos_sigmas(device)
+    wrapped = abs(need(values, f"w{number}"))
+    return ((wrapped / abs(need(values, f"vt{number}")) - 1) / vt,
+            (wrapped / abs(need(values, f"beta{number}")) - 1) / beta)
+
+
+# PARAMETERS
+def measure(header, cells_path, folder, corner):
+    header, cells_path, folder = Path(header).resolve(), Path(cells_path).resolve(), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = netlist.read_netlist(cells_path.read_text())
+    for name in (netlist.PPF_CELL, netlist.FOLLOWER_CELL, netlist.SUMMER_CELL, "ormira_bias"):
         if name not in cells:
             raise MeasureError(f"the netlist holds no {name}")
-    model_dir = bound.model_dir_from_header(header.read_text())
+    model_dir = netlist.model_dir_from_header(header.read_text())
     vdd = corner["vdd"]
 
-    (folder / "followers.spice").write_text(follower_copies(cells_text, cells, model_dir))
-    blocks = read_values(run(folder, "blocks", block_deck(header, netlist, folder.resolve() / "followers.spice")))
-    if need(blocks, "ready") < 0.9 * vdd or need(blocks, "pd") > 0.1 * vdd:
-        raise MeasureError(f"the bias is not running (ready {blocks['ready']:.3f} V, pd {blocks['pd']:.3f} V)")
+    blocks = read_values(run(folder, "summer", summer_deck(header, cells_path)))
+    check_bias(blocks, vdd)
     if abs(need(blocks, "summer_cm") - 0.375 * vdd) > 0.1:
         raise MeasureError(f"the summer's output common mode is {blocks['summer_cm']:.3f} V")
-    level = need(blocks, "level")
+    moved, level, follower_noise = measure_followers(header, cells_path, folder, MOVES, vdd)
 
-    stages = bound.filter_stages(cells[bound.PPF_CELL], STAGES)
+    stages = netlist.filter_stages(cells[netlist.PPF_CELL], STAGES)
     kinds = {}
     for stage in stages:
         for branch in stage.values():
             for device in branch.resistors + branch.fixed + branch.switched + branch.switches + branch.keep:
                 kinds.setdefault(size_key(device), device)
-    parts = read_values(run(folder, "devices", device_deck(header, kinds, level, vdd)))
+    parts = read_values(run(folder, "devices", device_deck(header, kinds, level, vdd, model_dir)))
     measured = {}
     omega = {name: 2 * math.pi * RANGES[name][1] for name in RANGES}
     for number, (key, device) in enumerate(kinds.items()):
@@ -230,7 +276,8 @@ def measure(header, netlist, folder, corner):
             measured[key] = {"c": need(parts, f"cap{number}_a").imag / omega["a"]}
         else:
             through = need(parts, f"off{number}_b")
-            measured[key] = {"r": DC_STEP / abs(need(parts, f"dc{number}")),
+            per_vt, per_beta = switch_slopes(parts, number, device)
+            measured[key] = {"r": DC_STEP / abs(need(parts, f"dc{number}")), "per_vt": per_vt, "per_beta": per_beta,
                              "off_g": max(through.real, 0.0), "off_c": max(through.imag / omega["b"], 0.0)}
 
     stage_values = []
@@ -245,18 +292,22 @@ def measure(header, netlist, folder, corner):
             resistor = measured[size_key(branch.resistors[0])]
             switches = [measured[size_key(s)] for s in branch.switches]
             keep = [measured[size_key(k)]["r"] for k in branch.keep]
+            per_vt = switches[0]["per_vt"]
+            per_beta = switches[0]["per_beta"]
             values[name] = {
                 "to": inputs.get(branch.to),
                 "r": resistor["r"],
                 "r_bulk_c": resistor["bulk"],
-                "r_sigma": bound.rppd_sigma(branch.resistors),
+                "r_sigma": mismatch.rppd_sigma(branch.resistors),
                 "c_fixed": [measured[size_key(c)]["c"] for c in branch.fixed],
                 "c_switched": [measured[size_key(c)]["c"] for c in branch.switched],
-                "c_unit_sigma": [bound.cmim_sigma([c]) for c in branch.fixed + branch.switched],
-                "c_sigma": {"a": bound.cmim_sigma(branch.fixed + branch.switched),
-                            "b": bound.cmim_sigma(branch.fixed)},
+                "c_unit_sigma": [mismatch.cmim_sigma([c]) for c in branch.fixed + branch.switched],
+                "c_sigma": {"a": mismatch.cmim_sigma(branch.fixed + branch.switched),
+                            "b": mismatch.cmim_sigma(branch.fixed)},
                 "ron": 1 / sum(1 / s["r"] for s in switches),
-                "ron_sigma": bound.switch_sigma(branch.switches),
+                "ron_per_vt": per_vt,
+                "ron_per_beta": per_beta,
+                "ron_sigma": mismatch.switch_sigma(branch.switches, per_vt, per_beta),
                 "off_g": sum(s["off_g"] for s in switches),
                 "off_c": sum(s["off_c"] for s in switches),
                 "r_keep": 1 / sum(1 / r for r in keep),
@@ -266,29 +317,24 @@ def measure(header, netlist, folder, corner):
         stage_values.append(values)
 
     summer = {}
-    pair = {}
     for name in RANGES:
         load = {o: {b: need(blocks, f"load_{o}_{b}_{name}") for b in BRANCHES} for o in BRANCHES}
         weight = {b: need(blocks, f"weight_{b}_{name}") for b in BRANCHES}
-        pair[name] = abs(weight["ip"] - weight["in"]) / 2
+        pair = abs(weight["ip"] - weight["in"]) / 2
         summer[name] = {"frequency": RANGES[name][1],
                         "load": {o: {b: [v.real, v.imag] for b, v in row.items()} for o, row in load.items()},
                         "weight": {b: [v.real, v.imag] for b, v in weight.items()},
-                        "noise": need(blocks, f"summer_noise_{name}") / pair[name]}
-
-    def real_part(name):
-        value = need(blocks, name)
-        return value.real if isinstance(value, complex) else value
+                        "noise": need(blocks, f"summer_noise_{name}") / pair}
 
     follower = {}
     for name in RANGES:
-        parts = {part: {f"{key}_{way}": (real_part(f"rout_{part}_{way}_{name}") if key == "rout"
-                                         else abs(need(blocks, f"gain_{part}_{way}_{name}")))
-                        for key in ("rout", "gain") for way in ("up", "down")}
-                 for part in bound.FOLLOWER_PARTS}
-        follower[name] = {"level": level, "rout": real_part(f"rout_nom_{name}"),
-                          "gain": abs(need(blocks, f"gain_nom_{name}")),
-                          "noise": need(blocks, f"follower_noise_{name}"), "parts": parts}
+        parts = {part: {parameter: {f"{key}_{way}": moved[f"{part}_{parameter}_{way}"][name][index]
+                                    for index, key in enumerate(("rout", "gain")) for way in ("up", "down")}
+                        for parameter in mismatch.FOLLOWER_PARAMETERS}
+                 for part in mismatch.FOLLOWER_PARTS}
+        rout, gain = moved["nom"][name]
+        follower[name] = {"level": level, "rout": rout, "gain": gain, "noise": follower_noise[name],
+                          "parts": parts}
 
     return {"format": FORMAT,
             "generated_by": "tools/model_params.py from block simulations at this corner",
@@ -311,10 +357,10 @@ def corner_from_environment():
 def measure_here(folder):
     """Parameters at the corner that signoff names, written to folder/parameters.json."""
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header, cells_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set") from None
-    parameters = measure(header, netlist, folder, corner_from_environment())
+    parameters = measure(header, cells_path, folder, corner_from_environment())
     path = Path(folder) / "parameters.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     return path
@@ -329,7 +375,7 @@ def main(argv=None):
         return 1
     try:
         path = measure_here(Path(args.folder) / "model")
-    except (OSError, MeasureError, bound.NetlistError) as error:
+    except (OSError, MeasureError, netlist.NetlistError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
     print(f"# parameters in {path}")

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
-import bound  # noqa: E402
 import model_params  # noqa: E402
+import netlist  # noqa: E402
 from model import draws, parameters  # noqa: E402
 
 
@@ -27,7 +27,7 @@ def main(argv=None):
     work = Path(work)
     try:
         params = parameters.load(model_params.measure_here(work / "model"))
-    except (OSError, bound.NetlistError, model_params.MeasureError, parameters.ParameterError) as error:
+    except (OSError, netlist.NetlistError, model_params.MeasureError, parameters.ParameterError) as error:
         print(f"model_yield: {error}", file=sys.stderr)
         return 1
 

@@ -2,11 +2,14 @@
 import argparse
 import math
 import os
-import re
 import sys
 from collections import defaultdict
-from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from netlist import (FOLLOWER_CELL, PPF_CELL, SUMMER_CELL, NetlistError, instances, one_instance,  # noqa: E402
+                     read_deck)
 
 RANGES = {"a": (0, 2e6), "b": (1, 4e6)}   # figure suffix: range_b level, centre
 FIGURE = "vn_{}_nv"
@@ -22,9 +25,6 @@ CM_WINDOW_V = 0.1
 # means a component was read as a device or a device was lost.
 SUM_TOLERANCE = 1e-6
 
-PPF_CELL = "ormira_ppf"
-FOLLOWER_CELL = "ormira_follower"
-SUMMER_CELL = "ormira_summer"
 STAGES = 3
 RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -42,116 +42,6 @@ GROUPS = ["PPF stage 1", "PPF stage 2", "PPF stage 3", "PPF switches", "keep res
 
 class NoiseError(Exception):
     pass
-
-
-@dataclass
-class Device:
-    name: str
-    nodes: list
-    model: str
-
-
-@dataclass
-class Cell:
-    name: str
-    ports: list
-    devices: list = field(default_factory=list)
-
-
-# NETLIST
-def logical_lines(path, title):
-    """Lines of a SPICE file with continuations joined, comments and .control blocks dropped."""
-    lines = []
-    in_control = False
-    for number, raw in enumerate(path.read_text().splitlines()):
-        if title and number == 0:
-            continue
-        line = re.split(r"\s\$|;", raw)[0].rstrip()
-        stripped = line.strip()
-        lower = stripped.lower()
-        if lower.startswith(".control"):
-            in_control = True
-        if in_control:
-            if lower.startswith(".endc"):
-                in_control = False
-            continue
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NoiseError(f"{path}:{number + 1}: continuation with nothing to continue")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def device(line):
-    tokens = [t.lower() for t in line.split() if "=" not in t]
-    if tokens[0].startswith("x"):
-        if len(tokens) < 3:
-            raise NoiseError(f"instance without nodes: {line}")
-        return Device(tokens[0], tokens[1:-1], tokens[-1])
-    return Device(tokens[0], tokens[1:3], "")
-
-
-def read_netlist(path, title=True):
-    """Cells and top-level devices of a deck (run.sp of a run folder) and what it includes from its folder."""
-    path = Path(path)
-    if path.is_dir():
-        path = path / "run.sp"
-    folder = path.parent.resolve()
-    cells = {"": Cell("", [])}
-    queue = [(path, title)]
-    while queue:
-        path, title = queue.pop(0)
-        if not path.is_file():
-            raise NoiseError(f"{path} is missing")
-        current = cells[""]
-        for line in logical_lines(path, title):
-            lower = line.lower()
-            if lower.startswith(".include"):
-                target = Path(line.split(None, 1)[1].strip().strip("\"'"))
-                target = (path.parent / target).resolve()
-                if folder in target.parents:
-                    queue.append((target, False))
-            elif lower.startswith(".subckt"):
-                tokens = [t.lower() for t in line.split()[1:] if "=" not in t]
-                if not tokens or current.name:
-                    raise NoiseError(f"{path}: misplaced .subckt: {line}")
-                current = cells[tokens[0]] = Cell(tokens[0], tokens[1:])
-            elif lower.startswith(".ends"):
-                if not current.name:
-                    raise NoiseError(f"{path}: .ends without .subckt")
-                current = cells[""]
-            elif not lower.startswith("."):
-                current.devices.append(device(line))
-        if current.name:
-            raise NoiseError(f"{path}: subckt {current.name} has no .ends")
-    return cells
-
-
-def instances(cells, model, cell="", path=()):
-    """Hierarchical paths of every instance of model below cell."""
-    found = []
-    for item in cells[cell].devices:
-        if not item.name.startswith("x"):
-            continue
-        here = path + (item.name,)
-        if item.model == model:
-            found.append(here)
-        elif item.model in cells:
-            found.extend(instances(cells, model, item.model, here))
-    return found
-
-
-def one_instance(cells, model):
-    if model not in cells:
-        raise NoiseError(f"the netlist has no subckt {model}")
-    paths = instances(cells, model)
-    if len(paths) != 1:
-        raise NoiseError(f"expected one instance of {model}, found {len(paths)}")
-    return paths[0]
 
 
 # FILTER CORE BY NETS
@@ -326,8 +216,11 @@ def device_totals(values, repeated):
 # CONTRIBUTORS
 def classify(cells, totals):
     """Output noise power of each group, and the stage and power of each ladder resistor."""
-    ppf = one_instance(cells, PPF_CELL)
-    summer = one_instance(cells, SUMMER_CELL)
+    try:
+        ppf = one_instance(cells, PPF_CELL)
+        summer = one_instance(cells, SUMMER_CELL)
+    except NetlistError as error:
+        raise NoiseError(str(error)) from None
     followers = set(instances(cells, FOLLOWER_CELL))
     if not followers:
         raise NoiseError(f"the netlist has no {FOLLOWER_CELL}")
@@ -410,7 +303,10 @@ def measure_range(folder, cells, suffix):
 
 def report(folder):
     """Lines to print: the contributor table as comments, then each figure that may stand."""
-    cells = read_netlist(folder)
+    try:
+        cells = read_deck(folder)
+    except NetlistError as error:
+        raise NoiseError(str(error)) from None
     results = {suffix: measure_range(folder, cells, suffix) for suffix in RANGES}
 
     lines = [f"# {'contributor, nV/rtHz at the differential I input':<50}"

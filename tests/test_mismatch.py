@@ -1,0 +1,185 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import mismatch  # noqa: E402
+import netlist  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CELLS = (CASES / "bound_cells.spice").read_text()
+EXTRACTED = (CASES / "bound_extracted.spice").read_text()
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def device(text, name):
+    for cell in netlist.read_netlist(text).values():
+        for item in cell.devices:
+            if item.name == name:
+                return item
+    raise KeyError(name)
+
+
+def stage_one(text, sign, d_r, d_c, d_on):
+    """Stage 1's I branches moved by sign and Q by the opposite, in R, C and switch."""
+    branches = netlist.stage_one_branches(netlist.read_netlist(text)["ormira_ppf"])
+    stages = [{branch.source: branch for branch in branches.values()}]
+    deltas = {}
+    for name, side in netlist.STAGE1_INPUTS.items():
+        way = sign if side == "i" else -sign
+        deltas.update({(0, name, "r"): way * d_r, (0, name, "c"): way * d_c, (0, name, "ron"): way * d_on})
+    return "\n".join(mismatch.deviate_ppf(text, stages, deltas))
+
+
+# KIT SIGMAS
+def test_rppd_three_sigma_known_answer():
+    # 2 um by 77 um: sheet 0.1209 %, width 0.0570 %, length 0.0092 %, so 3 sigma is 0.402 %
+    assert 3 * mismatch.rppd_sigma([device(CELLS, "xr1ip")]) == pytest.approx(0.004019, rel=0.01)
+
+
+def test_rppd_units_average_down():
+    resistor = device(CELLS, "xr1ip")
+    assert mismatch.rppd_sigma([resistor] * 4) == pytest.approx(mismatch.rppd_sigma([resistor]) / 2, rel=1e-9)
+
+
+def test_cmim_sigma_uses_total_area():
+    capacitor = device(CELLS, "xc1ip")
+    one = mismatch.cmim_sigma([capacitor])
+    assert one == pytest.approx(0.01 / 62, rel=1e-6)
+    assert mismatch.cmim_sigma([capacitor, capacitor]) == pytest.approx(one / math.sqrt(2), rel=1e-9)
+
+
+def test_switch_sigma_from_its_sensitivities():
+    switch = device(CELLS, "xs1ip")
+    vt = 3.9e-3 / math.sqrt(20 * 0.13)
+    beta = 0.005 / math.sqrt(20 * 0.13)
+    # a 0.3 V overdrive and Ron proportional to 1 / beta
+    assert mismatch.switch_sigma([switch], 1 / 0.3, -1.0) == pytest.approx(math.hypot(vt / 0.3, beta), rel=1e-9)
+    # the threshold's share counts twice as much at twice the sensitivity, in either order
+    assert mismatch.switch_sigma([switch], 2 / 0.3, 0.0) == pytest.approx(2 * vt / 0.3, rel=1e-9)
+    assert mismatch.switch_sigma([switch], 0.0, -2.0) == pytest.approx(2 * beta, rel=1e-9)
+    assert mismatch.switch_sigma([switch] * 4, 1 / 0.3, -1.0) == \
+        pytest.approx(mismatch.switch_sigma([switch], 1 / 0.3, -1.0) / 2, rel=1e-9)
+
+
+# FOLLOWER MOVES
+def test_device_settings_move_each_parameter_alone():
+    follower = device(CELLS, "xfollower")
+    vt = 3.9e-3 / math.sqrt(10)
+    beta = 0.005 / math.sqrt(10)
+    assert mismatch.device_settings(follower, {"vt": -3}) == pytest.approx((-3 * vt, 1.0, 0.5), rel=1e-12)
+    assert mismatch.device_settings(follower, {"beta": 3}) == pytest.approx((0.0, 1 + 3 * beta, 0.5), rel=1e-12)
+    assert mismatch.device_settings(follower, {"l": 0.25}) == pytest.approx((0.0, 1.0, 0.5005), rel=1e-12)
+
+
+def test_follower_copy_moves_each_part_by_its_own():
+    cells = netlist.read_netlist(CELLS)
+    moves = {"device": {"l": 3, "vt": -1.5}, "source": {"l": -3}}
+    text = mismatch.follower_copy(CELLS, cells["ormira_follower"], moves, "copy")
+    copy = netlist.read_netlist(text)["copy"]
+    devices = {d.name: d for d in copy.devices}
+    assert netlist.size_um(devices["xfollower"], "l") == pytest.approx(0.506)
+    assert netlist.size_um(devices["xsource"], "l") == pytest.approx(1.994)
+    assert float(devices["xfollower"].params["delvto"]) == pytest.approx(-1.5 * 3.9e-3 / math.sqrt(10), rel=1e-11)
+    assert float(devices["xsource"].params["delvto"]) == 0 and float(devices["xsource"].params["factuo"]) == 1
+    assert all(d.model == "bound_lv_nmos" for d in copy.devices if d.name != "xswitch")
+
+
+# FILTER EDITS
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_deviation_moves_i_and_q_opposite(sign):
+    edited = stage_one(CELLS, sign, 0.004, 0.0003, 0.03)
+    assert netlist.size_um(device(edited, "xr1ip"), "l") == pytest.approx(77 * (1 + sign * 0.004), rel=1e-9)
+    assert netlist.size_um(device(edited, "xr1qp"), "l") == pytest.approx(77 * (1 - sign * 0.004), rel=1e-9)
+    for name, direction in (("xk1in", sign), ("xk1qn", -sign)):
+        area = netlist.size_um(device(edited, name), "w") * netlist.size_um(device(edited, name), "l")
+        assert area == pytest.approx(62 * 62 * (1 + direction * 0.0003), rel=1e-9)
+    switch = netlist.size_um(device(edited, "xs1ip"), "w")
+    assert switch == pytest.approx(20 / (1 + sign * 0.03), rel=1e-9)
+    assert netlist.size_um(device(edited, "xr2ip"), "l") == pytest.approx(77)
+
+
+def test_range_b_counts_only_the_fixed_half():
+    branch = netlist.stage_one_branches(netlist.read_netlist(CELLS)["ormira_ppf"])["s1ip"]
+    assert mismatch.cmim_sigma(branch.fixed) == \
+        pytest.approx(mismatch.cmim_sigma(branch.fixed + branch.switched) * math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_extracted_deviation_leaves_parasitics_alone(sign):
+    edited = stage_one(EXTRACTED, sign, 0.004, 0.0003, 0.03)
+    assert netlist.size_um(device(edited, "x0"), "l") == pytest.approx(77 * (1 + sign * 0.004), rel=1e-9)
+    assert netlist.size_um(device(edited, "x1"), "l") == pytest.approx(77 * (1 - sign * 0.004), rel=1e-9)
+    area = netlist.size_um(device(edited, "x12"), "w") * netlist.size_um(device(edited, "x12"), "l")
+    assert area == pytest.approx(62 * 62 * (1 - sign * 0.0003), rel=1e-9)
+    # l= stands before w= and pre_layout= must not be taken for l=
+    assert "pre_layout=0" in edited
+    for line in ("Cw1 qp net_7_n12_3 1.82589e-14", "Rfloat0 net_43_n77_2 0 1e15",
+                 "X4 vss vss vss rppd l=77u w=2u b=0", "X18 net_7_n12_3 oip vss rppd l=77u w=2u b=0"):
+        assert line in edited
+
+
+def test_unknown_kind_fails():
+    stages = [{b.source: b for b in netlist.stage_one_branches(netlist.read_netlist(CELLS)["ormira_ppf"]).values()}]
+    with pytest.raises(netlist.NetlistError):
+        mismatch.deviate_ppf(CELLS, stages, {(0, "ip", "bulk"): 0.01})
+
+
+# THE WRAPPER ON THE KIT MODEL
+def simulate(tmp_path, body):
+    init = "\n".join(["set num_threads=1", "set ng_nomodcheck"] +
+                     [f"osdi {MODELS.parent}/osdi/{name}.osdi" for name in ("psp103", "r3_cmc")])
+    (tmp_path / ".spiceinit").write_text(init + "\n")
+    deck = f"""* wrapper check
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+{mismatch.wrapper_subckt(MODELS)}
+{body}
+.control
+op
+echo "id_kit = $&i(vkit)"
+echo "id_wrap = $&i(vwrap)"
+.endc
+.end
+"""
+    (tmp_path / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        if "=" in line and line.split("=")[0].strip() in ("id_kit", "id_wrap"):
+            values[line.split("=")[0].strip()] = float(line.split("=")[1])
+    assert set(values) == {"id_kit", "id_wrap"}, result.stdout
+    return values
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI, which installs ngspice")
+@pytest.mark.parametrize("delvto,factuo", [(0.0, 1.0), (3.7e-3, 1.0), (0.0, 1.0047)])
+def test_wrapper_moves_the_current_as_intended(tmp_path, delvto, factuo):
+    # The follower device at about its working point: a shift of delvto must
+    # cost gm * delvto of current, and factuo must scale it by about factuo.
+    body = f"""vg g 0 0.62
+vkit dk 0 0.6
+vwrap dw 0 0.6
+xkit dk g 0 0 sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xwrap dw g 0 0 bound_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u delvto={delvto} factuo={factuo}
+"""
+    values = simulate(tmp_path, body)
+    kit, wrapped = -values["id_kit"], -values["id_wrap"]
+    assert kit > 20e-6
+    if delvto == 0 and factuo == 1:
+        assert wrapped == pytest.approx(kit, rel=1e-4)
+        return
+    if delvto:
+        reference = simulate(tmp_path, body.replace("vg g 0 0.62", f"vg g 0 {0.62 - delvto}"))
+        assert wrapped == pytest.approx(-reference["id_kit"], rel=0.02)
+        assert wrapped < kit
+    else:
+        change = wrapped / kit - 1
+        assert 0.5 * (factuo - 1) < change < 1.05 * (factuo - 1)
