@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from . import draws, parameters, ppf, search, stage
+from . import direction, draws, parameters, ppf, search, stage
 
 
 def command_stage(args):
@@ -41,12 +41,22 @@ def command_basis(args):
         for loss, vector in result.losses[:5]:
             print(f"  {vector.name:<24} at 3 sigma costs {loss:.3f} dB")
         moved = [v.name for sign, v in zip(result.pattern, result.vectors) if sign]
-        print(f"  worst pattern: {result.pattern_db:.2f} dB, moving {', '.join(search.pattern_stages(result))} "
-              f"({len(moved)} of {len(result.vectors)} vectors)")
-        bench = search.bench_patterns(params, name).min(axis=1)
-        lowest = int(np.argmin(bench))
-        print(f"  the bench's lowest pattern {search.pattern_label(search.bench_patterns_signs()[lowest])}: "
-              f"{bench[lowest]:.2f} dB")
+        print(f"  worst corner: {result.pattern_db:.2f} dB, moving {', '.join(search.pattern_stages(result))} "
+              f"({len(moved)} of {len(result.vectors)} vectors, {result.length:.1f} sigma from typical)")
+        spec = search.spec_patterns(params, name).min(axis=1)
+        lowest = int(np.argmin(spec))
+        print(f"  the specification's lowest pattern {search.pattern_label(search.spec_patterns_signs()[lowest])}: "
+              f"{spec[lowest]:.2f} dB")
+
+
+def command_direction(args):
+    params = parameters.load(args.parameters)
+    minimum = draws.band_minimum(params, draws.draw(params, args.count, args.seed))
+    for name in parameters.RANGES:
+        found = direction.statistical_bound(params, name, minimum[name])
+        print(f"range {name}: {100 * direction.TAIL:g} % of {args.count} draws fall below {found.quantile_db:.2f} dB; "
+              f"the worst direction, chosen at {found.frequency / 1e6:.3f} MHz, reaches it at "
+              f"{found.length:.3f} sigma")
 
 
 def command_draws(args):
@@ -69,17 +79,19 @@ def main(argv=None):
                            ("basis", "basis search for the worst pattern")):
         sub = commands.add_parser(name, help=helptext)
         sub.add_argument("parameters", help="parameter file written by tools/model_params.py")
-    sub = commands.add_parser("draws", help="mismatch draws about the parameters' corner")
-    sub.add_argument("parameters")
-    sub.add_argument("--count", type=int, default=1000)
-    sub.add_argument("--seed", type=int, default=1)
+    for name, helptext, count in (("draws", "mismatch draws about the parameters' corner", 1000),
+                                  ("direction", "the worst direction at the draws' 0.135 % tail", 20000)):
+        sub = commands.add_parser(name, help=helptext)
+        sub.add_argument("parameters")
+        sub.add_argument("--count", type=int, default=count)
+        sub.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     if args.command == "stage" and not 0 <= args.x < 1:
         parser.error("--x must lie in [0, 1)")
     try:
         {"stage": command_stage, "irr": command_irr, "noise": command_noise, "basis": command_basis,
-         "draws": command_draws}[args.command](args)
-    except parameters.ParameterError as error:
+         "draws": command_draws, "direction": command_direction}[args.command](args)
+    except (parameters.ParameterError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

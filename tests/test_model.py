@@ -122,6 +122,24 @@ def test_incomplete_parameters_fail(change):
         parameters.from_dict(data)
 
 
+@pytest.mark.parametrize("command", ["irr", "noise", "basis", "draws"])
+def test_commands_read_a_parameter_file(tmp_path, command):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(design_parameters()))
+    result = subprocess.run([sys.executable, "-m", "model", command, str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "range" in result.stdout or "draws" in result.stdout
+
+
+def test_direction_command_refuses_too_few_draws(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(design_parameters()))
+    result = subprocess.run([sys.executable, "-m", "model", "direction", str(path), "--count", "100"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "cannot place a tail" in result.stderr
+
+
 def test_command_refuses_a_missing_file(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model", "irr", str(tmp_path / "absent.json")], cwd=ROOT,
                             capture_output=True, text=True)
