@@ -21,6 +21,15 @@ BENCHES = {
     "startup": ({"a": "t_us"}, {"a": 2e6}),
 }
 PHASOR_FIGURES = {"wake": {"a": "phasor_a_us", "b": "phasor_b_us"}}
+RANGE_SWITCHES = {
+    # change: (figure, range_b before and after, tone at the new range's centre)
+    "ab": ("ab_us", (0, 1), 4e6),
+    "ba": ("ba_us", (1, 0), 2e6),
+}
+EDGE_WINDOW_S = 5e-9
+STEADY_FRACTION = 0.25
+RANGE_LEVEL_FRACTION = 0.1
+SWITCH_COLUMNS = ("time", "vout", "range_b", "ready", "pd", "outcm")
 
 
 class TraceError(Exception):
@@ -183,15 +192,85 @@ def measure(folder, bench, vdd, release):
     return figures, refusals
 
 
+# RANGE SWITCH
+def read_switch_trace(path):
+    trace = read_trace(path)
+    missing = [name for name in SWITCH_COLUMNS if name not in trace]
+    if missing:
+        raise TraceError(f"{path} lacks {', '.join(missing)}")
+    return trace
+
+
+def before(trace, time):
+    """The trace up to time, for the state that a change starts from."""
+    keep = trace["time"] <= time
+    if np.count_nonzero(keep) < 2:
+        raise TraceError(f"the trace holds nothing before {time * 1e6:g} us")
+    return {name: column[keep] for name, column in trace.items()}
+
+
+def check_range_edge(trace, levels, change_time, vdd, label):
+    """Fail unless range_b holds levels[0] up to the change and levels[1] after it."""
+    time, range_b = trace["time"], trace["range_b"] / vdd
+    early = time < change_time - EDGE_WINDOW_S
+    late = time > change_time + EDGE_WINDOW_S
+    if not np.any(early) or not np.any(late):
+        raise TraceError(f"{label}: the trace does not span the change at {change_time * 1e6:g} us")
+    for part, level, name in ((early, levels[0], "before"), (late, levels[1], "after")):
+        if np.max(np.abs(range_b[part] - level)) > RANGE_LEVEL_FRACTION:
+            raise TraceError(f"{label}: range_b is not {level} {name} the change")
+
+
+def measure_range_switch(folder, vdd, change_time):
+    """Settling of each range change against a run held in the new range, and the reasons to print none."""
+    figures, refusals = {}, []
+    for change, (figure, (old, new), tone) in RANGE_SWITCHES.items():
+        run = read_switch_trace(Path(folder) / f"range_switch_{change}.txt")
+        reference = read_switch_trace(Path(folder) / f"range_switch_{change}_ref.txt")
+        check_range_edge(run, (old, new), change_time, vdd, f"{change} run")
+        check_range_edge(reference, (new, new), change_time, vdd, f"{change} reference")
+        for label, trace in (("run", run), ("reference", reference)):
+            for problem in operating(before(trace, change_time), vdd):
+                refusals.append(f"{change} {label} at the change: {problem}")
+            for problem in operating(trace, vdd):
+                refusals.append(f"{change} {label}: {problem}")
+
+        period = 1 / tone
+        starts, phasors = cycle_phasors(run["time"], run["vout"], tone, change_time)
+        ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tone, change_time)
+        if ref_starts.size != starts.size:
+            raise TraceError(f"{change}: run and reference differ in length")
+
+        # A reference that is not steady means a tone other than the one fitted, or a
+        # circuit still settling from the start, and the figure would mean nothing.
+        middle = np.median(ref_phasors.real) + 1j * np.median(ref_phasors.imag)
+        spread = np.max(np.abs(ref_phasors - middle)) / np.abs(middle)
+        if spread > STEADY_FRACTION * PHASOR_TOLERANCE:
+            refusals.append(f"{change} reference: phasor moves by {spread * 100:.2f} % after the change")
+
+        _, old_phasors = cycle_phasors(run["time"], run["vout"], tone, change_time - period)
+        step = np.abs(old_phasors[0] - ref_phasors[0]) / np.abs(ref_phasors[0])
+        print(f"# range_switch {change}: the old range's phasor lies {step * 100:.1f} % from the new one's")
+
+        settled = phasor_settle_time(starts, phasors, ref_phasors, period, change_time)
+        run_length = (run["time"][-1] - change_time) * 1e6
+        figures[figure] = run_length if settled is None else settled * 1e6
+    return figures, refusals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--release", type=float, required=True, help="time of en rising or the ramp start, s")
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["range_switch"])
+    parser.add_argument("--release", type=float, required=True,
+                        help="time of en rising, the ramp start or the range change, s")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures, refusals = measure(folder, args.bench, vdd, args.release)
+        if args.bench == "range_switch":
+            figures, refusals = measure_range_switch(folder, vdd, args.release)
+        else:
+            figures, refusals = measure(folder, args.bench, vdd, args.release)
     except (KeyError, ValueError, TraceError) as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1
