@@ -297,3 +297,52 @@ load and the bias and common-mode circuits, which the noise bench puts at about
 3.7 nV/rtHz in all, so the model reads 4.1 % (range A) and 5.5 % (range B) under the
 noise bench at typical (``make model``, doc/runs/model_tt.txt), inside the 10 % of the
 project's rows model_noise_a and model_noise_b.
+
+The range-switch bench read its own start-up as a DC tail
+---------------------------------------------------------
+
+The range-switch bench (benches/range_switch.sp) holds en high, runs the wanted tone
+from the 1 kohm sources and changes range_b with a 1 ns edge once the circuit has
+settled. Each change is compared with a run held in the new range from the start, and
+the figure is the time after which the per-cycle output phasor stays within 5.6 % of
+that run's, by the wake bench's fit and settling rule. The tone sits at the new
+range's centre (4 MHz from A to B, 2 MHz from B to A), because that is where the
+receiver puts the wanted channel after the change. There the old range's phasor lies
+51 to 52 % from the new one's, so the change is plainly visible. The figure resolves
+whole cycles of the tone (0.25 us from A to B, 0.5 us from B to A), and 0 means that
+the first whole cycle after the edge was already within 5.6 %.
+
+The first version changed the range 10 us into the run. From B to A at slow it read
+0 us, but the differential output then carried a per-cycle mean of -8.5 mV (5.4 % of
+the 157 mV amplitude) 2 us after the change, still -1.3 mV after 6 us (``signoff sim
+signoff/ormira.toml range_switch --corner slow`` with the change at 10 us, the per-cycle
+mean taken from its traces by a scratch script). The cause was the bench. The tone
+starts with a step on I, which leaves a differential charge on the idle switched
+halves of range B, and their mid nodes drain only through the 2 Mohm keep resistors,
+about 14 us at slow (fitted from the same run and from a copy of its deck with the
+change at 40 us, run by hand with ngspice and not kept). Closing the switches dumped
+what was left into the filter.
+
+Fix: the change now comes 40 us into the run. At slow the largest per-cycle mean after
+the first cycle fell to 2.6 mV from B to A, and the pre-change means of run and
+reference agree within 0.1 mV. The rows range_switch_ab and range_switch_ba (at most
+5 us) read as follows (``signoff sim signoff/ormira.toml range_switch --corner
+tt,slow,fast`` and ``signoff sim signoff/ormira_crossings.toml range_switch``):
+
+=============  ========  ========  ==================================================
+Corner         A to B    B to A    Phasor error in the second cycle, A to B / B to A
+=============  ========  ========  ==================================================
+tt             0.25 us   0.5 us    0.02 / 0.09 %
+slow           0.25 us   0 us      0.04 / 0.13 %
+fast           0 us      0.5 us    0.05 / 0.08 %
+hot_long_rc    0.25 us   0 us      0.03 / 0.11 %
+cold_low_pm    0 us      0.5 us    0.08 / 0.08 %
+hot_low_pm     0 us      0.5 us    0.05 / 0.09 %
+=============  ========  ========  ==================================================
+
+Every change settles within the first cycle of the new centre, well inside the 2 us
+of the plan. The phasor rows exclude a DC step by construction, and a change leaves
+one. The per-cycle mean of the differential output is 12.8 to 15.2 mV (8.1 to 9.7 % of
+the amplitude) over the first 2 MHz cycle from B to A, and at most 3.9 mV (2.8 %) in any
+later cycle of either change, gone within a few microseconds (same runs, scratch
+script). No row judges it yet.
