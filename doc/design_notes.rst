@@ -346,3 +346,73 @@ one. The per-cycle mean of the differential output is 12.8 to 15.2 mV (8.1 to 9.
 the amplitude) over the first 2 MHz cycle from B to A, and at most 3.9 mV (2.8 %) in any
 later cycle of either change, gone within a few microseconds (same runs, scratch
 script). No row judges it yet.
+
+The worst-case rows called a 20-sigma corner 3-sigma
+----------------------------------------------------
+
+irr_bound_a and irr_bound_b read the lowest of eight sign patterns and the model's
+searched pattern, and the searched pattern won at every corner. It moved 28 to 46
+parts at 3 sigma at once (every resistor, capacitor and switch that matters, and each
+follower's transistor and current source with threshold, beta and length at 3 sigma
+together), so it lay 3 sqrt(N) sigma, about 16 to 20 sigma, from typical. A yield
+figure cannot be read from such a corner, and the rows still called it 3-sigma.
+
+Fix: the rows hold the specification's pattern again. Stage 1's I branches move by
+3 sigma (resistor, capacitor units and switch) and its Q branches the opposite way, the
+I followers by 3 sigma and the Q followers the opposite way, and the rows report the
+lowest of the four sign patterns. The statistical bound is a row pair of its own
+(irr_3sigma_a and irr_3sigma_b). The model linearises the complex image over every
+part's sigmas, and at each band point takes the unit direction that lines the image
+move up with the nominal image. It keeps the candidate that the full model finds
+worst, and sets the length where the model's figure along it equals the IRR that
+0.135 % of 20,000 model draws fall below. The bench simulates that direction on the
+transistors with fractional deviations, and prints its length and the share of the
+draws below the circuit's figure. The nominal image (about 1.9e-3 of the wanted
+output) outweighs the mismatch part, so the length lies near the one-sided 3 sigma
+and not at the 3.63 sigma of a zero-mean image. At typical it came to 3.23 and
+3.21 sigma, the circuit read 52.41 and 52.21 dB and 0.17 and 0.11 % of the draws
+fell below those figures. The specification's pattern read 48.20 and 48.01 dB, and
+the basis search's corner, still simulated and printed as corner_a_db and
+corner_b_db with its length (20.3 and 19.9 sigma), 47.41 and 47.23 dB (``signoff sim
+signoff/ormira.toml bound --corner tt`` on the design of commit b80203d).
+
+A follower's 3 sigma moved all of its parameters at 3 sigma
+------------------------------------------------------------
+
+The bench moved each follower NMOS's threshold, beta and length by 3 sigma together,
+and the model drew one normal for all three, so the follower's output resistance moved
+by more than 3 sigma of its own spread and the model's draws could not tell the
+parameters apart.
+
+Fix: the model measures each parameter of each part (the follower transistor and its
+current source) alone at +3 and -3 sigma at every corner, twelve copies of the
+follower, and draws all six parameters of every follower separately. In the
+specification's pattern a follower moves along the direction that lowers its output
+resistance fastest, at a length of 3, so its Rout moves by 3 sigma of its own spread.
+At typical the slopes give 1.44 ohm a sigma, against 1.39 ohm from the kit's own
+mismatch models (``make spread``), nearly all from the transistor's length. The bench
+simulates the follower copies at that pattern and refuses to run when their Rout moves
+more than 25 % away from the model's figure. It read -3.86 and +4.78 ohm against
+4.33 ohm at typical, 4.95 and 5.82 against 5.40 at slow and 2.03 and 2.68 against
+2.37 at fast (the bound bench at the three corners on the design of commit b80203d).
+
+The range switch's sigma came from a typed-in overdrive
+-------------------------------------------------------
+
+The switch's Ron sigma took 0.3 V of overdrive at every corner. The model now measures
+each switch size through a copy of the kit's NMOS with its threshold and its beta
+one sigma high, at the filter's DC level, and takes the Ron sigma from those
+sensitivities. At the stage-1 switch the relative Ron change is 3.16 per volt of
+threshold at typical (an effective overdrive of 0.32 V), 3.89 at slow and 2.43 at
+fast, and the Ron sigma is 1.14, 1.39 and 0.90 % against the 1.22 % of the typed
+figure. The kit's own mismatch models give 1.08 % at typical (``make spread``).
+
+The one-stage test built its own circuit
+----------------------------------------
+
+The model's one-stage test against the reference's closed forms made its own four
+resistors and capacitors, so it did not exercise the filter's element list. It now
+builds the stage from the same branch elements as the filter (model/ppf.py), with all
+of each capacitor in the fixed half and an empty switched half, whose switch and keep
+resistor then carry no current. The peak still lands at b_max and within 1e-6 dB of
+the closed forms.

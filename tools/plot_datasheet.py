@@ -57,12 +57,16 @@ def histogram(samples_csv, draws_txt, bound_log, output, label):
     for axis, band, column in ((axes[0], "a", 0), (axes[1], "b", 1)):
         samples = read_samples(samples_csv, f"irr_mismatch_{band}")
         bound = read_figure(bound_log, f"irr_{band}_db")
+        statistical = read_figure(bound_log, f"stat_{band}_db")
+        length = read_figure(bound_log, f"stat_{band}_sigma")
         bins = np.arange(np.floor(min(bound, samples.min(), draws[:, column].min())) - 0.2, 55.0, 0.1)
         axis.hist(draws[:, column], bins=bins, density=True, alpha=0.45, color="tab:blue",
                   label=f"model, {draws.shape[0]} draws")
         axis.hist(samples, bins=bins, density=True, alpha=0.55, color="tab:orange",
                   label=f"transistors, {samples.size} samples")
-        axis.axvline(bound, color="black", linewidth=1.2, label=f"worst-case bound {bound:.1f} dB")
+        axis.axvline(bound, color="black", linewidth=1.2, label=f"specification's pattern {bound:.1f} dB")
+        axis.axvline(statistical, color="black", linewidth=1.0, linestyle="--",
+                     label=f"statistical bound {statistical:.1f} dB ({length:.2f} sigma)")
         axis.set_title(f"range {band.upper()}", fontsize=9)
         axis.set_xlabel("lowest image rejection over the band (dB)")
         axis.legend(fontsize=6)
