@@ -181,3 +181,123 @@ def test_release_cm_sign_does_not_matter(tmp_path):
 def test_settled_level_refuses_a_short_run():
     with pytest.raises(envelope.TraceError):
         envelope.settled_level(np.linspace(0, 1e-6, 100), np.ones(100))
+
+
+# DC STEP AFTER RELEASE
+def released_run(step=-0.03, level=0.005, amplitude=0.15, tau=1.5e-6, stop=12e-6, tone=TONE, ready_at=RELEASE):
+    """A tone with a DC step decaying from ready rising, on a settled DC level."""
+    time = np.linspace(0, stop, 48001)
+    after = np.clip(time - ready_at, 0, None)
+    vout = amplitude * np.sin(2 * np.pi * tone * time + 0.7) + level + np.where(time > ready_at, step * np.exp(-after / tau), 0)
+    ready = np.where(time > ready_at, 1.2, 0.0)
+    return time, vout, ready
+
+
+def first_cycle_share(step, amplitude, tau, period):
+    return abs(step) * tau / period * (1 - np.exp(-period / tau)) / amplitude * 100
+
+
+def test_release_step_known_answer():
+    # -30 mV decaying with 1.5 us under a 150 mV tone on a +5 mV level: the first cycle's
+    # mean sits 25.5 mV off the level, 17.0 % of the tone.
+    time, vout, ready = released_run()
+    expected = first_cycle_share(0.03, 0.15, 1.5e-6, PERIOD)
+    assert expected == pytest.approx(17.008, abs=0.01)
+    assert envelope.release_step(time, vout, ready, TONE, 1.2) == pytest.approx(expected, abs=0.1)
+
+
+def test_release_step_scales_and_ignores_the_sign():
+    time, vout, ready = released_run(step=0.015)
+    assert envelope.release_step(time, vout, ready, TONE, 1.2) == pytest.approx(8.504, abs=0.1)
+    time, vout, ready = released_run(step=0.03, level=-0.005)
+    assert envelope.release_step(time, vout, ready, TONE, 1.2) == pytest.approx(17.008, abs=0.1)
+
+
+def test_release_step_starts_at_ready():
+    # The step begins 1 us before ready rises, so the cycles from ready see it decayed.
+    time = np.linspace(0, 12e-6, 48001)
+    after = np.clip(time - 1e-6, 0, None)
+    vout = 0.15 * np.sin(2 * np.pi * TONE * time) + np.where(time > 1e-6, 0.03 * np.exp(-after / 1.5e-6), 0)
+    ready = np.where(time > 2e-6, 1.2, 0.0)
+    expected = first_cycle_share(0.03 * np.exp(-1 / 1.5), 0.15, 1.5e-6, PERIOD)
+    assert envelope.release_step(time, vout, ready, TONE, 1.2) == pytest.approx(expected, abs=0.1)
+
+
+def test_release_step_at_four_megahertz():
+    time, vout, ready = released_run(tone=4e6)
+    expected = first_cycle_share(0.03, 0.15, 1.5e-6, 0.25e-6)
+    assert envelope.release_step(time, vout, ready, 4e6, 1.2) == pytest.approx(expected, abs=0.1)
+
+
+def test_step_share_takes_the_largest_cycle_in_both_orders():
+    tone = np.full(6, 0.1 + 0j)
+    for means in ([0.01, 0.03, 0, 0, 0, 0], [0.03, 0.01, 0, 0, 0, 0],
+                  [-0.03, 0.01, 0, 0, 0, 0], [0.01, -0.03, 0, 0, 0, 0]):
+        assert envelope.step_share(np.array(means), tone, 2) == pytest.approx(30.0)
+
+
+def test_step_share_refuses_too_few_cycles_or_no_tone():
+    with pytest.raises(envelope.TraceError):
+        envelope.step_share(np.zeros(2), np.full(2, 0.1 + 0j), 2)
+    with pytest.raises(envelope.TraceError):
+        envelope.step_share(np.zeros(4), np.zeros(4, complex), 2)
+    with pytest.raises(envelope.TraceError):
+        envelope.step_share(np.array([np.nan, 0, 0, 0]), np.full(4, 0.1 + 0j), 2)
+
+
+def test_release_step_without_ready_gives_none():
+    time, vout, ready = released_run()
+    assert envelope.release_step(time, vout, np.zeros_like(time), TONE, 1.2) is None
+
+
+def test_release_step_refuses_a_run_that_ends_at_release():
+    time, vout, ready = released_run(stop=3e-6)
+    with pytest.raises(envelope.TraceError):
+        envelope.release_step(time, vout, ready, TONE, 1.2)
+
+
+def write_release_runs(folder, ready_at=RELEASE, tones=(("a", 2e6), ("b", 4e6))):
+    for band, tone in tones:
+        time, vout, ready = released_run(tone=tone, ready_at=ready_at)
+        columns = {"vout": vout, "ready": ready, "pd": np.zeros_like(time), "outcm": np.full_like(time, 0.45)}
+        rows = np.column_stack([time, *columns.values()])
+        np.savetxt(Path(folder) / f"release_{band}.txt", rows, header="time " + " ".join(columns), comments="")
+
+
+def test_release_bench_prints_both_ranges(tmp_path, monkeypatch, capsys):
+    write_release_runs(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert envelope.main(["release", "--release", "0.2e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["release_step_a"]) == pytest.approx(17.008, abs=0.1)
+    assert float(printed["release_step_b"]) == pytest.approx(first_cycle_share(0.03, 0.15, 1.5e-6, 0.25e-6), abs=0.1)
+
+
+def test_release_bench_prints_nothing_when_ready_never_rises(tmp_path, monkeypatch, capsys):
+    write_release_runs(tmp_path, ready_at=20e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    envelope.main(["release", "--release", "0.2e-6"])
+    out = capsys.readouterr().out
+    assert "release_step" not in out
+    assert "no figure" in out
+
+
+def test_release_bench_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_release_runs(tmp_path, tones=(("a", 2e6),))
+    assert envelope.main(["release", "--release", "0.2e-6"]) != 0
+    write_release_runs(tmp_path)
+    text = (tmp_path / "release_b.txt").read_text().splitlines()
+    text[100] = "0.1 garbled"
+    (tmp_path / "release_b.txt").write_text("\n".join(text))
+    assert envelope.main(["release", "--release", "0.2e-6"]) != 0
+
+
+def test_wake_bench_prints_the_step_too(tmp_path):
+    write_wake_pair(tmp_path)
+    figures, _ = envelope.measure(tmp_path, "wake", 1.2, 2e-6)
+    assert figures["release_step_a"] == pytest.approx(0.0, abs=0.01)
+    assert "release_step_b" in figures

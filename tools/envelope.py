@@ -16,11 +16,13 @@ READY_FRACTION = 0.9
 PD_FRACTION = 0.1
 
 BENCHES = {
-    # bench: (figure name per range, tone per range)
+    # bench: (figure name per range, tone per range); the release bench runs no reference
     "wake": ({"a": "t_a_us", "b": "t_b_us"}, {"a": 2e6, "b": 4e6}),
     "startup": ({"a": "t_us"}, {"a": 2e6}),
+    "release": ({}, {"a": 2e6, "b": 4e6}),
 }
 PHASOR_FIGURES = {"wake": {"a": "phasor_a_us", "b": "phasor_b_us"}}
+STEP_FIGURES = {bench: {"a": "release_step_a", "b": "release_step_b"} for bench in ("wake", "release")}
 
 
 class TraceError(Exception):
@@ -47,12 +49,13 @@ def read_trace(path):
 
 
 # MEASUREMENT
-def cycle_phasors(time, signal, frequency, start):
-    """Complex amplitude of the tone over each whole cycle from start.
+def cycle_fit(time, signal, frequency, start):
+    """Mean and complex amplitude of the tone over each whole cycle from start.
 
     Each cycle is fitted with an offset, a slope and the tone, so a DC step
     decaying under the tone (the reset release) does not leak into the
-    amplitude as a plain one-bin DFT would let it.
+    amplitude as a plain one-bin DFT would let it. The slope and the tone are
+    orthogonal to the offset over a whole cycle, so the offset is the cycle's mean.
     """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.size < 2 or np.any(np.diff(time) < 0):
@@ -68,7 +71,43 @@ def cycle_phasors(time, signal, frequency, start):
     grid = starts[:, None] + period * phase[None, :]
     samples = np.interp(grid, time, signal)
     coefficients, *_ = np.linalg.lstsq(basis, samples.T, rcond=None)
-    return starts, coefficients[2] - 1j * coefficients[3]
+    return starts, coefficients[0], coefficients[2] - 1j * coefficients[3]
+
+
+def cycle_phasors(time, signal, frequency, start):
+    """Complex amplitude of the tone over each whole cycle from start."""
+    starts, _, phasors = cycle_fit(time, signal, frequency, start)
+    return starts, phasors
+
+
+def step_share(means, phasors, settled_cycles):
+    """Largest cycle mean off the settled mean, in % of the settled amplitude.
+
+    The settled mean and amplitude are those of the last settled_cycles cycles.
+    """
+    means, phasors = np.asarray(means, float), np.asarray(phasors, complex)
+    if settled_cycles < 1 or means.size <= settled_cycles or means.size != phasors.size:
+        raise TraceError(f"{means.size} cycles after release, more than {settled_cycles} needed")
+    if not (np.all(np.isfinite(means)) and np.all(np.isfinite(phasors))):
+        raise TraceError("a cycle's fit is not finite")
+    amplitude = float(np.mean(np.abs(phasors[-settled_cycles:])))
+    if amplitude <= 0:
+        raise TraceError("the settled amplitude is zero")
+    level = float(np.mean(means[-settled_cycles:]))
+    return float(np.max(np.abs(means - level))) / amplitude * 100
+
+
+def release_step(time, signal, ready, frequency, vdd, window=SETTLED_WINDOW_S):
+    """Differential DC step after the reset release (ready rising), in % of the settled tone.
+
+    Whole cycles are taken from the release, and the run's own last window gives
+    the settled mean and amplitude. Returns None when ready never rises.
+    """
+    released = crossing_time(time, ready, 0.5 * vdd)
+    if released is None:
+        return None
+    _, means, phasors = cycle_fit(time, signal, frequency, released)
+    return step_share(means, phasors, max(int(round(window * frequency)), 1))
 
 
 def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLERANCE_DB):
@@ -145,28 +184,23 @@ def operating(trace, vdd):
 
 
 def measure(folder, bench, vdd, release):
-    """Figures of one wake or start-up run pair, and the list of reasons to print none."""
+    """Figures of one wake, start-up or release run set, and the list of reasons to print none."""
     names, tones = BENCHES[bench]
     figures, refusals = {}, []
-    for band, figure in names.items():
+    for band, tone in tones.items():
         run = read_trace(Path(folder) / f"{bench}_{band}.txt")
-        reference = read_trace(Path(folder) / f"{bench}_{band}_ref.txt")
-        for label, trace in (("run", run), ("reference", reference)):
-            for problem in operating(trace, vdd):
-                refusals.append(f"range {band} {label}: {problem}")
-        period = 1 / tones[band]
-        starts, phasors = cycle_phasors(run["time"], run["vout"], tones[band], release)
-        ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tones[band], release)
-        if ref_starts.size != starts.size:
-            raise TraceError(f"range {band}: run and reference differ in length")
-        run_length = (run["time"][-1] - release) * 1e6
+        for problem in operating(run, vdd):
+            refusals.append(f"range {band} run: {problem}")
+        if band in names:
+            figures.update(envelope_figures(folder, bench, band, run, vdd, release, refusals))
 
-        settled = settle_time(starts, np.abs(phasors), np.abs(ref_phasors), period, release)
-        figures[figure] = run_length if settled is None else settled * 1e6
-        phasor_figure = PHASOR_FIGURES.get(bench, {}).get(band)
-        if phasor_figure:
-            settled = phasor_settle_time(starts, phasors, ref_phasors, period, release)
-            figures[phasor_figure] = run_length if settled is None else settled * 1e6
+        step_figure = STEP_FIGURES.get(bench, {}).get(band)
+        if step_figure:
+            share = release_step(run["time"], run["vout"], run["ready"], tone, vdd)
+            if share is None:
+                refusals.append(f"range {band} run: ready never rises")
+            else:
+                figures[step_figure] = share
 
         # Rdc restores the summing nodes to their own settled level, not to vocm,
         # so the level stored at release is judged against that.
@@ -181,6 +215,29 @@ def measure(folder, bench, vdd, release):
             offset = settled_level(run["time"], run["outcm"]) - settled_level(run["time"], run["vocm"])
             figures[f"ocm_{band}_mv"] = offset * 1e3
     return figures, refusals
+
+
+def envelope_figures(folder, bench, band, run, vdd, release, refusals):
+    """Settling times of one range against its en-high reference run."""
+    reference = read_trace(Path(folder) / f"{bench}_{band}_ref.txt")
+    for problem in operating(reference, vdd):
+        refusals.append(f"range {band} reference: {problem}")
+    tone = BENCHES[bench][1][band]
+    period = 1 / tone
+    starts, phasors = cycle_phasors(run["time"], run["vout"], tone, release)
+    ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tone, release)
+    if ref_starts.size != starts.size:
+        raise TraceError(f"range {band}: run and reference differ in length")
+    run_length = (run["time"][-1] - release) * 1e6
+
+    figures = {}
+    settled = settle_time(starts, np.abs(phasors), np.abs(ref_phasors), period, release)
+    figures[BENCHES[bench][0][band]] = run_length if settled is None else settled * 1e6
+    phasor_figure = PHASOR_FIGURES.get(bench, {}).get(band)
+    if phasor_figure:
+        settled = phasor_settle_time(starts, phasors, ref_phasors, period, release)
+        figures[phasor_figure] = run_length if settled is None else settled * 1e6
+    return figures
 
 
 def main(argv=None):
