@@ -18,35 +18,41 @@ xcfn outp sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF, feedback factor about 0.2
 xrdcp outn sump vss rhigh w=0.5u l=30.3u b=19 $ 2 Mohm, Rdc Cf about 1 us
 xrdcn outp sumn vss rhigh w=0.5u l=30.3u b=19 $ 2 Mohm, Rdc Cf about 1 us
 
-* Each reset switch closes through 100 kohm, because a bare short turns the reset
-* state into a unity-feedback loop with 2.3 pF per output.
-xrsswp sump rst rsp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron a few kohm, small next to 100 kohm
-xrsswn sumn rst rsn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron a few kohm, small next to 100 kohm
-xrsrp rsp outn vss rhigh w=0.5u l=33u b=0 $ 100 kohm keeps the reset loop stable
-xrsrn rsn outp vss rhigh w=0.5u l=33u b=0 $ 100 kohm keeps the reset loop stable
+* RESET
+* The reset pulls each summing node to cms, which sits at the output common mode (the
+* summing nodes' own level in operation) and carries no differential signal. Cf is never
+* shorted, so the reset state has the operating gain and phase, and the release stores
+* only the OTA offset times Rdc/Rreset (12 at every corner) on Cf. While the reset is
+* closed the CMFB senses a mix of the output and summing-node common modes, which
+* drives the summing nodes to their level faster. In power-down the switches are closed
+* and cms follows the clamped outputs to ground, so the pair wakes with its gates low.
+xrsswp sump rst rsp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.2 kohm on at tt, 2 % of xrsrp
+xrsswn sumn rst rsn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.2 kohm on at tt, 2 % of xrsrn
+xrsrp rsp cms vss rhigh w=0.5u l=50u b=0 $ 160 kohm, brings the common mode within 11 mV before ready
+xrsrn rsn cms vss rhigh w=0.5u l=50u b=0 $ 160 kohm, brings the common mode within 11 mV before ready
 
 * BIAS MIRROR
-xbdio isum isum vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit, 10 uA at 2 uA/um
-xbtail tail isum vdd vdd sg13_lv_pmos w=150u l=0.5u ng=30 as=51p ad=51p ps=312u pd=312u $ 30 units, 300 uA, 0.2 V headroom at slow cold
-xbctail ctail isum vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=4.25p ps=26u pd=26u $ 2.5 units, 25 uA for the CMFB
+xbdio isum isum vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit, 8.5 uA at 1.7 uA/um
+xbtail tail isum vdd vdd sg13_lv_pmos w=150u l=0.5u ng=30 as=51p ad=51p ps=312u pd=312u $ 30 units, 248 uA, 0.25 V headroom at slow
+xbctail ctail isum vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=4.25p ps=26u pd=26u $ 2.5 units, 20.5 uA for the CMFB
 
 * FIRST STAGE
-xinp d1p sump tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 20, 3 mS for 5 nV/rtHz, low Vsg for tail headroom
-xinn d1n sumn tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 20, 3 mS for 5 nV/rtHz, low Vsg for tail headroom
-xldp d1p mid vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=31u pd=31u $ gm/ID 10, half the pair gm to limit load noise
-xldn d1n mid vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=31u pd=31u $ gm/ID 10, half the pair gm to limit load noise
+xinp d1p sump tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 21, 2.7 mS for 5 nV/rtHz, low Vsg for tail headroom
+xinn d1n sumn tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 21, 2.7 mS for 5 nV/rtHz, low Vsg for tail headroom
+xldp d1p mid vss vss sg13_lv_nmos w=30u l=1.5u ng=6 as=10.2p ad=10.2p ps=62u pd=62u $ gm/ID 9.5, long L for a 0.38 mV OTA offset sigma
+xldn d1n mid vss vss sg13_lv_nmos w=30u l=1.5u ng=6 as=10.2p ad=10.2p ps=62u pd=62u $ gm/ID 9.5, long L for a 0.38 mV OTA offset sigma
 xrcmp d1p mid vss rhigh w=0.5u l=33u b=1 $ 200 kohm first-stage CM sense, above the load ro
 xrcmn d1n mid vss rhigh w=0.5u l=33u b=1 $ 200 kohm first-stage CM sense, above the load ro
 xccmp d1p mid cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the first-stage CM at high frequency
 xccmn d1n mid cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the first-stage CM at high frequency
 
 * SECOND STAGE
-xoutp aop d1p vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ 2/3 of the load, 100 uA, gm about 1 mS
-xoutn aon d1n vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ 2/3 of the load, 100 uA, gm about 1 mS
-xrzp d1p ccp vss rppd w=1u l=7u $ 1.8 kohm, moves the Miller zero into the left half-plane
-xrzn d1n ccn vss rppd w=1u l=7u $ 1.8 kohm, moves the Miller zero into the left half-plane
-xccp ccp aop cap_cmim w=36u l=36u $ 2.1 pF, unity loop gain above 20 MHz at a feedback factor of 0.2
-xccn ccn aon cap_cmim w=36u l=36u $ 2.1 pF, unity loop gain above 20 MHz at a feedback factor of 0.2
+xoutp aop d1p vss vss sg13_lv_nmos w=20u l=1.5u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ 2/3 of the load, 84 uA, gm 0.79 mS
+xoutn aon d1n vss vss sg13_lv_nmos w=20u l=1.5u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ 2/3 of the load, 84 uA, gm 0.79 mS
+xrzp d1p ccp vss rppd w=1u l=13u $ 3.4 kohm, above 1/gm of xoutp, so the Miller zero sits in the left half-plane
+xrzn d1n ccn vss rppd w=1u l=13u $ 3.4 kohm, above 1/gm of xoutn, so the Miller zero sits in the left half-plane
+xccp ccp aop cap_cmim w=32.5u l=32.5u $ 1.6 pF, unity loop gain 25 MHz at tt, 21 MHz at slow
+xccn ccn aon cap_cmim w=32.5u l=32.5u $ 1.6 pF, unity loop gain 25 MHz at tt, 21 MHz at slow
 
 * COMMON-MODE FEEDBACK
 xrsnp outp cms vss rhigh w=0.5u l=33u b=1 $ 200 kohm sense, light next to the 20 kohm load
@@ -55,17 +61,17 @@ xcsnp outp cms cap_cmim w=11.5u l=11.5u $ 0.2 pF bypass, removes the sense pole
 xcsnn outn cms cap_cmim w=11.5u l=11.5u $ 0.2 pF bypass, removes the sense pole
 xcma da cms ctail ctail sg13_lv_pmos w=20u l=0.3u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ weak inversion, low Vsg at 0.45 V gates
 xcmb db vocm ctail ctail sg13_lv_pmos w=20u l=0.3u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ weak inversion, low Vsg at 0.45 V gates
-xcmda da da vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 12.5 uA diode
-xcmdb db db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 12.5 uA diode, balances the pair
+xcmda da da vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8.8 uA diode
+xcmdb db db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 11.7 uA diode, balances the pair
 xcmmr cmfb da vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 fold to the PMOS diode
-xcmpd cmfb cmfb vdd vdd sg13_lv_pmos w=6.25u l=0.5u as=2.1p ad=2.1p ps=13.2u pd=13.2u $ 12.5 uA at the unit density
-xcmsp aop cmfb vdd vdd sg13_lv_pmos w=56.25u l=0.5u ng=9 as=19.1p ad=19.1p ps=114.6u pd=114.6u $ 9x the diode, 112.5 uA, all of the output pull-up
-xcmsn aon cmfb vdd vdd sg13_lv_pmos w=56.25u l=0.5u ng=9 as=19.1p ad=19.1p ps=114.6u pd=114.6u $ 9x the diode, 112.5 uA, all of the output pull-up
+xcmpd cmfb cmfb vdd vdd sg13_lv_pmos w=6.25u l=0.5u as=2.1p ad=2.1p ps=13.2u pd=13.2u $ 10.4 uA at the unit density
+xcmsp aop cmfb vdd vdd sg13_lv_pmos w=56.25u l=0.5u ng=9 as=19.1p ad=19.1p ps=114.6u pd=114.6u $ 9x the diode, 96 uA, all of the output pull-up
+xcmsn aon cmfb vdd vdd sg13_lv_pmos w=56.25u l=0.5u ng=9 as=19.1p ad=19.1p ps=114.6u pd=114.6u $ 9x the diode, 96 uA, all of the output pull-up
 
 * The CMFB sets the whole pull-up and also drives a small pull-down from db. With a
 * fixed pull-up half, outputs and summing nodes at vdd were a stable state (pair off).
-xcmkp aop db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of db, 12.5 uA, 25 uA with the outputs high
-xcmkn aon db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of db, 12.5 uA, 25 uA with the outputs high
+xcmkp aop db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of db, 12 uA, up to the 20 uA CMFB tail with the outputs high
+xcmkn aon db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of db, 12 uA, up to the 20 uA CMFB tail with the outputs high
 
 * POWER-DOWN CLAMPS
 xpdisum isum pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the mirror gates at vdd

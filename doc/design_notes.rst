@@ -297,3 +297,74 @@ load and the bias and common-mode circuits, which the noise bench puts at about
 3.7 nV/rtHz in all, so the model reads 4.1 % (range A) and 5.5 % (range B) under the
 noise bench at typical (``make model``, doc/runs/model_tt.txt), inside the 10 % of the
 project's rows model_noise_a and model_noise_b.
+
+The reset release left a DC step of a third of the tone
+-------------------------------------------------------
+
+The first reset shorted each Cf through 100 kohm while ready was low. The reset state
+then had its own gain and phase (2.2 dB low and 42 degrees off at slow in range A), and
+opening the switches stored the difference between that output and the settled one on
+Cf, as a differential DC step that decays with Rdc Cf (finding W1 of the design review).
+The per-cycle fit of the wake envelope removes such a step by construction, so no row
+saw it. The wake bench now also prints the largest per-cycle mean of the differential
+output after ready rises, off the run's own settled mean, as a share of the settled tone
+(rows release_step_a and _b, at most 10 %). On the first reset it read 38.6 % in range A
+and 26.1 % in range B at slow (``signoff sim signoff/ormira.toml wake --corner slow`` on
+commit 0906e79, figures taken from its traces with the new measurement).
+
+Fix: Cf is never shorted. Each summing node is pulled through its switch and a resistor
+to cms, the CMFB's sense node, which sits at the output common mode and carries no
+differential signal. The summing nodes settle at exactly that level in operation,
+because Rdc carries no DC current, so the reset no longer stores the 9 to 20 mV between
+Vocm and the operating level. The reset state now has the operating gain and phase, so
+the output is right as soon as the bias and the followers are up: wake_a and
+wake_phasor_a fell from 2.0 and 2.5 us to 0.5 us at slow.
+
+Pulling the summing nodes to a level multiplied the OTA offset
+--------------------------------------------------------------
+
+While the reset is closed the resistor to cms is a differential load on the summing
+node, so the OTA's offset reaches the output multiplied by 1 + Rdc/Rreset, and the
+release stores it on Cf (finding P1). The corners carry no offset, so the project's
+rows release_step_samples_a and _b judge the 30 fixed-seed mismatch samples at typical
+(at most 20 %). They run on a short bench of their own (benches/release.sp: en rises at
+0.2 us, released runs only, 10 us each, about 3 s a run), because the wake deck's four
+12 us runs take about 15 s a sample. All figures below are from
+``signoff sim signoff/ormira.toml release --corner tt --samples 30`` and
+``signoff sim signoff/ormira.toml wake --corner slow`` on the working copy, not kept.
+
+- With 100 kohm to cms and the first OTA (loads 15/0.5 um) the worst samples read
+  14.4 % (range A) and 17.1 % (range B). The settled output offset, which is the OTA's
+  input offset, spread by 1.0 mV a sigma.
+- 300 kohm cut the worst samples to 7.0 and 8.3 %, but at slow the summing nodes' common
+  mode was still 12.4 mV from its settled level when ready rose, and falling. A variant
+  with each summing node pulled to both outputs through 600 kohm each, which leaves the
+  CMFB's sense alone, was slower (15.1 mV), because while the reset is closed the CMFB
+  regulates a mix of the output and summing-node common modes and drives the summing
+  nodes there faster.
+- 160 kohm (l=50u) gave 10.6 and 12.6 % with 4.2 mV at release, so we kept it and cut
+  the offset where it arises.
+
+The first-stage loads set most of the offset (3.9 mVum over the square root of 7.5 um2,
+at half the pair's gm). Loads of 15/2 um (gm/ID 6.3) brought the offset to 0.35 mV a
+sigma, but the output devices, which mirror the loads, then sat at 0.45 V of overdrive
+at fast against an output common mode of 0.49 V. With gm2 at 0.51 mS the 1.8 kohm zero
+resistor lay below 1/gm2, so the Miller zero moved to the right half-plane and the
+differential margin at slow fell to 69.4 degrees (``signoff sim signoff/ormira.toml loop
+--corner slow``). With a larger zero resistor the margin came back, but the differential
+loop's unity gain stayed at 16.5 MHz at typical, against 21 MHz before.
+
+Fix: loads of 30/1.5 um (gm/ID 9.5) and output devices of 20/1.5 um at the same 2/3
+ratio, Rz of 3.4 kohm (above 1/gm2 = 1.26 kohm) and Cc of 1.6 pF. The OTA offset is
+0.38 mV a sigma (1.15 mV at 3 sigma), the output devices sit at 0.27 V of overdrive at
+fast, and the worst samples read 6.6 % (range A, sample 3) and 8.5 % (range B, sample
+15). The differential loop crosses unity at 25 MHz at typical and 20.7 MHz at slow with
+83.7 to 86.4 degrees of margin over the corners, and noise_a moved from 31.9 to
+30.5 nV/rtHz.
+
+At the corners the step is 0.7 % in range A and 4.1 to 4.8 % in range B. Most of the
+range B figure is the filter's own start-up transient, since the followers turn on with
+the tone running: with the reset switches held open the release bench at slow still
+reads 1.5 % (A) and 2.5 % (B), against 2.8 % and 2.2 % with the reset (working copy with
+both switch gates on vss, not kept). That run also shows what the reset is for: without
+it the summing nodes' common mode is 47 mV from its level when ready rises.
