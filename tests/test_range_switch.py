@@ -79,6 +79,17 @@ def test_a_decaying_dc_step_is_not_counted(tmp_path):
     assert figures["ab_us"] == pytest.approx(1.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_the_step_a_change_leaves_is_printed_beside(tmp_path, step):
+    # 50 mV decaying with 1 us averages 44.2 mV over the first 0.25 us cycle, 31.6 % of 0.14 V;
+    # the tone takes its new phasor at once, so no change of amplitude leaks into the means
+    write_both(tmp_path, tau_ab=1e-12, step=step)
+    figures, _ = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    assert figures["step_ab_pct"] == pytest.approx(31.6, abs=0.3)
+    # no step: only the tone's own decaying change of amplitude leaks into the means
+    assert figures["step_ba_pct"] < 3.0
+
+
 def test_a_change_that_never_settles_prints_its_length(tmp_path):
     # the new range's phasor with its sign flipped, and 8 % too small
     write_change(tmp_path, "ab", 0.5e-6, new=-NEW)

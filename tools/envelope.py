@@ -270,10 +270,15 @@ def measure_range_switch(folder, vdd, change_time):
                 refusals.append(f"{change} {label}: {problem}")
 
         period = 1 / tone
-        starts, phasors = cycle_phasors(run["time"], run["vout"], tone, change_time)
+        starts, means, phasors = cycle_fit(run["time"], run["vout"], tone, change_time)
         ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tone, change_time)
         if ref_starts.size != starts.size:
             raise TraceError(f"{change}: run and reference differ in length")
+
+        # The phasor figure leaves out a DC step by construction, so the step a change leaves
+        # is printed beside it, as the release step is.
+        settled_cycles = max(int(round(SETTLED_WINDOW_S * tone)), 1)
+        figures[f"step_{change}_pct"] = step_share(means, phasors, settled_cycles)
 
         # A reference that is not steady means a tone other than the one fitted, or a
         # circuit still settling from the start, and the figure would mean nothing.
