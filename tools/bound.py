@@ -205,26 +205,26 @@ def follower_check(header, cells_path, work, params, vdd):
 
     Returns comment lines; raises when the copies move Rout the wrong way or by another amount.
     """
-    lines = []
+    moves, intended = {}, {}
     for band in BANDS:
         gm_direction, spread = search.follower_gm_direction(params, band)
-        moves = {}
         for way, sign in (("up", 1), ("down", -1)):
             move = {}
             for (part, parameter), share in gm_direction.items():
                 move.setdefault(part, {})[parameter] = sign * search.SIGMAS * share
-            moves[f"pattern_{way}"] = move
-        measured, _, _ = model_params.measure_followers(header, cells_path, Path(work) / f"follower_{band}",
-                                                        moves, vdd)
+            moves[f"pattern_{band}_{way}"] = move
+            intended[(band, way, sign)] = -sign * search.SIGMAS * spread
+    measured, _, _ = model_params.measure_followers(header, cells_path, Path(work) / "follower", moves, vdd)
+
+    lines = []
+    for (band, way, sign), change_wanted in intended.items():
         nominal = measured["nom"][band][0]
-        for way, sign in (("up", 1), ("down", -1)):
-            change = measured[f"pattern_{way}"][band][0] - nominal
-            intended = -sign * search.SIGMAS * spread
-            lines.append(f"# range {band}: follower at the pattern's {sign * 3:+d} sigma, Rout {change:+.3f} ohm "
-                         f"against {intended:+.3f} ohm from the model's lines ({nominal:.2f} ohm nominal)")
-            if not abs(change - intended) <= FOLLOWER_CHECK * abs(intended):
-                raise BenchError(f"range {band}: the follower copy moves Rout by {change:+.3f} ohm, "
-                                 f"not {intended:+.3f} ohm")
+        change = measured[f"pattern_{band}_{way}"][band][0] - nominal
+        lines.append(f"# range {band}: follower at the pattern's {sign * 3:+d} sigma, Rout {change:+.3f} ohm "
+                     f"against {change_wanted:+.3f} ohm from the model's lines ({nominal:.2f} ohm nominal)")
+        if not abs(change - change_wanted) <= FOLLOWER_CHECK * abs(change_wanted):
+            raise BenchError(f"range {band}: the follower copy moves Rout by {change:+.3f} ohm, "
+                             f"not {change_wanted:+.3f} ohm")
     return lines
 
 

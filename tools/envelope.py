@@ -96,7 +96,7 @@ def step_share(means, phasors, settled_cycles):
     """
     means, phasors = np.asarray(means, float), np.asarray(phasors, complex)
     if settled_cycles < 1 or means.size <= settled_cycles or means.size != phasors.size:
-        raise TraceError(f"{means.size} cycles after release, more than {settled_cycles} needed")
+        raise TraceError(f"{means.size} cycles, more than {settled_cycles} needed")
     if not (np.all(np.isfinite(means)) and np.all(np.isfinite(phasors))):
         raise TraceError("a cycle's fit is not finite")
     amplitude = float(np.mean(np.abs(phasors[-settled_cycles:])))
