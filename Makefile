@@ -146,7 +146,7 @@ plots: setup gds
 	    --label "noise bench at typical, extracted core (make plots)"
 	$(PYTHON) tools/plot_datasheet.py histogram doc/runs/monte_carlo_$(SAMPLES)_extracted_samples.csv \
 	    doc/runs/model_draws_tt.txt doc/runs/model_tt.txt doc/img/irr_histogram.png \
-	    --label "typical: transistors with the extracted core (make mc), model draws and bound (make model)"
+	    --label "typical: transistors with the extracted core (make mc), model draws and bounds (make model)"
 
 clean:
 	rm -rf build

@@ -263,26 +263,27 @@ below. Their causes and fixes are also in the design notes.
        stage 3 (0.55 dB on the circuit).
      - moderate
      - Eight patterns with stage 2, and the model's searched pattern at each
-       corner, measured in the bench's own folder. The bench reports the lowest.
-     - Rows irr_bound_a and irr_bound_b, pytest cases
-       test_pattern_moves_stage_two_relative_to_stage_one and
-       test_searched_signs_move_single_parts. Run: at typical the eight patterns give 47.66 to 52.87 dB (range A) and the searched pattern 47.51 dB, the lowest, and likewise in range B and at slow and fast (``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c, bound and agreement bench logs; ``make model``, doc/runs/model_tt.txt to model_fast.txt).
+       corner, measured in the bench's own folder. The bench reported the lowest.
+       Superseded by B1 below: the searched pattern is a corner far outside the
+       draws, so the rows hold the specification's pattern again and the corner is
+       printed as such.
+     - Then: at typical the eight patterns gave 47.66 to 52.87 dB (range A) and the searched pattern 47.51 dB, the lowest (``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c). Now: the corner is printed as bound.corner_a_db and corner_b_db with its length in sigma (B1).
    * - M2
      - The bench's follower deviation left out the kit's length mismatch (2 nm a
        sigma, 1.5 % of 0.13 um), the largest part of the follower's output
        resistance spread (1.36 of 1.39 ohm a sigma in the kit's models). The model's
        draws spread by 0.21 dB against 0.35 dB for the transistors.
      - serious
-     - The follower deviation moves each NMOS's length by 3 sigma as well, and
-       the model takes the follower transistor and its current source as two
-       parts.
-     - pytest cases test_follower_deviation_sign_and_size,
-       test_current_source_shortens_for_more_gm and
-       test_follower_copy_moves_the_lengths. Runs: ``make spread``
+     - The follower deviation moves each NMOS's length as well, and the model
+       takes the follower transistor and its current source as two parts, each
+       with its threshold, beta and length measured and drawn on its own (B1).
+     - pytest cases test_device_settings_move_each_parameter_alone,
+       test_follower_copy_moves_each_part_by_its_own and
+       test_follower_gm_direction_follows_the_rout_slopes. Runs: ``make spread``
        (doc/runs/kit_spread.txt) and ``make model`` (doc/runs/model_tt.txt): the
-       bench's 3 sigma moves Rout by 3.6 to 4.8 ohm (transistor) and 2.7 ohm
-       (current source), and the model's draws spread by 0.34 and 0.35 dB against
-       0.35 and 0.36 dB for the 200 Monte Carlo samples.
+       model's slopes give 1.44 ohm a sigma of output resistance against the
+       kit's 1.39 ohm, and the draws spread like the Monte Carlo samples (the
+       datasheet's mismatch section).
    * - M3
      - A planted slip of one summer input capacitor (0.5 pF in place of 1 pF)
        passes every row: the filter has rejected the image before the summer,
@@ -298,3 +299,116 @@ below. Their causes and fixes are also in the design notes.
      - moderate
      - The model takes the summer's inputs as a measured four-port.
      - Rows agree_a and agree_b at every corner. Run: the model and the circuit agree within 0.107 dB at worst (fast, 2 MHz) in ``signoff run signoff/ormira.toml --release`` on the design of commit bda7a0c.
+
+Review of the release
+---------------------
+
+The signed-off release was reviewed by readers who had every cell netlist, the layout
+script and its extracted netlist, the model, the worst-case bench, the datasheet and the
+recorded runs, and who ran the whole CI, the bias and the wake bench at slow and fast,
+50,000 model draws and the model's worst direction on the transistors. The changed plan
+for the drawn IP and the channel-word mode was read against the design afterwards, which
+gave P1. The layout findings L1 to L5 belong to the work that draws every block and are
+not in this table yet.
+
+R1, R2 and R3 below are the release runs on the design of commit abec3b2, recorded by
+``make release``: ``signoff run signoff/ormira.toml --release`` (doc/runs/release_ormira.md),
+``signoff run signoff/ormira_crossings.toml --release``
+(doc/runs/release_ormira_crossings.md) and ``signoff run signoff/ormira_ppf.toml
+--release`` (doc/runs/release_ormira_ppf.md), each SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B1
+     - The rows irr_bound_a and irr_bound_b called 3-sigma a pattern that moved
+       28 to 46 parts at 3 sigma at once, each follower part with three parameters
+       at 3 sigma together: about 16 to 20 sigma from typical. The worst direction
+       at a length of about 3.6 sigma reads about 52 dB on the transistors.
+     - serious
+     - irr_bound_a and irr_bound_b take the specification's pattern: stage 1's I
+       and Q branches (resistor, capacitor units and switch) and the I and Q
+       followers at opposite 3 sigma, lowest of the four sign patterns. A
+       follower's 3 sigma moves its six parameters along its output resistance's
+       gradient, so its Rout moves by 3 sigma of its own spread. Own rows
+       irr_3sigma_a and irr_3sigma_b simulate the model's worst direction of the
+       complex image at the length that 0.135 % of 20,000 model draws fall
+       beyond, with goals that they read no better than the worst fixed-seed
+       sample. The basis search's corner is printed as corner_a_db and
+       corner_b_db with its length in sigma.
+     - Rows irr_bound_a, irr_bound_b, irr_3sigma_a, irr_3sigma_b and their goals;
+       pytest cases test_scaled_direction_has_the_stated_length,
+       test_fractional_sigmas_reach_the_netlist_unrounded,
+       test_spec_pattern_moves_only_stage_one_and_the_followers and
+       test_follower_gm_direction_follows_the_rout_slopes. Run R1 at typical:
+       irr_bound 48.20 and 48.01 dB, irr_3sigma 52.41 and 52.21 dB at 3.23 and
+       3.21 sigma (0.17 and 0.11 % of the draws below them), worst fixed-seed
+       sample 52.50 and 52.62 dB, corner 47.41 and 47.23 dB at 20.3 and 19.9
+       sigma (bound bench log). Met.
+   * - W1
+     - Releasing the reset stored on Cf the difference between the reset-state
+       output (Cf shorted through 100 kohm, 2.2 dB low and 42 degrees off at slow
+       in range A) and the settled output: a differential DC step of 38.6 % of
+       the tone in range A and 26.1 % in range B at slow. The per-cycle envelope
+       removes it by construction, so no row saw it.
+     - serious
+     - Cf is never shorted. Each summing node is pulled through its switch and
+       160 kohm to cms, the CMFB's output common-mode sense node, which sits at
+       the summing nodes' own operating level and carries no differential signal.
+       The reset state has the operating gain and phase.
+     - Own rows release_step_a and release_step_b (largest per-cycle mean after
+       release, off the settled mean, over the settled amplitude, at most 10 %)
+       at every corner and crossing; pm_dm and pm_cm, whose loop bench runs the
+       reset state; pytest cases in tests/test_envelope.py with a known decaying
+       step under a tone. Run R1: 0.74 % (range A, slow) and 4.77 % (range B, tt)
+       at worst; R3: 1.72 % and 5.00 % (ss, 1.14 V, 85 C, low passives); pm_dm
+       83.7 degrees at worst in R1. Met.
+   * - P1
+     - A resistive pull from the summing nodes to a level multiplies the OTA's
+       offset by 1 + Rdc/Rreset while the reset is closed. With 100 kohm and the
+       first OTA (1.0 mV a sigma) the worst of 30 samples read 14.4 % and 17.1 %.
+     - serious
+     - Rreset of 160 kohm (a factor of about 13), first-stage loads of 30/1.5 um
+       and output devices of 20/1.5 um for 0.38 mV of OTA offset a sigma, Rz of
+       3.4 kohm and Cc of 1.6 pF to keep the loop.
+     - Own rows release_step_samples_a and release_step_samples_b (30 fixed-seed
+       samples at typical on the release bench, at most 20 %), and release_cm_a
+       and release_cm_b. Run R1: 6.61 % (sample 3) and 8.49 % (sample 15);
+       release_cm 10.9 mV at worst (fast). Met.
+   * - W2
+     - The datasheet gave wake_b as its wake-up in range B, which settled before
+       the reset release because the reset state cost only 0.24 dB there.
+     - moderate
+     - The datasheet's wake-up is the phasor figure in both ranges, with the
+       amplitude rows kept and a note. Since the reset fix the reset state has
+       the operating transfer, and both figures read alike.
+     - Datasheet, section Power-down and wake-up. Run R1: wake_phasor_a and
+       wake_phasor_b 0.5 us at worst, wake_a and wake_b 0.5 us.
+   * - W3
+     - The datasheet gave only the typical supply current, no bench changed the
+       range with a tone running, and the output common-mode error, the release
+       step and the release runs themselves were not stated or recorded.
+     - moderate
+     - Own rows idd_corners (every corner, at most 1.7 mA), range_switch_ab and
+       range_switch_ba (per-cycle phasor within 5.6 % of a run held in the new
+       range, at most 5 us), the range change's DC step printed beside them, the
+       output common mode and the release step in the datasheet, and the release
+       runs recorded by ``make release``.
+     - Rows idd_corners, range_switch_ab and range_switch_ba at every corner and
+       crossing; pytest cases in tests/test_range_switch.py. Run R1: idd_corners
+       0.61 to 1.34 mA, range changes settled within 0.5 us, the change's DC step
+       2.4 to 2.7 % (A to B) and 8.1 to 9.7 % (B to A) over the first cycle,
+       output common mode 8.4 to 20.0 mV above 3/8 vdd; R3 likewise. Met.
+   * - W4
+     - Size comments stated currents 20 to 60 % away from the operating point.
+     - minor
+     - Every such comment restated at tt in the summer, bias and follower, and
+       the bias says once that the constant-gm reference scales by 0.72 at slow
+       and 1.42 at fast (9.95, 7.18 and 14.1 uA).
+     - Bias bench at the three corners in R1. None else.
