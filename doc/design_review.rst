@@ -282,8 +282,13 @@ below. Their causes and fixes are also in the design notes.
        test_follower_gm_direction_follows_the_rout_slopes. Runs: ``make spread``
        (doc/runs/kit_spread.txt) and ``make model`` (doc/runs/model_tt.txt): the
        model's slopes give 1.44 ohm a sigma of output resistance against the
-       kit's 1.39 ohm, and the draws spread like the Monte Carlo samples (the
-       datasheet's mismatch section).
+       kit's 1.39 ohm. With one normal for all three parameters of a part the
+       1000 draws spread by 0.34 and 0.35 dB a sigma, close to the 0.35 and
+       0.36 dB of the 200 Monte Carlo samples, but that moved each part's Rout by
+       more than its own spread. With every parameter drawn alone they spread by
+       0.30 and 0.32 dB (doc/runs/model_draws_tt.txt, design of commit abec3b2):
+       the model now reads about 15 % narrower than the transistors, for a cause
+       not yet found. Open.
    * - M3
      - A planted slip of one summer input capacitor (0.5 pF in place of 1 pF)
        passes every row: the filter has rejected the image before the summer,
