@@ -438,8 +438,8 @@ doc/runs/monte_carlo_200_extracted_samples.csv), the model's 1000 draws
 (``make model``, doc/runs/model_draws_tt.txt) and both bounds (same model record,
 design of commit abec3b2). The transistors' worst samples are 52.50 and 52.45 dB,
 their spread 0.35 and 0.36 dB a sigma. The model's draws spread by 0.30 and 0.32 dB,
-with 52.28 and 52.11 dB at worst. All 1000 draws keep 40 dB in both ranges, which is
-the stretch row.
+about 15 % narrower for a cause not yet found (design notes), with 52.28 and 52.11 dB
+at worst. All 1000 draws keep 40 dB in both ranges, which is the stretch row.
 
 The specification's pattern moves stage 1's I branches (resistor, capacitor units and
 switch) and the I followers by 3 sigma of the kit's mismatch at the drawn sizes, and
