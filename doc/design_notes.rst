@@ -397,9 +397,9 @@ more than 25 % away from the model's figure. It read -3.86 and +4.78 ohm against
 2.37 at fast (the bound bench at the three corners on the design of commit b80203d).
 
 With every parameter drawn alone the model's 1000 draws at typical spread by 0.30 and
-0.32 dB a sigma, against 0.34 and 0.35 dB with one normal a part and 0.35 and 0.36 dB
-for the transistors' 200 samples (``make model`` and ``make mc`` on the design of
-commit abec3b2). The one normal made the old model match by overstating each part's
+0.32 dB a sigma, against 0.35 and 0.36 dB for the transistors' 200 samples (``make
+model`` and ``make mc`` on the design of commit abec3b2). With one normal a part they
+had spread by 0.34 and 0.35 dB (``make model`` on the design of commit bda7a0c). The one normal made the old model match by overstating each part's
 spread. What the model now leaves out (the kit's width mismatch, the summer's and
 the bias's own mismatch, or a nonlinear term) is not found yet.
 
