@@ -292,9 +292,15 @@ def measure_range_switch(folder, vdd, change_time):
         print(f"# range_switch {change}: the old range's phasor lies {step * 100:.1f} % from the new one's")
 
         settled = phasor_settle_time(starts, phasors, ref_phasors, period, change_time)
-        run_length = (run["time"][-1] - change_time) * 1e6
-        figures[figure] = run_length if settled is None else settled * 1e6
+        figures[figure] = settled_us(settled, run, change_time)
     return figures, refusals
+
+
+def settled_us(settled, run, origin):
+    """A settling time in us, or the run's length from origin when it never settled."""
+    return (run["time"][-1] - origin) * 1e6 if settled is None else settled * 1e6
+
+
 def envelope_figures(folder, bench, band, run, vdd, release, refusals):
     """Settling times of one range against its en-high reference run."""
     reference = read_trace(Path(folder) / f"{bench}_{band}_ref.txt")
@@ -306,15 +312,14 @@ def envelope_figures(folder, bench, band, run, vdd, release, refusals):
     ref_starts, ref_phasors = cycle_phasors(reference["time"], reference["vout"], tone, release)
     if ref_starts.size != starts.size:
         raise TraceError(f"range {band}: run and reference differ in length")
-    run_length = (run["time"][-1] - release) * 1e6
 
     figures = {}
     settled = settle_time(starts, np.abs(phasors), np.abs(ref_phasors), period, release)
-    figures[BENCHES[bench][0][band]] = run_length if settled is None else settled * 1e6
+    figures[BENCHES[bench][0][band]] = settled_us(settled, run, release)
     phasor_figure = PHASOR_FIGURES.get(bench, {}).get(band)
     if phasor_figure:
         settled = phasor_settle_time(starts, phasors, ref_phasors, period, release)
-        figures[phasor_figure] = run_length if settled is None else settled * 1e6
+        figures[phasor_figure] = settled_us(settled, run, release)
     return figures
 
 
