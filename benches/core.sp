@@ -45,6 +45,7 @@ let f_hi[0] = 2.4e6
 let f_lo[1] = 3.2e6
 let f_hi[1] = 4.8e6
 let worst = vector(2)
+let gain = vector(2)
 let ok = 1
 
 let range = 0
@@ -69,6 +70,13 @@ while range < 2
   ac lin 81 $&lo $&hi
   let wanted = mag(i(vsump) - i(vsumn))
   set wanted_plot = $curplot
+
+  * Wanted-tone gain at the range centre (point 40): the summing-node current against the
+  * current that one 1 pF input capacitor would draw from the differential drive.
+  let drive = mag(v(sip) - v(sin))
+  let through = wanted / (2 * pi * real(frequency) * 1e-12 * drive)
+  let centre = real(through[40])
+  let gain[range] = 20 * log10(centre)
   alterparam img = 1
   reset
   ac lin 81 $&lo $&hi
@@ -80,11 +88,15 @@ end
 
 let band_a = worst[0]
 let band_b = worst[1]
+let gain_a_db = gain[0]
+let gain_b_db = gain[1]
 let irr_db = vecmin(worst)
 echo "# range A (1.6 to 2.4 MHz): $&band_a dB"
 echo "# range B (3.2 to 4.8 MHz): $&band_b dB"
 if ok > 0.5
   echo "irr_db = $&irr_db"
+  echo "gain_a_db = $&gain_a_db"
+  echo "gain_b_db = $&gain_b_db"
 else
   echo "# no figure: an output is off the drive level, so the core is not connected as drawn (IRR $&irr_db dB)"
 end
