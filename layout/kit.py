@@ -25,7 +25,8 @@ PIN_TEXT = 25
 NO_FILL = 23
 
 # Layers that chip-level fill would reach, each with a no-fill datatype. Activ is left out:
-# under Activ no-fill (1/23) Magic extracts no rppd and no cap_cmim, so LVS fails.
+# with any Activ no-fill (1/23) in a cell, Magic's extraction in sign-off finds no rppd, and
+# over poly it floats every gate, even with the poly and resistors cut out of the block.
 FILL_LAYERS = [GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
 # VIA STACKS (bottom, top, extra counts)
