@@ -9,12 +9,17 @@ xrstn1 rst ready rstx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xrstn2 rstx pdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, doubled width
 
 * INPUT AND FEEDBACK NETWORK
-xcinpi inp_i sump cap_cmim w=26u l=26u $ 1 pF, gain Cin/Cf = 2
-xcinpq inp_q sump cap_cmim w=26u l=26u $ 1 pF, gain Cin/Cf = 2
-xcinni inn_i sumn cap_cmim w=26u l=26u $ 1 pF, gain Cin/Cf = 2
-xcinnq inn_q sumn cap_cmim w=26u l=26u $ 1 pF, gain Cin/Cf = 2
-xcfp outn sump cap_cmim w=18.3u l=18.3u $ 0.5 pF, feedback factor about 0.2
-xcfn outp sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF, feedback factor about 0.2
+* Every Cin is two units of Cf's size, so the gain is still Cin/Cf = 2.
+xcinpi_0 inp_i sump cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinpi_1 inp_i sump cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinpq_0 inp_q sump cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinpq_1 inp_q sump cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinni_0 inn_i sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinni_1 inn_i sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinnq_0 inn_q sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcinnq_1 inn_q sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, two per Cin, gain Cin/Cf = 2
+xcfp outn sump cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, feedback factor about 0.2
+xcfn outp sumn cap_cmim w=18.3u l=18.3u $ 0.5 pF unit, feedback factor about 0.2
 xrdcp outn sump vss rhigh w=0.5u l=30.3u b=19 $ 2 Mohm, Rdc Cf about 1 us
 xrdcn outp sumn vss rhigh w=0.5u l=30.3u b=19 $ 2 Mohm, Rdc Cf about 1 us
 
@@ -37,8 +42,11 @@ xbtail tail isum vdd vdd sg13_lv_pmos w=150u l=0.5u ng=30 as=51p ad=51p ps=312u 
 xbctail ctail isum vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=4.25p ps=26u pd=26u $ 2.5 units, 20.5 uA for the CMFB
 
 * FIRST STAGE
-xinp d1p sump tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 21, 2.7 mS for 5 nV/rtHz, low Vsg for tail headroom
-xinn d1n sumn tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=102p ad=102p ps=612u pd=612u $ gm/ID 21, 2.7 mS for 5 nV/rtHz, low Vsg for tail headroom
+* The pair is drawn as a common-centroid quad, each side in two equal halves.
+xinp_a d1p sump tail tail sg13_lv_pmos w=150u l=0.3u ng=15 as=51p ad=51p ps=306u pd=306u $ half of 300u, gm/ID 21, 2.7 mS a side for 5 nV/rtHz, low Vsg for tail headroom
+xinp_b d1p sump tail tail sg13_lv_pmos w=150u l=0.3u ng=15 as=51p ad=51p ps=306u pd=306u $ half of 300u, gm/ID 21, 2.7 mS a side for 5 nV/rtHz, low Vsg for tail headroom
+xinn_a d1n sumn tail tail sg13_lv_pmos w=150u l=0.3u ng=15 as=51p ad=51p ps=306u pd=306u $ half of 300u, gm/ID 21, 2.7 mS a side for 5 nV/rtHz, low Vsg for tail headroom
+xinn_b d1n sumn tail tail sg13_lv_pmos w=150u l=0.3u ng=15 as=51p ad=51p ps=306u pd=306u $ half of 300u, gm/ID 21, 2.7 mS a side for 5 nV/rtHz, low Vsg for tail headroom
 xldp d1p mid vss vss sg13_lv_nmos w=30u l=1.5u ng=6 as=10.2p ad=10.2p ps=62u pd=62u $ gm/ID 9.5, long L for a 0.38 mV OTA offset sigma
 xldn d1n mid vss vss sg13_lv_nmos w=30u l=1.5u ng=6 as=10.2p ad=10.2p ps=62u pd=62u $ gm/ID 9.5, long L for a 0.38 mV OTA offset sigma
 xrcmp d1p mid vss rhigh w=0.5u l=33u b=1 $ 200 kohm first-stage CM sense, above the load ro
@@ -59,8 +67,11 @@ xrsnp outp cms vss rhigh w=0.5u l=33u b=1 $ 200 kohm sense, light next to the 20
 xrsnn outn cms vss rhigh w=0.5u l=33u b=1 $ 200 kohm sense, light next to the 20 kohm load
 xcsnp outp cms cap_cmim w=11.5u l=11.5u $ 0.2 pF bypass, removes the sense pole
 xcsnn outn cms cap_cmim w=11.5u l=11.5u $ 0.2 pF bypass, removes the sense pole
-xcma da cms ctail ctail sg13_lv_pmos w=20u l=0.3u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ weak inversion, low Vsg at 0.45 V gates
-xcmb db vocm ctail ctail sg13_lv_pmos w=20u l=0.3u ng=4 as=6.8p ad=6.8p ps=42u pd=42u $ weak inversion, low Vsg at 0.45 V gates
+* The CMFB pair is a common-centroid quad too.
+xcma_a da cms ctail ctail sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ half of 20u, weak inversion, low Vsg at 0.45 V gates
+xcma_b da cms ctail ctail sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ half of 20u, weak inversion, low Vsg at 0.45 V gates
+xcmb_a db vocm ctail ctail sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ half of 20u, weak inversion, low Vsg at 0.45 V gates
+xcmb_b db vocm ctail ctail sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21u pd=21u $ half of 20u, weak inversion, low Vsg at 0.45 V gates
 xcmda da da vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8.8 uA diode
 xcmdb db db vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 11.7 uA diode, balances the pair
 xcmmr cmfb da vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 fold to the PMOS diode
@@ -83,14 +94,4 @@ xpdda da pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 xpddb db pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small pull-down
 xpdoutp outp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the output low, 2.4 pF per side
 xpdoutn outn pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the output low, 2.4 pF per side
-
-* WIRE LOADS
-xwsump sump vss cparasitic c=20f
-xwsumn sumn vss cparasitic c=20f
-xwd1p d1p vss cparasitic c=15f
-xwd1n d1n vss cparasitic c=15f
-xwaop aop vss cparasitic c=30f
-xwaon aon vss cparasitic c=30f
-xwisum isum vss cparasitic c=30f
-xwcmfb cmfb vss cparasitic c=15f
 .ends ormira_summer

@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import shutil
 import subprocess
@@ -183,3 +184,40 @@ xwrap dw g 0 0 bound_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u delv
     else:
         change = wrapped / kit - 1
         assert 0.5 * (factuo - 1) < change < 1.05 * (factuo - 1)
+
+
+# EXTRACTED FOLLOWER
+def test_an_extracted_follower_moves_each_part_by_the_part_sigma():
+    # Eight 10/0.13 fingers and twelve 7.2/4 fingers, each its own instance: every finger of a
+    # part moves by the part's sigma (threshold and beta over the part's area, length over
+    # the square root of the count), never by its own, and the dummies stay as drawn.
+    text = (CASES / "follower_extracted.spice").read_text()
+    follower = netlist.read_netlist(text)["ormira_follower"]
+    parts = mismatch.follower_parts(follower)
+    assert (len(parts["device"]), len(parts["source"])) == (8, 12)
+    moves = {"device": {"vt": 3, "l": 3}, "source": {"beta": -3}}
+    copy = netlist.read_netlist(mismatch.follower_copy(text, follower, moves, "copy"))["copy"]
+    device_vt = 3.9e-3 / math.sqrt(80 * 0.13)
+    source_beta = 0.005 / math.sqrt(86.4 * 4)
+    moved = {"device": [], "source": [], None: []}
+    for instance in copy.devices:
+        if instance.model == "bound_lv_nmos":
+            part = "device" if instance.nodes[1] == "in" else "source"
+            moved[part].append(instance)
+        elif instance.model.startswith("sg13_"):
+            moved[None].append(instance)
+    assert len(moved["device"]) == 8 and len(moved["source"]) == 12
+    for instance in moved["device"]:
+        assert float(instance.params["delvto"]) == pytest.approx(3 * device_vt, rel=1e-10)
+        assert netlist.size_um(instance, "l") == pytest.approx(0.13 + 3 * 0.002 / math.sqrt(8), rel=1e-10)
+    for instance in moved["source"]:
+        assert float(instance.params["factuo"]) == pytest.approx(1 - 3 * source_beta, rel=1e-10)
+        assert float(instance.params["delvto"]) == 0 and netlist.size_um(instance, "l") == pytest.approx(4.0)
+    assert sorted(d.nodes[1] for d in moved[None]) == ["out", "out", "pd", "vss", "vss"]
+
+
+def test_a_follower_without_its_current_source_is_refused():
+    text = re.sub(r"^(X\d+ \S+) nbias ", r"\1 vss ", (CASES / "follower_extracted.spice").read_text(),
+                  flags=re.MULTILINE)
+    with pytest.raises(netlist.NetlistError, match="source"):
+        mismatch.follower_parts(netlist.read_netlist(text)["ormira_follower"])

@@ -80,13 +80,38 @@ def deviate_ppf(text, stages, deltas):
 
 
 def follower_part(device, follower):
-    """'device' for the follower transistor (gate on the cell's input), 'source' for the rest."""
-    return "device" if device.nodes[1] == follower.ports[0] else "source"
+    """'device' for the follower transistor (gate on the cell's input), 'source' for the
+    current source (gate on nbias), None for the rest (switch, dummies)."""
+    gate = device.nodes[1]
+    return {follower.ports[0]: "device", follower.ports[2]: "source"}.get(gate)
 
 
-def device_settings(device, moves):
-    """delvto (V), factuo and l (um) of one NMOS moved by {parameter: sigmas}."""
-    vt, beta, length = mos_sigmas(device)
+def follower_parts(follower):
+    """The kit NMOS instances of each follower part. An extracted follower has one instance a
+    finger, each with its own mismatch draw."""
+    parts = {part: [] for part in FOLLOWER_PARTS}
+    for device in follower.devices:
+        if device.model == "sg13_lv_nmos" and follower_part(device, follower):
+            parts[follower_part(device, follower)].append(device)
+    for part, devices in parts.items():
+        if not devices:
+            raise NetlistError(f"{follower.name}: no NMOS with its gate on the {part}'s net")
+    return parts
+
+
+def part_sigmas(devices):
+    """(delvto in V, factuo relative, length in um), one sigma of a part made of equal instances:
+    threshold and beta over the total area, the length over the square root of the count,
+    because each instance draws its own length."""
+    area = sum(size_um(d, "w") * size_um(d, "l") * parse_value(d.params.get("m", "1")) for d in devices)
+    return (NMOS_VT_MV_UM * 1e-3 / math.sqrt(area), NMOS_BETA_PCT_UM / 100 / math.sqrt(area),
+            NMOS_L_UM / math.sqrt(len(devices)))
+
+
+def device_settings(device, moves, sigmas=None):
+    """delvto (V), factuo and l (um) of one NMOS moved by {parameter: sigmas} of its part
+    (sigmas, by default the device's own)."""
+    vt, beta, length = sigmas or mos_sigmas(device)
     return (moves.get("vt", 0.0) * vt, 1 + moves.get("beta", 0.0) * beta,
             size_um(device, "l") + moves.get("l", 0.0) * length)
 
@@ -105,19 +130,20 @@ nmain d g s b sg13g2_lv_nmos_psp w=w l=l nf=ng mult=m as=as ad=ad ps=ps pd=pd
 
 
 def follower_copy(text, follower, moves, new_name):
-    """A copy of the follower with its NMOS moved by {part: {parameter: sigmas}}."""
+    """A copy of the follower with each part moved by {part: {parameter: sigmas}} of the part:
+    every instance of a part moves by the part's sigma, so that their mean moves by it."""
     lines = renamed_lines(text, follower, new_name)
     offset = follower.start
     lengths = {}
-    for device in follower.devices:
-        if device.model != "sg13_lv_nmos":
-            continue
-        delvto, factuo, length = device_settings(device, moves.get(follower_part(device, follower), {}))
-        line, count = re.subn(r"\bsg13_lv_nmos\b", "bound_lv_nmos", lines[device.line - offset], count=1)
-        if count != 1:
-            raise NetlistError(f"{device.name}: the model name is not on its first line")
-        lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
-        lengths[device.line - offset] = {"l": length}
+    for part, devices in follower_parts(follower).items():
+        sigmas = part_sigmas(devices)
+        for device in devices:
+            delvto, factuo, length = device_settings(device, moves.get(part, {}), sigmas)
+            line, count = re.subn(r"\bsg13_lv_nmos\b", "bound_lv_nmos", lines[device.line - offset], count=1)
+            if count != 1:
+                raise NetlistError(f"{device.name}: the model name is not on its first line")
+            lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
+            lengths[device.line - offset] = {"l": length}
     return "\n".join(apply_edits(lines, lengths))
 
 
