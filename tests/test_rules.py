@@ -43,9 +43,13 @@ def margin(tmp_path, boxes):
     return measure(tmp_path, boxes + nmos_area(-500, 0, -499, 1) + tie(-498, 0, -497, 1))[1]
 
 
-def run_script(path):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "rules.py"), str(path)],
+def run_script(*paths):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "rules.py"), *map(str, paths)],
                           capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(result):
+    return [line for line in result.stdout.splitlines() if not line.startswith("#")]
 
 
 # LU.B
@@ -237,7 +241,24 @@ def test_prints_both_figures(tmp_path):
     path = draw(tmp_path / "good.gds", nmos_area(0, 0, 2, 2) + tie(19.99, 0, 21, 2) + pair("Metal2", 0.4, 0.25, 5))
     result = run_script(path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["lu_b_um = 19.990", "wide_space_margin_um = 0.010"]
+    assert figures(result) == ["lu_b_um = 19.990", "wide_space_margin_um = 0.010"]
+
+
+def test_prints_the_worst_of_every_layout(tmp_path):
+    # the first block has the farther tie, the second the tighter wide-line spacing
+    far = draw(tmp_path / "far.gds", nmos_area(0, 0, 2, 2) + tie(15, 0, 16, 2) + pair("Metal2", 0.4, 0.3, 5))
+    tight = draw(tmp_path / "tight.gds", nmos_area(0, 0, 2, 2) + tie(5, 0, 6, 2) + pair("Metal2", 0.4, 0.25, 5))
+    result = run_script(far, tight)
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == ["lu_b_um = 15.000", "wide_space_margin_um = 0.010"]
+    assert len(result.stdout.splitlines()) == 4
+
+
+def test_one_missing_layout_of_several_fails(tmp_path):
+    good = draw(tmp_path / "good.gds", nmos_area(0, 0, 2, 2) + tie(5, 0, 6, 2) + pair("Metal2", 0.4, 0.25, 5))
+    result = run_script(good, tmp_path / "absent.gds")
+    assert result.returncode != 0
+    assert "no such GDS" in result.stderr and figures(result) == []
 
 
 def test_missing_gds_fails(tmp_path):

@@ -131,14 +131,19 @@ def measure(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: rules.py LAYOUT.gds")
+    if len(argv) < 2:
+        sys.exit("usage: rules.py LAYOUT.gds [LAYOUT.gds ...]")
+    distances, margins = [], []
     try:
-        distance, margin = measure(argv[1])
+        for path in argv[1:]:
+            distance, margin = measure(path)
+            print(f"# {path}: LU.b {distance:.3f} um, wide-line spacing margin {margin:.3f} um")
+            distances.append(distance)
+            margins.append(margin)
     except RulesError as error:
         sys.exit(f"rules: {error}")
-    print(f"lu_b_um = {distance:.3f}")
-    print(f"wide_space_margin_um = {margin:.3f}")
+    print(f"lu_b_um = {max(distances):.3f}")
+    print(f"wide_space_margin_um = {min(margins):.3f}")
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import struct
 import sys
 import zlib
 
-WIDTH = 1600
-HEIGHT = 640
+WIDTH = 1200
+HEIGHTS = (240, 1200)  # the picture takes the block's aspect ratio within these
 MAX_BYTES = 300_000
 
 
@@ -23,8 +23,8 @@ def add_text_chunk(path, key, text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Picture of the drawn filter core.")
-    parser.add_argument("gds", help="GDS of the core, e.g. build/gds/ormira_ppf.gds")
+    parser = argparse.ArgumentParser(description="Picture of a drawn block.")
+    parser.add_argument("gds", help="GDS of the block, e.g. build/gds/ormira_ppf.gds")
     parser.add_argument("png", help="picture to write, e.g. doc/img/ormira_ppf_layout.png")
     arguments = parser.parse_args()
     if not os.path.isfile(arguments.gds):
@@ -39,10 +39,12 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(arguments.png, WIDTH, HEIGHT)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = min(max(round(WIDTH * box.height() / box.width()), HEIGHTS[0]), HEIGHTS[1])
+    view.save_image(arguments.png, WIDTH, height)
     if not os.path.isfile(arguments.png):
         raise SystemExit(f"error: KLayout wrote no {arguments.png}")
-    add_text_chunk(arguments.png, "Software", "layout/plot_core.py (KLayout LayoutView) from " + arguments.gds)
+    add_text_chunk(arguments.png, "Software", "layout/plot_layout.py (KLayout LayoutView) from " + arguments.gds)
     size = os.path.getsize(arguments.png)
     if size > MAX_BYTES:
         raise SystemExit(f"error: {arguments.png} is {size} bytes, more than {MAX_BYTES}")
