@@ -2,11 +2,11 @@
 
 .param img=0 rb=0
 
-* Follower output level and resistance (about 1/gm) of ormira_follower at tt, measured once
-* with the bias cell running: 0.347 V, and 385 ohm from an AC current into the output at
-* 2 MHz (367 ohm at slow, 321 ohm at fast).
-.param vcm=0.35
-.param rfollow=385
+* Follower output level and resistance of the extracted ormira_follower at tt, from its own
+* bench (signoff/ormira_follower.toml, follower_rout): 0.341 V and 340 ohm from an AC current
+* into the output at 2 MHz (389 ohm at slow, 288 ohm at fast).
+.param vcm=0.34
+.param rfollow=340
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
@@ -27,10 +27,15 @@ xdut ip in qp qn oip oin oqp oqn range_b vdd 0 ormira_ppf
 
 * SUMMER INPUTS
 * The OTA holds both summing nodes at Vocm, so each source reads its node's current.
-xcinpi oip sump cap_cmim w=26u l=26u
-xcinpq oqp sump cap_cmim w=26u l=26u
-xcinni oin sumn cap_cmim w=26u l=26u
-xcinnq oqn sumn cap_cmim w=26u l=26u
+* Each Cin is two 0.5 pF units, as drawn in ormira_summer.
+xcinpi_0 oip sump cap_cmim w=18.3u l=18.3u
+xcinpi_1 oip sump cap_cmim w=18.3u l=18.3u
+xcinpq_0 oqp sump cap_cmim w=18.3u l=18.3u
+xcinpq_1 oqp sump cap_cmim w=18.3u l=18.3u
+xcinni_0 oin sumn cap_cmim w=18.3u l=18.3u
+xcinni_1 oin sumn cap_cmim w=18.3u l=18.3u
+xcinnq_0 oqn sumn cap_cmim w=18.3u l=18.3u
+xcinnq_1 oqn sumn cap_cmim w=18.3u l=18.3u
 vsump sump 0 dc 0.45
 vsumn sumn 0 dc 0.45
 

@@ -126,3 +126,22 @@ def test_bad_input_fails(tmp_path, capsys, replace, remove):
     folder = run_folder(tmp_path, replace=replace, remove=remove)
     assert noise_table.main([str(folder)]) == 1
     assert figures(capsys.readouterr().out) == {}
+
+
+def test_an_extracted_summer_sorts_by_nets():
+    # Devices renumbered as extraction writes them: only the nets say what each one is
+    text = """.subckt ormira_summer inp_i inp_q inn_i inn_q aop aon outp outn vocm isum ready pd vdd vss
+X0 outn sump vss rhigh l=0.62842m w=0.5u
+X1 sumn outp vss rhigh l=0.62842m w=0.5u
+X2 d1p sump tail tail sg13_lv_pmos w=150u l=0.3u
+X3 d1n sumn tail tail sg13_lv_pmos w=150u l=0.3u
+X4 d1p mid vss vss sg13_lv_nmos w=30u l=1.5u
+X5 vss mid d1n vss sg13_lv_nmos w=30u l=1.5u
+X6 d1p mid vss rhigh l=66u w=0.5u
+X7 aop d1p vss vss sg13_lv_nmos w=20u l=1.5u
+X8 rsp cms vss rhigh l=50u w=0.5u
+.ends ormira_summer
+"""
+    groups = noise_table.classify_summer(netlist.read_netlist(text)["ormira_summer"])
+    assert groups == {"x0": "summer Rdc", "x1": "summer Rdc", "x2": "OTA input pair", "x3": "OTA input pair",
+                      "x4": "OTA loads", "x5": "OTA loads"}

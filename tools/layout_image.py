@@ -19,8 +19,8 @@ POINTS = 81
 
 # Drive and load as in the core bench: the followers' level and resistance at tt, and the
 # summer's input capacitors into held summing nodes.
-LEVEL = 0.35
-R_FOLLOW = 385
+LEVEL = 0.34
+R_FOLLOW = 340
 
 
 class BenchError(Exception):
@@ -127,7 +127,8 @@ def deck_text(header, cells_path, rotated_path, vdd):
         duts.append(f"xdut_{tag} ip_{tag} in_{tag} qp_{tag} qn_{tag} oip_{tag} oin_{tag} oqp_{tag} oqn_{tag} "
                     f"range_b vdd 0 {cell}")
         for output, node in (("oip", "p"), ("oqp", "p"), ("oin", "n"), ("oqn", "n")):
-            duts.append(f"xc{output}_{tag} {output}_{tag} sum{node}_{tag} cap_cmim w=26u l=26u")
+            duts += [f"xc{output}{unit}_{tag} {output}_{tag} sum{node}_{tag} cap_cmim w=18.3u l=18.3u"
+                     for unit in (0, 1)]
         duts += [f"vsump_{tag} sump_{tag} 0 dc 0.45", f"vsumn_{tag} sumn_{tag} 0 dc 0.45"]
     sweeps = []
     for number, (band, (low, high)) in enumerate(BANDS.items()):

@@ -31,9 +31,10 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 SOURCES = {"rip", "rin", "rqp", "rqn"}
 LOAD = "rload"
-SUMMER_PARTS = {"xrdcp": "summer Rdc", "xrdcn": "summer Rdc",
-                "xinp": "OTA input pair", "xinn": "OTA input pair",
-                "xldp": "OTA loads", "xldn": "OTA loads"}
+# Summer parts by their nets, so that an extracted summer sorts as its schematic does
+SUMMER_RDC = ({"outn", "sump"}, {"outp", "sumn"})
+SUMMER_INPUTS = {"sump", "sumn"}
+SUMMER_FIRST_STAGE = {"d1p", "d1n"}
 
 REST = "the rest"
 GROUPS = ["PPF stage 1", "PPF stage 2", "PPF stage 3", "PPF switches", "keep resistors",
@@ -213,6 +214,22 @@ def device_totals(values, repeated):
     return totals
 
 
+# SUMMER BY NETS
+def classify_summer(cell):
+    """Group of each summer device whose noise the table names: Rdc across Cf, the PMOS pair
+    with its gates on the summing nodes, the NMOS loads of the first stage."""
+    groups = {}
+    for device in cell.devices:
+        if device.model in RESISTOR_MODELS and set(device.nodes[:2]) in SUMMER_RDC:
+            groups[device.name] = "summer Rdc"
+        elif device.model in MOS_MODELS and device.model.endswith("pmos") and device.nodes[1] in SUMMER_INPUTS:
+            groups[device.name] = "OTA input pair"
+        elif (device.model in MOS_MODELS and device.model.endswith("nmos") and device.nodes[1] == "mid"
+              and {device.nodes[0], device.nodes[2]} & SUMMER_FIRST_STAGE):
+            groups[device.name] = "OTA loads"
+    return groups
+
+
 # CONTRIBUTORS
 def classify(cells, totals):
     """Output noise power of each group, and the stage and power of each ladder resistor."""
@@ -225,6 +242,7 @@ def classify(cells, totals):
     if not followers:
         raise NoiseError(f"the netlist has no {FOLLOWER_CELL}")
     ppf_groups, stage_of = classify_ppf(cells[PPF_CELL])
+    summer_groups = classify_summer(cells[SUMMER_CELL])
 
     power = dict.fromkeys(GROUPS, 0.0)
     ladder = {}
@@ -237,7 +255,7 @@ def classify(cells, totals):
             if name in stage_of:
                 ladder[name] = ladder.get(name, 0.0) + density ** 2
         elif path[:len(summer)] == summer and len(path) > len(summer):
-            group = SUMMER_PARTS.get(path[len(summer)], REST)
+            group = summer_groups.get(path[len(summer)], REST)
         elif any(path[:len(f)] == f for f in followers):
             group = "followers"
         elif len(path) == 1 and path[0] in SOURCES:
