@@ -215,6 +215,7 @@ class Core:
                 x + 1.85 + 1.0 + RING_GAP + RING, rows_y[0] + 2.0 + 1.0 + RING_GAP + RING)
         block.tie_ring(*ring, width=RING)
         block.no_fill(*ring)
+        self.riser("vss", ring[0] + RING / 2, ring[3] - RING / 2)
         branch_index = 0
         for index, branch in enumerate(RESISTOR_ROWS):
             y = rows_y[index]
