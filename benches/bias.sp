@@ -26,15 +26,22 @@ rload outp outn 20k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* REPLICAS OF XSUK AND XM1
+* The extracted bias renumbers its devices, so device probes inside it fail, but its inner nets
+* keep their schematic names. Each replica sees copies of those nets through unity VCVS and
+* draws nothing from the circuit, so its current is the original's at the operating point.
+epgate rep_pgate 0 xdut.xbias.pgate 0 1
+esense rep_sense 0 xdut.xbias.sense 0 1
+engate rep_ngate 0 xdut.xbias.ngate 0 1
+xsuk_copy rep_pgate rep_sense rep_ngate 0 sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm1_copy rep_ngate rep_ngate 0 0 sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
 .control
 op
 
-* DEVICE PROBES
-* Both currents are read with device probes, not computed from node voltages. A kit MOS is
-* a subcircuit around one PSP device named after its model, and the bias is simulated from
-* its schematic, so the names hold. The kick is taken as a magnitude, either direction.
-let kick = abs(@n.xdut.xbias.xsuk.nsg13_lv_nmos[ids])
-let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+* The kick is taken as a magnitude, either direction.
+let kick = abs(@n.xsuk_copy.nsg13_lv_nmos[ids])
+let iref = @n.xm1_copy.nsg13_lv_nmos[ids]
 let sense = v(xdut.xbias.sense)
 let ngate = v(xdut.xbias.ngate)
 let iref_ua = iref * 1e6

@@ -84,10 +84,4 @@ xran ready_n detect vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28
 xrbp ready ready_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives ready, about 0.1 pF
 xrbn ready ready_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives ready, about 0.1 pF
 
-* WIRE LOADS
-xcw_nbias nbias vss cparasitic c=60f
-xcw_isum isum vss cparasitic c=30f
-xcw_vocm vocm vss cparasitic c=30f
-xcw_pd pd vss cparasitic c=60f
-xcw_ready ready vss cparasitic c=30f
 .ends ormira_bias
