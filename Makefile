@@ -1,7 +1,7 @@
 PYTHON ?= python3
 # the kit's layout generators need the klayout module, which PYTHON_EXE has
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BLOCKS := ormira_ppf ormira_follower ormira_summer
+BLOCKS := ormira_ppf ormira_follower ormira_summer ormira_bias
 CROSSINGS_CONFIG := signoff/sweeps/ormira_all_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSINGS_CONFIG) | paste -sd, -)
 BENCH ?= function
