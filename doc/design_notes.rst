@@ -494,3 +494,105 @@ the tone running: with the reset switches held open the release bench at slow st
 reads 1.5 % (A) and 2.5 % (B), against 2.8 % and 2.2 % with the reset (working copy with
 both switch gates on vss, not kept). That run also shows what the reset is for: without
 it the summing nodes' common mode is 47 mV from its level when ready rises.
+
+Drawing every block
+-------------------
+
+The notes below come from drawing the compact core and the follower, summer and bias.
+The block figures name the configuration runs that made them (``signoff run
+signoff/ormira_BLOCK.toml`` on the working copy of the day, whose scripts are committed).
+
+Activ no-fill loses devices in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core with no-fill blocks on every fill layer failed LVS: Magic extracted no
+rppd and no cap_cmim. With one no-fill layer at a time (``signoff run
+signoff/ormira_ppf.toml --only lvs``) only Activ (1/23) did it. On the follower the same
+layer floated every gate, because Magic reads it as an obstruction on the plane that also
+holds poly. An Activ block with the poly, the resistors' EXTBlock and the active areas
+cut out, grown by 1 um, still lost every rppd. Fix: the blocks carry no-fill on GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2 (layout/kit.py) but not on Activ. The missing
+Activ block stands in signoff/pending with a 'tool:' reason.
+
+Minus tracks met the tier's risers in the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first compact core the spine shared rows between the stage-1 inputs and the
+stage-2 nodes, and between the stage-1 nodes and the outputs. A minus track (Metal2) from
+an array then came down past lines that risers (Metal2) from the tier went up to, and
+the script's own check found two to four pairs of runs of different nets on one x. No
+shift of a stage's tier within 20 um cleared stage 2. Fix: each stage's inputs lie above
+the nodes that the tier's risers reach, so a riser never passes a track's line of its own
+stage; the mid nodes of the three stages still share four rows. The spine grew from 16 to
+24 rows, and its pitch went from 2.8 to 1.8 um (0.6 um lines, 0.4 um shields). The
+script moves each tier right in 0.5 um steps, at most 40 times, until no run meets
+another.
+
+Rules met while drawing the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- GFil.i: a GatPoly no-fill may span at most 400 um, and the spine's block spanned the
+  whole core (687 um). The spine's no-fill is now cut at the stages, with a gap between
+  the pieces, because abutting pieces merge into one.
+- M2.d to M5.d: one-cut via stacks at the array frames and the vss bar left pads under
+  0.144 um2; they are 2 by 2 now.
+- M5.b: a 0.7 um via pad at the end of a 1.0 um Metal5 joint made 0.15 um notches; the
+  joint now has the pad's width and ends at its centre.
+
+The core's resistor rings floated on the substrate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sign-off's LVS passed, because Magic takes every substrate tie as the vss net. The kit's
+own KLayout LVS deck (``make kit-lvs``) extracts each tie as a device between its metal
+and the substrate, and found the three resistor-bank rings and their dummy resistors on
+nets of their own: no metal joined them to vss. Fix: a riser from each ring to the vss
+line of the spine. The kit's deck then matches the core (doc/runs/kit_lvs.txt).
+
+Follower output resistance over 400 ohm at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower's own row (follower_rout, at most 400 ohm) read 446 ohm at slow on the
+extracted follower, and 442 ohm on the schematic with the bias cell feeding it. With
+the constant-gm bias at 0.72 of its typical current at slow, the ten-finger current
+source gave 72 uA, and at -20 C the follower near weak inversion cannot reach 2.5 mS at
+that current. The comment in benches/core.sp (367 ohm at slow) dated from before the
+bias was cascoded. Fix: twelve current-source fingers (120 uA at typical). The row reads
+340, 389 and 288 ohm at tt, slow and fast, the supply current rises by about 80 uA at
+typical, and the noise at 2 MHz falls slightly.
+
+The extracted summer's noise fell into "the rest"
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise table named the summer's parts by their schematic names (xrdcp, xinp, xldp),
+and extraction renumbers devices, so with the summer drawn the table showed 0.00 for Rdc,
+the pair and the loads and 20.3 nV/rtHz for "the rest" (noise bench at tt). The total
+was right. Fix: the table finds Rdc (rhigh from an output to a summing node), the pair
+(PMOS with its gate on a summing node) and the loads (NMOS from d1p or d1n with its gate
+on mid) by their nets, and a test covers a renumbered summer.
+
+Summer layout
+~~~~~~~~~~~~~
+
+- Metal2 risers from the PMOS and the NMOS rows met where their spine lines interleaved;
+  the NMOS now rise on Metal4.
+- NMOS risers crossed the capacitor array's TopMetal2 stacks and Metal4 exits. The lines
+  reached from above now lie above those reached from below, and the NMOS on sump, sumn,
+  outp and outn sit left of the array's exits.
+- The small capacitors' Metal5 drops crossed the Miller capacitors' Metal5 rises; mid and
+  cms now lie above aop and aon in the spine.
+- M1.d to M4.d: one-cut via stacks left small pads, now grown to 0.29 by 0.52 um.
+- Rhi.a, Rhi.d, Rhi.f, Sal.b, Sal.e, pSD.b, EXTB.b and EXTB.c: resistor PCells at a
+  0.68 um stripe pitch overlapped each other's salicide block and implant layers; the
+  stripes of neighbours are now 0.85 um apart.
+
+Bias layout
+~~~~~~~~~~~
+
+- The first track assignment of the channel between the NMOS and PMOS rows placed nets
+  in a fixed order, so a later net could be required above and below nets already placed.
+  Nets are now sorted so that each comes after every net it must sit above.
+- M1.d: the thin strips of the 0.15 and 0.3 um devices with a via pad were under
+  0.09 um2; a Metal1 patch covers short strips. M2.d and M3.d: the Metal1 to Metal4 stacks
+  left pads of 0.058 um2, now 0.29 by 0.52 um.
+- V2.a: two risers of pd landed 0.14 um apart, and their Via2 cuts overlapped; close
+  risers of one net now share one via.

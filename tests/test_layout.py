@@ -5,24 +5,27 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ormira_ppf.py"
+LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+BLOCKS = ["ormira_ppf", "ormira_follower", "ormira_summer", "ormira_bias"]
 
 
-def run(arguments, environment=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True,
-                          env=environment, timeout=60)
+def run(block, arguments, environment=None):
+    return subprocess.run([sys.executable, str(LAYOUT / f"{block}.py"), *arguments], capture_output=True,
+                          text=True, env=environment, timeout=60)
 
 
-@pytest.mark.parametrize("names", [[], ["core.txt"], ["a.gds", "b.gds"]])
-def test_wrong_arguments_fail(names, tmp_path):
-    result = run([str(tmp_path / name) for name in names])
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("names", [[], ["block.txt"], ["a.gds", "b.gds"]])
+def test_wrong_arguments_fail(block, names, tmp_path):
+    result = run(block, [str(tmp_path / name) for name in names])
     assert result.returncode != 0
     assert not list(tmp_path.iterdir())
 
 
-def test_missing_kit_fails(tmp_path):
+@pytest.mark.parametrize("block", BLOCKS)
+def test_missing_kit_fails(block, tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    result = run([str(tmp_path / "core.gds")], environment)
+    result = run(block, [str(tmp_path / "block.gds")], environment)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
-    assert not (tmp_path / "core.gds").exists()
+    assert not (tmp_path / "block.gds").exists()
