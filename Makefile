@@ -168,16 +168,16 @@ plots: setup gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/ormira.toml function --corner tt,slow,fast --out build/plots
 	$(PYTHON) tools/plot_curves.py build/plots/spec/function doc/img/irr_gain.png \
-	    --label "extracted core in the whole circuit, function bench AC sweeps (make plots)"
+	    --label "every block extracted, function bench AC sweeps (make plots)"
 	signoff sim signoff/ormira.toml wake --corner slow --out build/plots_wake
 	$(PYTHON) tools/plot_datasheet.py wake build/plots_wake/spec/wake/slow doc/img/wake_slow.png \
-	    --vdd 1.14 --release 2e-6 --label "wake bench at slow, range A, extracted core (make plots)"
+	    --vdd 1.14 --release 2e-6 --label "wake bench at slow, range A, every block extracted (make plots)"
 	signoff sim signoff/ormira.toml noise --corner tt --out build/plots_noise
 	$(PYTHON) tools/plot_datasheet.py noise build/plots_noise/spec/noise/tt/post.log doc/img/noise_contributors.png \
-	    --label "noise bench at typical, extracted core (make plots)"
+	    --label "noise bench at typical, every block extracted (make plots)"
 	$(PYTHON) tools/plot_datasheet.py histogram doc/runs/monte_carlo_$(SAMPLES)_extracted_samples.csv \
 	    doc/runs/model_draws_tt.txt doc/runs/model_tt.txt doc/img/irr_histogram.png \
-	    --label "typical: transistors with the extracted core (make mc), model draws and bounds (make model)"
+	    --label "typical: transistors with every block extracted (make mc), model draws and bounds (make model)"
 
 clean:
 	rm -rf build
