@@ -51,7 +51,7 @@ Pins
      - mixer I and Q outputs; the wanted channel has Q lagging I
    * - outp, outn
      - output
-     - 3/8 vdd common mode, 8.4 to 20.0 mV above it
+     - 3/8 vdd common mode, 8.3 to 20.0 mV above it
      - differential IF, for 20 kohm across the pair and 2 pF per side
    * - en
      - input
@@ -88,7 +88,7 @@ crossings beyond them are in the crossing runs named below.
 Specification
 -------------
 
-Every figure below comes from the release runs on the design of commit abec3b2,
+Every figure below comes from the release runs on the design of commit f42c271,
 recorded by ``make release`` with their tables and their figures at every corner and
 sample:
 
@@ -97,12 +97,14 @@ sample:
   (doc/runs/release_ormira_ppf.md).
 - R3: ``signoff run signoff/ormira_crossings.toml --release`` (three crossings), SIGNOFF PASS
   (doc/runs/release_ormira_crossings.md).
+- R4, R5 and R6: ``signoff run signoff/ormira_follower.toml --release``,
+  ``signoff/ormira_summer.toml`` and ``signoff/ormira_bias.toml``, the other drawn blocks
+  alone, each SIGNOFF PASS (doc/runs/release_ormira_follower.md, _summer.md, _bias.md).
 
-The filter core is drawn, and every circuit figure is simulated with its extracted
-netlist (wiring capacitance included) inside the whole circuit. The followers, the
-summer and the bias are simulated from their schematics with junction areas and
-estimated wire loads, which is why signoff's own table marks those rows "met on the
-schematic". Each figure is the worst over the corners that its row names.
+Every block is drawn, and every circuit figure is simulated with the extracted netlists
+of all four blocks (wiring capacitance included) inside the top's schematic, which keeps
+estimated wire loads between the blocks. Each figure is the worst over the corners that
+its row names.
 
 .. list-table::
    :header-rows: 1
@@ -117,55 +119,55 @@ schematic". Each figure is the worst over the corners that its row names.
    * - function_tt
      - image rejection in a transient, worst of both range centres
      - at least 40 dB
-     - 64.1 dB
+     - 65.01 dB
      - tt
      - circuit, R1
    * - function
      - the same at every corner
      - at least 40 dB
-     - 54.6 dB
+     - 54.56 dB
      - fast
      - circuit, R1
    * - function_gain
      - wanted-tone gain from the differential I input, worse range centre
      - at least -3 dB
-     - 2.81 dB
+     - 3.59 dB
      - slow
      - circuit, R1
    * - irr_a
      - image rejection over 1.6 to 2.4 MHz, range A
      - at least 40 dB
-     - 54.31 dB
+     - 54.24 dB
      - fast
      - circuit, R1
    * - irr_b
      - image rejection over 3.2 to 4.8 MHz, range B
      - at least 40 dB
-     - 54.10 dB
+     - 54.22 dB
      - fast
      - circuit, R1
    * - irr_mismatch_a
      - range A, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 52.50 dB
-     - tt, sample 4
+     - 53.61 dB
+     - tt, sample 27
      - circuit, R1
    * - irr_mismatch_b
      - range B, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 52.62 dB
-     - tt, sample 4
+     - 53.66 dB
+     - tt, sample 16
      - circuit, R1
    * - irr_bound_a
      - range A, stage 1 and the followers at opposite 3 sigma on I and Q, lowest of four sign patterns
      - at least 34 dB
-     - 48.20 dB
+     - 50.17 dB
      - tt
      - circuit, R1
    * - irr_bound_b
      - the same, range B
      - at least 34 dB
-     - 48.01 dB
+     - 50.06 dB
      - tt
      - circuit, R1
    * - wake_a
@@ -178,60 +180,60 @@ schematic". Each figure is the worst over the corners that its row names.
      - the same, range B
      - at most 5 us
      - 0.5 us
-     - fast
+     - every corner
      - circuit, R1
    * - pm_dm
      - summer differential loop, worst of both ranges and the reset state
      - at least 55 deg
-     - 83.7 deg
+     - 83.4 deg
      - fast
      - circuit, R1
    * - pm_cm
      - summer common-mode loop, the same
      - at least 55 deg
-     - 84.3 deg
+     - 86.1 deg
      - fast
      - circuit, R1
    * - startup
      - start of a 1 us supply ramp to within 0.5 dB of a reference run
      - at most 5 us
      - 1.5 us
-     - slow
+     - tt
      - circuit, R1
    * - noise_a
      - noise at 2 MHz referred to the differential I input, sources counted
      - at most 40 nV/rtHz
-     - 30.5 nV/rtHz
+     - 28.9 nV/rtHz
      - tt
      - circuit, R1
    * - noise_b
      - the same at 4 MHz, range B
      - at most 40 nV/rtHz
-     - 29.6 nV/rtHz
+     - 27.2 nV/rtHz
      - tt
      - circuit, R1
    * - idd
      - active supply current
      - at most 1.7 mA
-     - 0.912 mA
+     - 0.991 mA
      - tt
      - circuit, R1
    * - ipd
      - power-down supply current
      - at most 1 uA
-     - 0.199 uA
+     - 0.198 uA
      - fast
      - circuit, R1
    * - agree_a
      - model against the extracted core, IRR at 2 MHz with the specification's lowest pattern
      - at most 2 dB
-     - 0.101 dB
+     - 0.037 dB
      - tt
      - model and circuit, R1
    * - agree_b
      - the same at 4 MHz
      - at most 2 dB
-     - 0.082 dB
+     - 0.053 dB
      - tt
      - model and circuit, R1
    * - yield (stretch)
@@ -243,19 +245,19 @@ schematic". Each figure is the worst over the corners that its row names.
    * - rule_lu_b
      - farthest N+ outside a well from a substrate tie in the drawn core
      - at most 20 um
-     - 5.408 um
+     - 10.8 um
      - (layout)
      - drawn core, R1
    * - rule_wide_space
      - spacing beside a wide metal line, less its rule
      - at least 0 um
-     - 0.26 um
+     - 0.08 um
      - (layout)
      - drawn core, R1
    * - core_irr
      - the extracted filter core alone, worst over both bands
      - at least 40 dB
-     - 54.10 dB
+     - 54.22 dB
      - fast
      - extracted core, R2
 
@@ -287,38 +289,38 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - release_cm_a
      - OTA input common mode at reset release, from its settled level, range A
      - at most 30 mV
-     - 10.7 mV
+     - 12.1 mV
      - fast
      - circuit, R1
    * - release_cm_b
      - the same, range B
      - at most 30 mV
-     - 10.9 mV
+     - 12.2 mV
      - fast
      - circuit, R1
    * - release_step_a
      - largest per-cycle mean of the output after the reset release, off its settled mean, share of the settled amplitude, range A
      - at most 10 %
-     - 0.74 %
-     - slow
+     - 2.8 %
+     - tt
      - circuit, R1
    * - release_step_b
      - the same, range B
      - at most 10 %
-     - 4.77 %
-     - tt
+     - 2.89 %
+     - fast
      - circuit, R1
    * - release_step_samples_a
      - the same over 30 fixed-seed mismatch samples, range A
      - at most 20 %
-     - 6.61 %
-     - tt, sample 3
+     - 8.67 %
+     - tt, sample 20
      - circuit, R1
    * - release_step_samples_b
      - the same, range B
      - at most 20 %
-     - 8.49 %
-     - tt, sample 15
+     - 8.28 %
+     - tt, sample 20
      - circuit, R1
    * - wake_phasor_a
      - en rising to within 5.6 % of the en-high run's per-cycle phasor, range A
@@ -342,52 +344,100 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
      - range_b rising to within 5.6 % of a run held in range B, per-cycle phasor at 4 MHz
      - at most 5 us
      - 0.25 us
-     - tt, slow
+     - slow
      - circuit, R1
    * - range_switch_ba
      - range_b falling to within 5.6 % of a run held in range A, at 2 MHz
      - at most 5 us
      - 0.5 us
-     - tt, fast
+     - tt
      - circuit, R1
    * - idd_corners
      - active supply current at every corner
      - at most 1.7 mA
-     - 1.34 mA
+     - 1.45 mA
      - fast
      - circuit, R1
    * - irr_3sigma_a
      - range A along the model's worst direction at the length that 0.135 % of 20,000 model draws fall beyond
      - at least 34 dB
-     - 52.41 dB
+     - 53.09 dB
      - tt
      - circuit, direction from the model, R1
    * - irr_3sigma_b
      - the same, range B
      - at least 34 dB
-     - 52.21 dB
+     - 53.03 dB
      - tt
      - circuit, direction from the model, R1
    * - model_noise_a
      - model's noise against the noise bench at 2 MHz
      - at most 10 %
-     - 4.17 %
+     - 0.25 %
      - tt
      - model and circuit, R1
    * - model_noise_b
      - the same at 4 MHz
      - at most 10 %
-     - 5.72 %
+     - 1.45 %
      - tt
      - model and circuit, R1
+   * - core_layout_image
+     - the extracted core's own image against the wanted output, worst over both bands
+     - at least 70 dB
+     - 92.3 dB
+     - slow
+     - extracted core, R2
+   * - core_area
+     - area of the drawn core
+     - at most 250,000 um2
+     - 213,201 um2
+     - (layout)
+     - drawn core, R2
+   * - follower_rout
+     - output resistance of the extracted follower at 2 MHz
+     - at most 400 ohm
+     - 389 ohm
+     - slow
+     - extracted follower, R4
+   * - follower_area
+     - area of the drawn follower
+     - at most 2,000 um2
+     - 1,577 um2
+     - (layout)
+     - drawn follower, R4
+   * - summer_pm_dm
+     - differential phase margin of the extracted summer, driven through the filter's last stage
+     - at least 55 deg
+     - 81.5 deg
+     - fast
+     - extracted summer, R5
+   * - summer_area
+     - area of the drawn summer
+     - at most 40,000 um2
+     - 30,495 um2
+     - (layout)
+     - drawn summer, R5
+   * - bias_iref_supply
+     - change of the isum sink current (0.8 of the reference) from 1.14 to 1.26 V
+     - at most 10 %
+     - 8.26 %
+     - slow
+     - extracted bias, R6
+   * - bias_area
+     - area of the drawn bias
+     - at most 20,000 um2
+     - 9,205 um2
+     - (layout)
+     - drawn bias, R6
 
 At the three crossings of R3 (ss, 1.14 V, 85 C with high passives; ss, 1.14 V,
--20 C and ss, 1.14 V, 85 C with low passives) the worst figures are irr_b 51.4 dB,
-function_gain 2.65 dB, pm_dm 81.4 degrees and release_step_b 5.0 %. ``make
+-20 C and ss, 1.14 V, 85 C with low passives) the worst figures are irr_b 51.97 dB,
+function_gain 3.42 dB, pm_dm 81.3 degrees and release_step_a 3.9 %. ``make
 crossings`` runs every circuit bench at 17 crossings (doc/runs/crossings.txt, design
-of commit abec3b2), with no row missed; its worst figures are irr_b 51.4 dB, pm_dm
-81.4 degrees, noise_a 35.8 nV/rtHz (ss, 1.14 V, 85 C, low passives, where the
-specification sets no noise limit) and release_step_b 5.1 %.
+of commit f42c271), with no row missed; its worst figures are irr_b 51.97 dB, pm_dm
+81.3 degrees, noise_a 34.0 nV/rtHz (ss, 1.14 V, 85 C, low passives, where the
+specification sets no noise limit) and release_step_a 3.9 %.
 
 Supply current and output common mode
 -------------------------------------
@@ -399,20 +449,20 @@ Supply current and output common mode
      - Active current
      - Output common mode above 3/8 vdd
    * - tt (1.2 V, 27 C)
-     - 0.912 mA
+     - 0.991 mA
      - 14.2 mV
    * - slow (ss, 1.14 V, -20 C)
-     - 0.614 mA
-     - 8.5 mV
+     - 0.669 mA
+     - 8.4 mV
    * - fast (ff, 1.26 V, 85 C)
-     - 1.340 mA
+     - 1.453 mA
      - 20.0 mV
 
 The figures are the supply bench and the wake bench's settled output common mode in
 R1 (rows idd_corners, and the wake logs' ocm figures, which are equal in both ranges
-within 0.2 mV). Every current comes from the constant-gm reference, which reads 9.95,
+within 0.2 mV). Each follower draws 120 uA at typical. Every current comes from the constant-gm reference, which reads 9.95,
 7.18 and 14.1 uA at the three corners, so every block's current scales by about 0.72
-at slow and 1.42 at fast. The crossings of R3 draw 0.77 to 1.18 mA.
+at slow and 1.42 at fast. The crossings of R3 draw 0.84 to 1.29 mA.
 
 Image rejection and gain
 ------------------------
@@ -420,7 +470,7 @@ Image rejection and gain
 .. image:: img/irr_gain.png
 
 The curves are the AC sweeps of the function bench in both ranges at the three
-corners, with the extracted core (``make plots``, design of commit abec3b2). The
+corners, with every block extracted (``make plots``, design of commit f42c271). The
 shaded bands are the two IF ranges. The three zeros of each range give three nulls,
 and the RC spread of the corners moves them by about 20 %, which the zero placement
 keeps inside the rejection region. The wanted-sequence gain from the differential I
@@ -433,33 +483,35 @@ Mismatch
 .. image:: img/irr_histogram.png
 
 The histogram compares, at typical, the 200 fixed-seed Monte Carlo samples of the
-transistors with the extracted core (``make mc``,
+transistors with every block extracted (``make mc``,
 doc/runs/monte_carlo_200_extracted_samples.csv), the model's 1000 draws
-(``make model``, doc/runs/model_draws_tt.txt) and both bounds (same model record,
-design of commit abec3b2). The transistors' worst samples are 52.50 and 52.45 dB,
-their spread 0.35 and 0.36 dB a sigma. The model's draws spread by 0.30 and 0.32 dB,
-about 15 % narrower for a cause not yet found (design notes), with 52.28 and 52.11 dB
-at worst. All 1000 draws keep 40 dB in both ranges, which is the stretch row.
+(``make model``, doc/runs/model_draws_tt.txt) and both bounds (same model record), all
+on the design of commit f42c271. The transistors' worst samples are 52.93 and 52.95 dB,
+their spread 0.23 and 0.24 dB a sigma; with every block from its schematic the spread is
+0.32 dB (doc/runs/monte_carlo_200_schematic.txt), which we take to come mostly from the
+extracted follower drawing each finger's length apart (no run here separates it). The model's draws spread by 0.19 and 0.20 dB, about
+17 % narrower than the extracted transistors, with 53.02 and 52.85 dB at worst. All 1000
+draws keep 40 dB in both ranges, which is the stretch row.
 
 The specification's pattern moves stage 1's I branches (resistor, capacitor units and
 switch) and the I followers by 3 sigma of the kit's mismatch at the drawn sizes, and
 the Q branches and followers the opposite way, in the four combinations of signs. A
 follower's 3 sigma moves its transistor's and its current source's threshold, beta and
 length along the gradient of its output resistance, so that Rout moves by 3 sigma of
-its own spread (4.3 ohm at typical, against 3 times the kit's 1.39 ohm, ``make
-spread``). At typical the lowest pattern reads 48.20 and 48.01 dB, 4.3 and 4.6 dB
-below the worst of the 30 samples in R1.
+its own spread; every finger of a part moves by the part's sigma (threshold and beta over
+the part's area, length over the square root of its finger count). At typical the
+lowest pattern reads 50.17 and 50.06 dB, 3.4 and 3.6 dB below the worst of the 30
+samples in R1.
 
-That pattern lies about 12 sigma from typical and says nothing of yield. The
-statistical bound is the direction in which the model's complex image grows fastest,
-at the worst band point (1.6 and 3.2 MHz at typical), scaled to the length that
-0.135 % of 20,000 model draws fall beyond: 3.23 and 3.21 sigma. Simulated on the
-transistors it reads 52.41 and 52.21 dB, under the worst of the 30 samples, and 0.17
-and 0.11 % of the draws fall below those figures (R1). The direction is led by the
-four follower transistors' lengths (1.2 sigma each), the largest single contributors.
-The model's basis search also gives a corner of every part that matters at 3 sigma
-(46 and 44 parts, 20 sigma from typical), which reads 47.41 and 47.23 dB and is not a
-bound.
+That pattern lies far from typical and says nothing of yield. The statistical bound is
+the direction in which the model's complex image grows fastest, at the worst band point
+(1.6 and 3.2 MHz at typical), scaled to the length that 0.135 % of 20,000 model draws
+fall beyond: 3.16 and 3.11 sigma. Simulated on the transistors it reads 53.09 and
+53.03 dB, under the worst of the 30 samples, and 0.145 and 0.155 % of the draws fall
+below those figures (R1). The direction is led by the stage-1 resistors (1.4 to 1.5
+sigma each). The model's basis search also gives a corner of every part that matters at
+3 sigma (38 and 36 parts, 18 sigma from typical), which reads 49.08 and 49.13 dB and is
+not a bound.
 
 Noise
 -----
@@ -469,12 +521,12 @@ Noise
 The noise bench refers the output noise density to the differential I input by
 dividing by the wanted-sequence gain, with Q driven in the wanted sequence and the
 1 kohm sources counted. Referred per side, each figure would halve. The contributors,
-from the noise bench at typical (``make plots``, design of commit abec3b2, the same
-figures as R1), add in quadrature to 30.5 nV/rtHz in range A and 29.6 nV/rtHz in
-range B. The largest are the stage-3 resistors (18.2 and 19.1), the OTA input pair
-(15.9 and 15.9), Rdc across Cf (11.8 and 6.6) and the OTA first-stage loads (8.2 and
-8.3). The filter devices are sorted into stages by their nets in the extracted
-netlist.
+from the noise bench at typical with every block extracted (``make plots``, design of
+commit f42c271, the same figures as R1), add in quadrature to 28.9 nV/rtHz in range A
+and 27.2 nV/rtHz in range B. The largest are the stage-3 resistors (17.4 and 17.7), the
+OTA input pair (14.9 and 14.4), Rdc across Cf (11.2 and 6.1) and the OTA first-stage
+loads (7.6 and 7.5). The filter's and the summer's devices are sorted by their nets in
+the extracted netlists.
 
 Power-down and wake-up
 ----------------------
@@ -484,7 +536,7 @@ Power-down and wake-up
 With en low the follower drains are open, the bias reference, its mirrors and the
 Vocm divider are off, the summer's reset switches are closed and its outputs are held
 low, so the sense node of the common-mode loop and the summing nodes rest near ground.
-The inputs may stay at 0.75 V. The block then draws 0.199 uA at fast (R1).
+The inputs may stay at 0.75 V. The block then draws 0.198 uA at fast (R1).
 
 When en rises, the bias starts, the followers bring the filter to its common mode, and
 the summer runs at once: its reset pulls each summing node through 160 kohm to the
@@ -503,13 +555,12 @@ release (dashed).
   early (1.25 us against 2.25 us), because the reset state cost only 0.24 dB there but
   24 degrees.
 - Reset release: the largest per-cycle mean of the differential output after the
-  release, off its settled mean, is 0.74 % of the settled amplitude in range A and
-  4.77 % in range B at worst over the corners, and 6.61 and 8.49 % at worst over 30
-  fixed-seed mismatch samples at typical (R1). Most of the range B figure is the
-  filter's own start-up transient with the tone running (design notes). The step is
+  release, off its settled mean, is 2.80 % of the settled amplitude in range A and
+  2.89 % in range B at worst over the corners, and 8.67 and 8.28 % at worst over 30
+  fixed-seed mismatch samples at typical (R1). The step is
   the OTA's offset (0.38 mV a sigma) times about 13 while the reset is closed, decaying
   with Rdc Cf.
-- Start-up from a 1 us supply ramp, en high: 1.5 us at worst (slow, R1).
+- Start-up from a 1 us supply ramp, en high: 1.5 us at worst (tt, R1).
 
 Range change
 ------------
@@ -519,9 +570,9 @@ centre: the per-cycle phasor is within 5.6 % of a run held in the new range 0.25
 after range_b rises (4 MHz) and 0.5 us after it falls (2 MHz) at worst over the
 corners (range_switch_ab and range_switch_ba, R1), and likewise at the crossings (R3).
 The phasor figure leaves out a DC step, and a change leaves one: the largest per-cycle
-mean of the differential output is 2.4 to 2.7 % of the amplitude from A to B and 8.1
-to 9.7 % from B to A over the first cycle, decaying within a few microseconds (range
-switch logs of R1 and R3).
+mean of the differential output is 2.0 to 2.8 % of the amplitude from A to B and 8.1
+to 9.5 % from B to A over the first cycle, decaying within a few microseconds (range
+switch logs of R1).
 
 The model
 ---------
@@ -568,38 +619,111 @@ lowest pattern at each corner:
      - 4 MHz, circuit
      - Noise at 2 and 4 MHz, model / bench
    * - tt
-     - 50.93 dB
-     - 51.03 dB
-     - 50.63 dB
-     - 50.71 dB
-     - 29.2 / 30.5, 27.9 / 29.6 nV/rtHz
+     - 54.10 dB
+     - 54.13 dB
+     - 53.64 dB
+     - 53.70 dB
+     - 29.0 / 28.9, 27.6 / 27.2 nV/rtHz
    * - slow
-     - 48.33 dB
-     - 48.30 dB
-     - 48.26 dB
-     - 48.33 dB
-     - 26.4 / 27.4, 25.9 / 27.2 nV/rtHz
+     - 50.37 dB
+     - 50.35 dB
+     - 50.35 dB
+     - 50.40 dB
+     - 26.2 / 26.0, 25.6 / 25.0 nV/rtHz
    * - fast
-     - 48.27 dB
-     - 48.33 dB
-     - 49.19 dB
-     - 49.24 dB
-     - 33.4 / 35.0, 30.5 / 32.6 nV/rtHz
+     - 50.39 dB
+     - 50.40 dB
+     - 51.35 dB
+     - 51.37 dB
+     - 33.2 / 33.3, 30.3 / 30.1 nV/rtHz
 
-The model leaves out the output load and the bias and common-mode circuits, about
-3.4 nV/rtHz in the noise bench, so it reads 3.6 to 6.5 % low.
+The model's noise reads 0.3 % under to 2.4 % over the noise bench's (agreement bench
+logs of R1). With the summer extracted, its measured input-referred noise is taken from
+the extracted netlist as well; the model still leaves out the output load and the bias.
 
-Drawn filter core
------------------
+Drawn blocks
+------------
+
+Every block is drawn by a short gdstk script of its own in layout/ that places the kit's
+KLayout PCells and wires them with straight metal (layout/kit.py holds what the scripts
+share), and each is signed off alone: DRC in the kit's KLayout decks, LVS against its
+schematic, extraction, and one row on the extracted block at every corner (R2, R4, R5
+and R6). The whole circuit simulates the top's schematic with every block extracted. The
+pictures are made by layout/plot_layout.py (``make layout-plot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area, budget
+     - Its own row, worst over the corners
+   * - ormira_ppf
+     - 687.4 x 310.2 um
+     - 0.2132 mm2, 0.25 mm2
+     - core_irr 54.22 dB (fast), core_layout_image 92.3 dB (slow)
+   * - ormira_follower (four)
+     - 66.7 x 23.7 um
+     - 0.0016 mm2, 0.002 mm2
+     - follower_rout 389 ohm (slow), at most 400 ohm
+   * - ormira_summer
+     - 195.0 x 156.4 um
+     - 0.0305 mm2, 0.04 mm2
+     - summer_pm_dm 81.5 degrees (fast), at least 55
+   * - ormira_bias
+     - 100.0 x 92.0 um
+     - 0.0092 mm2, 0.02 mm2
+     - bias_iref_supply 8.3 % (slow), at most 10 %
 
 .. image:: img/ormira_ppf_layout.png
 
-The filter core (1131.6 by 410.9 um) is drawn by layout/ormira_ppf.py from the kit's
-PCells and pictured by layout/plot_core.py (``make layout-plot``). Stages 1 to 3
-stand left to right. Each stage's sixteen capacitor units form a common-centroid
-array in which every branch has one unit in each quadrant, inside a ring of dummy
-units, and shielded tracks run in the channels between the columns. The resistors,
-with a dummy at each end, and the range switches lie under the Metal3 spine. The
-core is clean in the kit's KLayout DRC deck and matches its schematic in LVS (R2),
-and alone it rejects the image by 54.1 dB at worst over both bands and the three
-corners (core_irr).
+The filter core stands stages 1 to 3 left to right. Each stage's sixteen capacitor units
+form a common-centroid array in which every branch has one unit in each row and each
+column and its fixed and switched pairs share the centroid. Dummy MIM strips 5 um wide
+line the array's outer edges at the units' own gap. Each column's channel carries four
+track pairs, the top plate's on Metal4 and the bottom plate's on Metal2, between vss
+shields, and every track ends at its own strap, so each branch has one track of each
+length. Below each array a Metal3 spine segment holds that stage's inputs, nodes and
+switch nodes between vss shields, and under it lie the stage's resistor bank (four
+rppd with a dummy at each end, in one orientation and current direction) and its four
+range switches with their keep resistors. Tie rings surround every array and resistor
+bank, a tie strip runs along the spine, and no-fill blocks cover the arrays, banks and
+spine on every fill layer but Activ (see the pending list). Against its schematic the
+extracted core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz at every
+corner (``make core-gain``, doc/runs/core_gain.txt). Its own image, the extracted
+response against a copy with every capacitance averaged over the four-branch rotation,
+lies 92.3 dB under the wanted output at worst (slow, 4.8 MHz) and 99.0 dB in range A
+(R2). The kit's own KLayout LVS deck matches the core (``make kit-lvs``,
+doc/runs/kit_lvs.txt).
+
+.. image:: img/ormira_follower_layout.png
+
+The follower draws its transistor as one row of eight 10 um fingers and its current
+source as one row of twelve 7.2 um fingers, each row with a dummy finger at each end,
+so that each finger draws its own threshold and length in the extraction. The PMOS
+drain switch sits beside them in its own well. The worst-case bench moves every finger
+of a part by the part's sigma (threshold and beta over the part's area, length over the
+square root of the finger count).
+
+.. image:: img/ormira_summer_layout.png
+
+The summer draws its PMOS input pair as a common-centroid quad of four 150 um halves and
+the CMFB pair likewise, Cin and Cf as 0.5 pF units of one size in one array of two rows
+(each summing node's row holds its two Cin pairs mirrored about its Cf) with dummy strips
+around it, and the two Rdc side by side between end dummies. Its own row drives the four
+inputs through a copy of the filter's last stage (its rppd, its range A capacitor units
+and switch), with the stage-2 nodes held at 0.35 V.
+
+.. image:: img/ormira_bias_layout.png
+
+The bias draws the beta multiplier's 1:4 pair in one row, xm1 between two units of xm2 on
+each side with a dummy at each end, the Vocm divider as one string of eight equal rhigh
+segments with end dummies, and the ready timer's leak string beside the reference
+resistor. Its own row reads the isum sink current, which is 0.8 of the reference, from
+1.14 to 1.26 V: 8.3 % at slow. Most of it is the sink's own output conductance, since its
+drain follows vdd with no cascode; the reference itself moved by 2.0 % at slow in a
+scratch deck with device probes on the schematic (not kept).
+
+The kit's density deck fails the global minimum density on most layers of every block,
+as an unfilled block does; each block is judged again at chip level after fill
+(``make density``, doc/runs/density.txt).

@@ -313,8 +313,8 @@ script and its extracted netlist, the model, the worst-case bench, the datasheet
 recorded runs, and who ran the whole CI, the bias and the wake bench at slow and fast,
 50,000 model draws and the model's worst direction on the transistors. The changed plan
 for the drawn IP and the channel-word mode was read against the design afterwards, which
-gave P1. The layout findings L1 to L5 belong to the work that draws every block and are
-not in this table yet.
+gave P1. The layout findings L1 to L5 are in the next section, with the work that draws
+every block.
 
 R1, R2 and R3 below are the release runs on the design of commit abec3b2, recorded by
 ``make release``: ``signoff run signoff/ormira.toml --release`` (doc/runs/release_ormira.md),
@@ -417,3 +417,78 @@ R1, R2 and R3 below are the release runs on the design of commit abec3b2, record
        the bias says once that the constant-gm reference scales by 0.72 at slow
        and 1.42 at fast (9.95, 7.18 and 14.1 uA).
      - Bias bench at the three corners in R1. None else.
+
+Layout findings of the release review
+-------------------------------------
+
+The same review measured the first drawn core (0.465 mm2): its area by layer, the
+capacitance of its nodes in the extraction, the distance from its resistors and arrays
+to a substrate tie, the kit's density deck on it and its own image against a
+rotation-averaged copy. The core was then redrawn, and the follower, the summer and the
+bias were drawn too. R1 and R2 here are the release runs with every block drawn, on the
+design of commit f42c271, recorded by ``make release``: ``signoff run signoff/ormira.toml
+--release`` (doc/runs/release_ormira.md) and ``signoff run signoff/ormira_ppf.toml
+--release`` (doc/runs/release_ormira_ppf.md), each SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - The core took 0.465 mm2, 3.9 times its budget: full dummy units around each
+       array, 32 um shielded channels, a Metal3 spine of 22 lines across the whole width.
+     - serious
+     - Dummy MIM strips 5 um wide at the units' own gap, no dummy beside the last
+       channel, channels of 12.5 um with the plus track on Metal4 and the minus track on
+       Metal2 between vss shields, the three arrays bottom-aligned, and a spine whose
+       rows each span one or two stages (layout/ormira_ppf.py).
+     - Own row core_area (at most 250,000 um2) in signoff/ormira_ppf.toml. Run R2:
+       213,200 um2 (687.4 by 310.2 um). Met.
+   * - L2
+     - Every channel track ran the whole array height, so each stage-1 node carried
+       about 415 fF to ground and the extracted core lost 0.54 dB (range A) and
+       0.85 dB (range B) of gain against its schematic.
+     - serious
+     - Every track ends at its own strap, and every branch has one unit in each row,
+       so every branch still sees the same wiring.
+     - The core bench prints gain_a_db and gain_b_db; ``make core-gain`` records them on
+       the extracted core and on the schematic (doc/runs/core_gain.txt, design of commit f42c271): 0.046 to 0.047 dB at 2 MHz and
+       0.089 to 0.090 dB at 4 MHz at the three corners, under the 0.25 dB the work set.
+       Met.
+   * - L3
+     - All substrate ties sat in the switch tier; the resistors were 32 to 108 um and
+       the array centres 182 to 214 um from a tie.
+     - serious
+     - A tie ring around each array (joined to its Metal5 frame) and each resistor bank
+       (joined to the vss line), and a tie strip along the whole spine.
+     - rule_lu_b over every block's GDS; the kit's LVS deck on the core, which found the
+       first rings of the banks on the substrate alone (design notes) and now matches
+       (``make kit-lvs``, doc/runs/kit_lvs.txt). Run R1: rule_lu_b 10.8 um at worst (the
+       follower and the bias), 5.4 um in the core. Met.
+   * - L4
+     - No fill plan: chip-level fill could land over the arrays and channels unmatched.
+     - moderate
+     - No-fill blocks of the kit's no-fill datatype on GatPoly, Metal1 to Metal5,
+       TopMetal1 and TopMetal2 over every array, resistor bank and the spine, and over
+       the matched parts of the other blocks. Activ no-fill makes the Magic extraction
+       in sign-off lose devices, so it is left out and stands in signoff/pending with a
+       'tool:' reason.
+     - The kit's density deck on each block, recorded by ``make density``
+       (doc/runs/density.txt): it fails the global minimum on most layers, as an unfilled
+       block does; density is judged again at chip level. Open for Activ.
+   * - L5
+     - core_irr cannot see a layout asymmetry until it nears 1 % I/Q: a layout image of
+       -60 dB beside the schematic's -54.2 dB still reads 49.9 dB.
+     - moderate
+     - A command bench (tools/layout_image.py) simulates the extracted core beside a
+       copy with every capacitance spread over the four-branch rotation ip, qp, in, qn
+       and prints the image of their difference against the wanted output.
+     - Own row core_layout_image (at least 70 dB) in signoff/ormira_ppf.toml; pytest
+       cases in tests/test_layout_image.py, among them one stage-1 node with 10 fF more
+       than the others and then 20 fF, whose figures differ by 6.02 dB. Run R2: 92.3 dB
+       at worst (slow, range B at 4.8 MHz), 99.0 to 103.0 dB in range A. Met.

@@ -28,121 +28,174 @@ deviation space for the worst corner, which the bench prints with its length in 
 
 ## Results
 
-Every figure below comes from the release runs on the design of commit abec3b2,
-recorded by `make release` in doc/runs with their tables and their figures at every
-corner and sample:
+Every block is drawn from the kit's PCells by a short gdstk script of its own (layout/),
+signed off alone in a configuration of its own, and simulated from its extracted netlist,
+with wiring capacitance, in every bench of the whole circuit. Only the top's estimated
+wire loads between the blocks remain.
+
+| Block | Drawn by | Size | Area | Budget | Picture |
+|---|---|---|---|---|---|
+| ormira_ppf, the filter core | layout/ormira_ppf.py | 687.4 x 310.2 um | 0.2132 mm2 | 0.25 mm2 | doc/img/ormira_ppf_layout.png |
+| ormira_follower, placed four times | layout/ormira_follower.py | 66.7 x 23.7 um | 0.0016 mm2 | 0.002 mm2 | doc/img/ormira_follower_layout.png |
+| ormira_summer | layout/ormira_summer.py | 195.0 x 156.4 um | 0.0305 mm2 | 0.04 mm2 | doc/img/ormira_summer_layout.png |
+| ormira_bias | layout/ormira_bias.py | 100.0 x 92.0 um | 0.0092 mm2 | 0.02 mm2 | doc/img/ormira_bias_layout.png |
+
+The blocks take 0.259 mm2 together, before the top's wiring. The areas are the bounding
+boxes that signoff measures (R2, R4 to R6 below).
+
+![The filter core: stages 1 to 3 left to right, each capacitor array in its tie ring above its spine segment, resistor bank and range switches](doc/img/ormira_ppf_layout.png)
+
+![The follower](doc/img/ormira_follower_layout.png)
+![The summer](doc/img/ormira_summer_layout.png)
+![The bias](doc/img/ormira_bias_layout.png)
+
+Every figure below comes from the release runs on the design of commit f42c271, recorded
+by `make release` in doc/runs with their tables and their figures at every corner and
+sample:
 
 - R1: `signoff run signoff/ormira.toml --release`, SIGNOFF PASS (doc/runs/release_ormira.md).
 - R2: `signoff run signoff/ormira_ppf.toml --release`, SIGNOFF PASS (doc/runs/release_ormira_ppf.md).
 - R3: `signoff run signoff/ormira_crossings.toml --release` (three crossings), SIGNOFF PASS
   (doc/runs/release_ormira_crossings.md).
+- R4, R5, R6: `signoff run signoff/ormira_follower.toml --release`,
+  `signoff run signoff/ormira_summer.toml --release` and
+  `signoff run signoff/ormira_bias.toml --release`, each SIGNOFF PASS
+  (doc/runs/release_ormira_follower.md, _summer.md, _bias.md).
 
 Each figure is the worst over the corners that its row names (tt, slow and fast unless
-the row says otherwise). signoff/pending is empty.
-
-The filter core is drawn (layout/ormira_ppf.py) and every bench simulates its
-extracted netlist, with wiring capacitance, inside the whole circuit. The followers,
-the summer and the bias are not drawn yet and are simulated from their schematics with
-junction areas and estimated wire loads. signoff's own table marks every such row
-"met on the schematic", because the circuit is not extracted as a whole; the column
-From below says what each figure was simulated on. The rows from range_centre_a to
-release_step_samples_b are the project's own, and core_irr (R2) is the locked row of
-the drawn core alone. doc/datasheet.rst has the same table with the curves.
+the row says otherwise). signoff/pending holds one row, a 'tool:' row: the blocks carry no
+Activ no-fill, because the Magic extraction that signoff runs loses devices under it
+(doc/design_notes.rst). The column From says what each figure was simulated on:
+"extracted circuit" is the top's schematic with every block extracted. The rows
+range_centre_a to release_step_samples_b are the project's own, core_irr is the locked
+row of the drawn core alone, and the rows after it are the project's own rows of each
+block alone. doc/datasheet.rst has the same table with the curves.
 
 | Row | Measures | Limit | Worst | Unit | At | From | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 64.091 | dB | tt | circuit with the extracted core | met |
-| function | image rejection in a transient, worst of both range centres | at least 40 | 54.606 | dB | fast | circuit with the extracted core | met |
-| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 2.8128 | dB | slow | circuit with the extracted core | met |
-| irr_a | image rejection over 1.6 to 2.4 MHz, range A | at least 40 | 54.307 | dB | fast | circuit with the extracted core | met |
-| irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.101 | dB | fast | circuit with the extracted core | met |
-| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 52.499 | dB | tt sample 4 | circuit with the extracted core | met |
-| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 52.622 | dB | tt sample 4 | circuit with the extracted core | met |
-| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 48.195 | dB | tt | circuit with the extracted core | met |
-| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 48.011 | dB | tt | circuit with the extracted core | met |
-| wake_a | from en rising until the output stays within 0.5 dB of an en-high reference run, range A | at most 5 | 0.5 | us | tt | circuit with the extracted core | met |
-| wake_b | from en rising until the output stays within 0.5 dB of an en-high reference run, range B | at most 5 | 0.5 | us | fast | circuit with the extracted core | met |
-| pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 83.713 | deg | fast | circuit with the extracted core | met |
-| pm_cm | phase margin of the summer's common-mode loop, worst of both ranges and the reset state | at least 55 | 84.258 | deg | fast | circuit with the extracted core | met |
-| startup | from the start of a 1 us supply ramp from zero, en high, until the output stays within 0.5 dB of a reference run | at most 5 | 1.5 | us | slow | circuit with the extracted core | met |
-| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 30.465 | nV/rtHz | tt | circuit with the extracted core | met |
-| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 29.552 | nV/rtHz | tt | circuit with the extracted core | met |
-| idd | active supply current | at most 1.7 | 0.9121 | mA | tt | circuit with the extracted core | met |
-| ipd | power-down supply current | at most 1 | 0.19892 | uA | fast | circuit with the extracted core | met |
-| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.101 | dB | tt | model against the circuit with the extracted core | met |
-| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.082 | dB | tt | model against the circuit with the extracted core | met |
+| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 65.005 | dB | tt | extracted circuit | met |
+| function | image rejection in a transient, worst of both range centres | at least 40 | 54.565 | dB | fast | extracted circuit | met |
+| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 3.5903 | dB | slow | extracted circuit | met |
+| irr_a | image rejection over 1.6 to 2.4 MHz, range A | at least 40 | 54.237 | dB | fast | extracted circuit | met |
+| irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.215 | dB | fast | extracted circuit | met |
+| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.612 | dB | tt sample 27 | extracted circuit | met |
+| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.66 | dB | tt sample 16 | extracted circuit | met |
+| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.174 | dB | tt | extracted circuit | met |
+| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.056 | dB | tt | extracted circuit | met |
+| wake_a | from en rising until the output stays within 0.5 dB of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
+| wake_b | from en rising until the output stays within 0.5 dB of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
+| pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 83.388 | deg | fast | extracted circuit | met |
+| pm_cm | phase margin of the summer's common-mode loop, worst of both ranges and the reset state | at least 55 | 86.133 | deg | fast | extracted circuit | met |
+| startup | from the start of a 1 us supply ramp from zero, en high, until the output stays within 0.5 dB of a reference run | at most 5 | 1.5 | us | tt | extracted circuit | met |
+| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 28.919 | nV/rtHz | tt | extracted circuit | met |
+| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 27.249 | nV/rtHz | tt | extracted circuit | met |
+| idd | active supply current | at most 1.7 | 0.9908 | mA | tt | extracted circuit | met |
+| ipd | power-down supply current | at most 1 | 0.19787 | uA | fast | extracted circuit | met |
+| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.037 | dB | tt | model against the extracted circuit | met |
+| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.053 | dB | tt | model against the extracted circuit | met |
 | yield | model draws (1000) reaching 40 dB in both ranges | at least 99 | 100 | % | tt | model | met (stretch) |
-| rule_lu_b | largest distance from N+ outside a well to a substrate tie in the drawn core | at most 20 | 5.408 | um | tt | drawn core (GDS) | met |
-| rule_wide_space | smallest spacing beside a wide Metal1, Metal2 to Metal5 or TopMetal2 line, less its rule | at least 0 | 0.26 | um | tt | drawn core (GDS) | met |
-| range_centre_a | centre of the region above 30 dB image rejection with range_b = 0, within half an octave of 2 MHz | at least 1.414, at most 2.828 | 1.6183 | MHz | slow | circuit with the extracted core | met |
-| range_centre_b | centre of the region above 30 dB image rejection with range_b = 1, within half an octave of 4 MHz | at least 2.828, at most 5.657 | 3.2292 | MHz | slow | circuit with the extracted core | met |
-| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 10.713 | mV | fast | circuit with the extracted core | met |
-| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 10.907 | mV | fast | circuit with the extracted core | met |
-| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 0.7352 | % | slow | circuit with the extracted core | met |
-| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 4.7733 | % | tt | circuit with the extracted core | met |
-| wake_phasor_a | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range A | at most 5 | 0.5 | us | tt | circuit with the extracted core | met |
-| wake_phasor_b | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range B | at most 5 | 0.5 | us | tt | circuit with the extracted core | met |
-| startup_off | current of the bias start-up branch into the reference at the operating point, share of the reference current | at most 0.1 | 5.2174e-05 | % | fast | circuit with the extracted core | met |
-| range_switch_ab | from range_b rising until the per-cycle output phasor at 4 MHz stays within 5.6 % (0.5 dB) of a run held in range B | at most 5 | 0.25 | us | tt | circuit with the extracted core | met |
-| range_switch_ba | from range_b falling until the per-cycle output phasor at 2 MHz stays within 5.6 % (0.5 dB) of a run held in range A | at most 5 | 0.5 | us | tt | circuit with the extracted core | met |
-| idd_corners | active supply current | at most 1.7 | 1.34 | mA | fast | circuit with the extracted core | met |
-| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 4.17 | % | tt | model against the circuit with the extracted core | met |
-| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 5.72 | % | tt | model against the circuit with the extracted core | met |
-| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 52.406 | dB | tt | circuit with the extracted core, direction from the model | met |
-| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 52.214 | dB | tt | circuit with the extracted core, direction from the model | met |
-| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 6.6081 | % | tt sample 3 | circuit with the extracted core | met |
-| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 8.485 | % | tt sample 15 | circuit with the extracted core | met |
-| core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.104 | dB | fast | extracted core alone | met |
+| rule_lu_b | largest distance from N+ outside a well to a substrate tie in the drawn core | at most 20 | 10.8 | um | tt | every drawn block (GDS) | met |
+| rule_wide_space | smallest spacing beside a wide Metal1, Metal2 to Metal5 or TopMetal2 line, less its rule | at least 0 | 0.08 | um | tt | every drawn block (GDS) | met |
+| range_centre_a | centre of the region above 30 dB image rejection with range_b = 0, within half an octave of 2 MHz | at least 1.414, at most 2.828 | 1.6183 | MHz | slow | extracted circuit | met |
+| range_centre_b | centre of the region above 30 dB image rejection with range_b = 1, within half an octave of 4 MHz | at least 2.828, at most 5.657 | 3.2292 | MHz | slow | extracted circuit | met |
+| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.104 | mV | fast | extracted circuit | met |
+| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.186 | mV | fast | extracted circuit | met |
+| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 2.7989 | % | tt | extracted circuit | met |
+| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 2.8924 | % | fast | extracted circuit | met |
+| wake_phasor_a | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
+| wake_phasor_b | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
+| startup_off | current of the bias start-up branch into the reference at the operating point, share of the reference current | at most 0.1 | 5.2173e-05 | % | fast | extracted circuit | met |
+| range_switch_ab | from range_b rising until the per-cycle output phasor at 4 MHz stays within 5.6 % (0.5 dB) of a run held in range B | at most 5 | 0.25 | us | slow | extracted circuit | met |
+| range_switch_ba | from range_b falling until the per-cycle output phasor at 2 MHz stays within 5.6 % (0.5 dB) of a run held in range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
+| idd_corners | active supply current | at most 1.7 | 1.453 | mA | fast | extracted circuit | met |
+| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.25 | % | tt | model against the extracted circuit | met |
+| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 1.45 | % | tt | model against the extracted circuit | met |
+| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.088 | dB | tt | extracted circuit, direction from the model | met |
+| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.028 | dB | tt | extracted circuit, direction from the model | met |
+| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 8.6684 | % | tt sample 20 | extracted circuit | met |
+| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 8.2796 | % | tt sample 20 | extracted circuit | met |
+| core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.215 | dB | fast | extracted core alone | met |
+| core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 92.276 | dB | slow | extracted core alone | met |
+| core_area | area of the drawn filter core | at most 250000 | 2.132e+05 | um2 | the bounding box of ormira_ppf | drawn core (GDS) | met |
+| follower_rout | output resistance of the extracted follower at 2 MHz, driven from 1 kohm at 0.75 V with nothing else on its output | at most 400 | 388.99 | ohm | slow | extracted follower alone | met |
+| follower_area | area of the drawn follower, which the circuit places four times | at most 2000 | 1577.2 | um2 | the bounding box of ormira_follower | drawn follower (GDS) | met |
+| summer_pm_dm | phase margin of the extracted summer's differential loop in operation, its inputs driven through the filter's last stage in range A | at least 55 | 81.519 | deg | fast | extracted summer alone | met |
+| summer_area | bounding box of the drawn summer | at most 40000 | 30495 | um2 | the bounding box of ormira_summer | drawn summer (GDS) | met |
+| bias_iref_supply | change of the reference current from vdd = 1.14 to 1.26 V, share of its value at 1.14 V, read as the isum sink current into a copy of the summer's diode, en high | at most 10 | 8.2606 | % | slow | extracted bias alone | met |
+| bias_area | area of the drawn bias cell | at most 20000 | 9204.8 | um2 | the bounding box of ormira_bias | drawn bias (GDS) | met |
 
-irr_3sigma_a and irr_3sigma_b lie 3.23 and 3.21 sigma from typical, and 0.17 and 0.11 %
-of the model's 20,000 draws fall below them (bound bench log of R1). The goals of R1 hold
-both bounds under the worst of the 30 fixed-seed samples: the specification's pattern
-reads 4.30 and 4.61 dB below it, the statistical bound 0.09 and 0.41 dB. The basis
-search's corner, which moves 46 and 44 parts at 3 sigma at once (20.3 and 19.9 sigma
-from typical), reads 47.41 and 47.23 dB and is not a bound.
+The drawn core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz against
+its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt; the first drawn
+core lost 0.54 and 0.85 dB). Its own image, the extracted response against a copy with
+every capacitance averaged over the four-branch rotation, lies 92.3 dB under the wanted
+output at worst (slow, 4.8 MHz) and 99.0 dB at worst in range A (R2, core_layout_image).
+The kit's own KLayout LVS deck matches the drawn core (`make kit-lvs`,
+doc/runs/kit_lvs.txt). Its schematic view takes the tie sizes and the shorted dummies
+from the deck's own extraction, so that run checks where they connect, not their size.
+The kit's density deck fails the global minimum on most layers of every block, as an
+unfilled block does (`make density`, doc/runs/density.txt).
+
+irr_3sigma_a and irr_3sigma_b lie 3.16 and 3.11 sigma from typical, and 0.145 and
+0.155 % of the model's 20,000 draws fall below them (bound bench log of R1). The goals of
+R1 hold both bounds under the worst of the 30 fixed-seed samples: the specification's
+pattern reads 3.44 and 3.60 dB below it, the statistical bound 0.52 and 0.63 dB. The
+basis search's corner, which moves 38 and 36 parts at 3 sigma at once (18.5 and 18.0
+sigma from typical), reads 49.08 and 49.13 dB and is not a bound.
 
 At typical the 200-sample runs (`make mc`), the model's draws (`make model`) and the
-bounds compare as follows:
+bounds compare as follows, all on the design of commit f42c271:
 
 | Source | Worst, A / B | Spread a sigma, A / B |
 |---|---|---|
-| 200 samples, extracted core (doc/runs/monte_carlo_200_extracted.txt) | 52.50 / 52.45 dB | 0.35 / 0.36 dB |
-| 200 samples, schematic core (doc/runs/monte_carlo_200_schematic.txt) | 52.40 / 52.41 dB | 0.33 / 0.33 dB |
-| 1000 model draws (doc/runs/model_draws_tt.txt) | 52.28 / 52.11 dB | 0.30 / 0.32 dB |
-| statistical bound, 3.23 / 3.21 sigma (R1) | 52.41 / 52.21 dB | |
-| specification's pattern (R1) | 48.20 / 48.01 dB | |
+| 200 samples, every block extracted (doc/runs/monte_carlo_200_extracted.txt) | 52.93 / 52.95 dB | 0.23 / 0.24 dB |
+| 200 samples, every block from its schematic (doc/runs/monte_carlo_200_schematic.txt) | 52.41 / 52.41 dB | 0.32 / 0.32 dB |
+| 1000 model draws (doc/runs/model_draws_tt.txt) | 53.02 / 52.85 dB | 0.19 / 0.20 dB |
+| statistical bound, 3.16 / 3.11 sigma (R1) | 53.09 / 53.03 dB | |
+| specification's pattern (R1) | 50.17 / 50.06 dB | |
 
-The model and the extracted core agree within 0.11 dB at the range centres under the
-specification's lowest pattern at all three corners (R1, agreement bench logs), and the
-model's basis search lands on the followers' transistor lengths and stage 1 first
-(doc/runs/model_tt.txt). `make spread` (doc/runs/kit_spread.txt) checks the bench's
-sigma formulas and the switch's measured sensitivity against the kit's own mismatch
-models.
+The extracted circuit spreads about 28 % narrower than the schematic. The extracted
+follower is simulated finger by finger, each finger with its own length draw, which
+lowers the spread of the followers' lengths, their largest mismatch lever, by the square
+root of the finger count against the schematic's single device; we take that to be the
+main cause, though no run here separates it. The model takes each follower
+part's sigma the same way and spreads about 17 % narrower still; holding the model to
+each transistor sample is the next issue's work.
 
-A range change settles within 0.5 us and leaves a DC step of at most 9.7 % of the
+The model and the extracted circuit agree within 0.06 dB at the range centres under
+the specification's lowest pattern at all three corners (R1, agreement bench logs), and
+the model's noise reads within 2.4 % of the noise bench's. `make spread`
+(doc/runs/kit_spread.txt) checks the bench's sigma formulas and the switch's measured
+sensitivity against the kit's own mismatch models.
+
+A range change settles within 0.5 us and leaves a DC step of at most 9.5 % of the
 amplitude over the first cycle (B to A), and the reset release a step of at most
-4.8 % at the corners and 8.5 % over the 30 samples (R1). The output common mode sits
-8.4 to 20.0 mV above 3/8 vdd (wake bench logs of R1).
+2.9 % at the corners and 8.7 % over the 30 samples (R1). The output common mode sits
+8.3 to 20.0 mV above 3/8 vdd (wake bench logs of R1). Each follower draws 120 uA at
+typical, twelve current-source fingers, because ten left its output resistance at
+446 ohm at slow (design notes); the active current is 0.99 mA at typical.
 
 Every circuit bench was also run at 17 crossings beyond the sign-off corners
-(`make crossings`, doc/runs/crossings.txt, on the design of commit abec3b2). No row
-was missed there; the worst figures are irr_b 51.4 dB (hot with high passives), pm_dm
-81.4 degrees (ss, 1.14 V, 85 C, low passives), noise_a 35.8 nV/rtHz at that crossing
-and release_step_b 5.1 %. The kit's own KLayout LVS deck matches the drawn core
-(`make kit-lvs`, doc/runs/kit_lvs.txt). Its schematic view takes the tie sizes and the
-shorted dummies from the deck's own extraction, so that run checks where they
-connect, not their size.
+(`make crossings`, doc/runs/crossings.txt, on the design of commit f42c271). No row
+was missed there; the worst figures are irr_b 51.97 dB (hot with high passives), pm_dm
+81.3 degrees (ss, 1.14 V, 85 C, low passives), noise_a 34.0 nV/rtHz at that crossing
+and release_step_a 3.9 %. R3 keeps three of those crossings in CI; its worst figures are
+irr_b 51.97 dB, pm_dm 81.3 degrees and release_step_a 3.9 %.
 
 ### Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/no_startup.patch | the bias start-up branch left out, so the reference starts on leakage | wake_a |
-| tests/faults/ready_stuck.patch | the ready detector's leak string tied to ground after two of its eight units | function_tt |
-| tests/faults/summer_rdc_slip.patch | one Rdc takes the 200 kohm sense resistor's size; moves the model's noise | noise_a |
+| tests/faults/no_startup.patch | the bias start-up branch left out, in the schematic and the layout | wake_a |
+| tests/faults/ready_stuck.patch | a second ring tap on the ready detector's leak string ties it to ground after two of its eight units, in both views | function_tt |
+| tests/faults/summer_rdc_slip.patch | one Rdc takes the 200 kohm sense resistor's size in both views; moves the model's noise | noise_a |
 | tests/faults/layout_unit_branch.patch | one capacitor unit of each array drawn in branch in instead of ip | LVS of the drawn core |
-| tests/faults/summer_cin_slip.patch | one summer input capacitor at 0.5 pF | listed miss: no row catches it (doc/design_notes.rst), not run by CI |
+| tests/faults/layout_summer_pair.patch | one half of the summer's input pair quad with its gate on the other summing node | LVS of the drawn summer |
+| tests/faults/summer_cin_slip.patch | one unit of a summer input capacitor shorted to its summing node, in both views | listed miss: no row catches it (doc/design_notes.rst), not run by CI |
 | tests/faults/model_*.patch | four bugs in the model | the model's unit tests (tests/test_model_mutants.py) |
+
+A fault in a drawn block is made in its schematic and its layout script alike, and
+signoff rebuilds that block's GDS before it reruns the row, because the whole circuit
+simulates the extracted block.
 
 ## Running it
 
@@ -159,7 +212,7 @@ IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict. On
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is
 listed in signoff/pending with its reason.
 
-Both also build the drawn core's GDS (`make gds`, into build/gds; it is never
+Both also build every drawn block's GDS (`make gds`, into build/gds; it is never
 committed). gdstk comes from PyPI, and the KLayout Python module must be in the
 Python of PYTHON_EXE (the kit's layout generators run there).
 
@@ -173,8 +226,10 @@ doc/runs, `make model` records the bounds, the model's agreement and its draws a
 three corners, `make spread` records the kit's own mismatch spread of the filter's
 parts and the follower, `make crossings` runs every circuit bench at the
 crossings and records them, `make kit-lvs` runs the kit's KLayout LVS deck on the drawn core and records it,
+`make core-gain` records the core bench on the extracted core and on its schematic,
+`make density` records the kit's density deck on every drawn block,
 `make plots` draws the datasheet's curves (doc/datasheet.rst) and `make layout-plot`
-draws the picture of the core.
+draws the picture of every drawn block.
 
 ## Layout of the repository
 
@@ -182,10 +237,10 @@ draws the picture of the core.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top `ormira` that the benches include |
 | benches/ | ngspice decks, one a bench |
-| layout/ | the gdstk script that draws ormira_ppf from the kit's PCells, and its picture's generator |
+| layout/ | one gdstk script a block that draws it from the kit's PCells, their shared drawing layer (kit.py), and the pictures' generator |
 | model/ | the numpy model of the filter: nodal equations, parameters, the reference's one-stage closed forms, the specification's patterns and the basis search, the statistical direction and the draws (`python3 -m model`) |
-| tools/ | the worst-case mismatch bench, the kit's mismatch formulas and the netlist edits that apply them, the netlist reader, the model's parameter measurement, agreement and yield benches, the envelope measurements (wake-up, release step, range change), the noise contributor table, the layout rule measurement, the kit spread check, the kit LVS runner, the gm/ID table generator and the datasheet plots |
+| tools/ | the worst-case mismatch bench, the kit's mismatch formulas and the netlist edits that apply them, the netlist reader, the model's parameter measurement, agreement and yield benches, the envelope measurements (wake-up, release step, range change), the noise contributor table, the layout rule measurement, the core's layout-image bench, the kit spread check, the kit LVS runner, the gm/ID table generator and the datasheet plots |
 | tables/gmid/ | gm/ID tables, generated by tools/gmid.py |
 | tests/ | pytest tests of the tools, their cases, and planted faults |
-| signoff/ | the sign-off configurations (whole circuit, drawn core, crossings), their shared parts in common/, the crossing sweep in sweeps/, the copied specification limits and the pending list |
+| signoff/ | the sign-off configurations (whole circuit, each drawn block, crossings), their shared parts in common/, the crossing sweep in sweeps/, the copied specification limits and the pending list |
 | doc/ | datasheet with its plots, design review, design notes and recorded long runs |
