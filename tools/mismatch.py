@@ -38,8 +38,16 @@ def cmim_sigma(devices):
 
 def mos_sigmas(device):
     """(delvto in V, factuo relative, length in um), one sigma of one kit NMOS instance."""
-    area = size_um(device, "w") * size_um(device, "l") * parse_value(device.params.get("m", "1"))
-    return NMOS_VT_MV_UM * 1e-3 / math.sqrt(area), NMOS_BETA_PCT_UM / 100 / math.sqrt(area), NMOS_L_UM
+    return part_sigmas([device])
+
+
+def part_sigmas(devices):
+    """(delvto in V, factuo relative, length in um), one sigma of a part made of equal instances:
+    threshold and beta over the total area, the length over the square root of the count,
+    because each instance draws its own length."""
+    area = sum(size_um(d, "w") * size_um(d, "l") * parse_value(d.params.get("m", "1")) for d in devices)
+    return (NMOS_VT_MV_UM * 1e-3 / math.sqrt(area), NMOS_BETA_PCT_UM / 100 / math.sqrt(area),
+            NMOS_L_UM / math.sqrt(len(devices)))
 
 
 def switch_sigma(devices, per_vt, per_beta):
@@ -97,15 +105,6 @@ def follower_parts(follower):
         if not devices:
             raise NetlistError(f"{follower.name}: no NMOS with its gate on the {part}'s net")
     return parts
-
-
-def part_sigmas(devices):
-    """(delvto in V, factuo relative, length in um), one sigma of a part made of equal instances:
-    threshold and beta over the total area, the length over the square root of the count,
-    because each instance draws its own length."""
-    area = sum(size_um(d, "w") * size_um(d, "l") * parse_value(d.params.get("m", "1")) for d in devices)
-    return (NMOS_VT_MV_UM * 1e-3 / math.sqrt(area), NMOS_BETA_PCT_UM / 100 / math.sqrt(area),
-            NMOS_L_UM / math.sqrt(len(devices)))
 
 
 def device_settings(device, moves, sigmas=None):
