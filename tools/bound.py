@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -141,16 +139,9 @@ def check_operating_point(log, vdd):
 
 
 def run_deck(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
     for stale in ("wanted.txt", "image.txt"):
         (folder / stale).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed in {folder}, see run.log")
-    return log
+    return model_params.run(folder, "run", deck)
 
 
 class Circuit:
@@ -228,12 +219,6 @@ def follower_check(header, cells_path, work, params, vdd):
 
 
 # RUN
-def signoff_environment():
-    """Header, netlist, run folder and supply that signoff hands a command bench."""
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
 def load_parameters(work):
     """The model's parameters, measured by block simulations at signoff's corner."""
     try:
@@ -249,7 +234,7 @@ def largest_parts(sigmas, vectors, count=4):
 
 def main():
     try:
-        header, cells_path, work, vdd = signoff_environment()
+        header, cells_path, work, vdd = model_params.signoff_environment()
     except KeyError as missing:
         print(f"bound: {missing} is not set", file=sys.stderr)
         return 2

@@ -106,6 +106,11 @@ def step_share(means, phasors, settled_cycles):
     return float(np.max(np.abs(means - level))) / amplitude * 100
 
 
+def settled_cycles(frequency, window=SETTLED_WINDOW_S):
+    """Whole cycles of the tone in the settled window, at least one."""
+    return max(int(round(window * frequency)), 1)
+
+
 def release_step(time, signal, ready, frequency, vdd, window=SETTLED_WINDOW_S):
     """Differential DC step after the reset release (ready rising), in % of the settled tone.
 
@@ -116,7 +121,7 @@ def release_step(time, signal, ready, frequency, vdd, window=SETTLED_WINDOW_S):
     if released is None:
         return None
     _, means, phasors = cycle_fit(time, signal, frequency, released)
-    return step_share(means, phasors, max(int(round(window * frequency)), 1))
+    return step_share(means, phasors, settled_cycles(frequency, window))
 
 
 def settle_time(starts, amplitudes, reference, period, origin, tolerance_db=TOLERANCE_DB):
@@ -277,8 +282,7 @@ def measure_range_switch(folder, vdd, change_time):
 
         # The phasor figure leaves out a DC step by construction, so the step a change leaves
         # is printed beside it, as the release step is.
-        settled_cycles = max(int(round(SETTLED_WINDOW_S * tone)), 1)
-        figures[f"step_{change}_pct"] = step_share(means, phasors, settled_cycles)
+        figures[f"step_{change}_pct"] = step_share(means, phasors, settled_cycles(tone))
 
         # A reference that is not steady means a tone other than the one fitted, or a
         # circuit still settling from the start, and the figure would mean nothing.

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import model_params
 import netlist
 from netlist import PPF_CELL, NetlistError, read_netlist, renamed_lines
 
@@ -184,20 +183,13 @@ def run(header, cells_path, work, vdd):
     text, kept, count = rotated_cell(cells_path.read_text())
     rotated = work / "rotated.spice"
     rotated.write_text(text)
-    (work / "run.sp").write_text(deck_text(header.resolve(), cells_path.resolve(), rotated.resolve(), vdd))
     for band in BANDS:
         for img in (0, 1):
             (work / f"{band}_{img}.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed in {work}, see run.log")
-    match = re.search(r"^spread_v\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match:
-        raise BenchError("the operating point printed no spread_v")
-    if float(match.group(1)) > 0.02:
-        raise BenchError(f"outputs {float(match.group(1)):.3f} V off the drive level in all: the core is open")
+    log = model_params.run(work, "run", deck_text(header.resolve(), cells_path.resolve(), rotated.resolve(), vdd))
+    spread = model_params.need(model_params.read_values(log), "spread_v")
+    if spread > 0.02:
+        raise BenchError(f"outputs {spread:.3f} V off the drive level in all: the core is open")
     lines = [f"# {count} capacitances, {kept} of them with no rotated counterpart and kept whole"]
     figures = []
     worst = math.inf
@@ -214,14 +206,13 @@ def run(header, cells_path, work, vdd):
 
 def main():
     try:
-        header, cells_path = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        work, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        header, cells_path, work, vdd = model_params.signoff_environment()
     except KeyError as missing:
         print(f"layout_image: {missing} is not set", file=sys.stderr)
         return 2
     try:
         lines = run(header, cells_path, work, vdd)
-    except (OSError, NetlistError, BenchError, ValueError) as error:
+    except (OSError, NetlistError, BenchError, model_params.MeasureError, ValueError) as error:
         print(f"layout_image: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

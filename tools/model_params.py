@@ -346,6 +346,12 @@ def measure(header, cells_path, folder, corner):
             "summer": summer}
 
 
+def signoff_environment():
+    """Header, netlist, run folder and supply that signoff hands a command bench."""
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
 def corner_from_environment():
     try:
         return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
