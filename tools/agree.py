@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
 import bound  # noqa: E402
+import model_params  # noqa: E402
 import netlist  # noqa: E402
 import noise_table  # noqa: E402
 from model import parameters, ppf, search  # noqa: E402
@@ -97,7 +98,7 @@ def report(params, sweeps, noise):
 
 def main():
     try:
-        header, netlist_path, work, vdd = bound.signoff_environment()
+        header, netlist_path, work, vdd = model_params.signoff_environment()
     except KeyError as missing:
         print(f"agree: {missing} is not set", file=sys.stderr)
         return 2
