@@ -30,7 +30,7 @@ cloadn outn 0 2p
 
 .control
 * The deck writes each range's noise plot, with its gain and operating state, to
-* noise_a.txt and noise_b.txt. tools/noise_table.py judges the state, sorts the
+* noise_a.txt and noise_b.txt. benches/noise_contributions.py judges the state, sorts the
 * contributors by the nets of the netlist in this folder and prints the figures.
 set filetype=ascii
 let centre = vector(2)

@@ -140,7 +140,7 @@ KLayout's spacing check shields by default, so each wide line's own edges hid it
 the other. The measurement now runs with shielding off (farther pairs that this lets
 through never set the minimum), and pytest cases with two wide lines and with a plate
 inside a hole in a plane cover it. The measurement reads a 0.26 um margin on the core
-(``python3 tools/rules.py build/gds/ormira_ppf.gds``), set by a Metal2 pair at 0.5 um
+(``python3 benches/layout_rules.py build/gds/ormira_ppf.gds``), set by a Metal2 pair at 0.5 um
 against the 0.24 um rule.
 
 Bias start-up never turned off at cold
@@ -196,7 +196,7 @@ The noise table named devices that extraction renumbers
 The noise bench added up its contributors by the schematic's instance names, so the
 extracted core (devices X0 to X151) stopped it with an ngspice error and no figure.
 The deck now writes the whole noise plot of each range to a file, and a post script
-(tools/noise_table.py) sorts the filter devices by their nets from the netlist of the
+(benches/noise_contributions.py) sorts the filter devices by their nets from the netlist of the
 run, so the schematic and the extracted core go through the same code. ngspice writes
 each device's total beside its parts (thermal, flicker and so on), so only names
 that extend no other vector are counted, and the device totals must add up to
@@ -596,3 +596,113 @@ Bias layout
   left pads of 0.058 um2, now 0.29 by 0.52 um.
 - V2.a: two risers of pd landed 0.14 um apart, and their Via2 cuts overlapped; close
   risers of one net now share one via.
+
+The model held to each transistor sample
+----------------------------------------
+
+How the misses were found
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The per-sample bench (benches/sample_agreement.py, rows agree_samples_a and _b) reads back
+every drawn instance of the filter and the followers in each fixed-seed sample, gives those
+deviations to the model and compares each side's shift from its own run without mismatch.
+Its first run (``signoff sim signoff/ormira.toml agree_samples --corner tt --samples 30``,
+before the fixes below) missed both rows: 0.160 dB in range A (10 of 30 samples over
+0.1 dB) and 0.157 dB in range B (7 of 30); the model's shift of the band minimum against
+the transistors' had a slope of 0.86 and 0.90, with 0.065 and 0.051 dB of scatter about it.
+
+Throwaway studies, not kept, then re-ran the same 30 samples with the same seeds in parts:
+
+- With only one of the kit's library sections drawn (the others without _mismatch), the
+  resistors alone and the MIM capacitors alone agreed to 0.000 to 0.014 dB of scatter and
+  a slope of 1.00; all of the miss came with the MOS section.
+- With the kit's ``mm_ok=0`` on chosen MOS instances (their draw switched off, the rest
+  still read back), silencing the summer changed nothing, silencing the bias little, and
+  silencing the followers' drain switches took the scatter from 0.065 to 0.045 dB.
+- With only the followers' transistors and current sources drawn, each follower rebuilt
+  finger by finger from its read-back draws and its measured Thevenin source put into the
+  model's network, range B agreed to 0.001 to 0.003 dB, and range A still scattered by
+  0.016 to 0.023 dB.
+
+Those gave the four misses below. After them the same bench met both rows, and the
+recorded 1000 samples (``make mc-readback``, doc/runs/mc_readback_1000.txt) give the
+figures of the README's mismatch section.
+
+The model left out the followers' drain switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-down switch in each follower's drain (10/0.3 um PMOS) sets the follower's drain
+voltage through its drop, and the follower, at minimum length, changes its gain with it:
+3 sigma of the switch's length moves the gain by 7.8e-5, as much as 3 sigma of the
+follower's own threshold. The model drew only the follower transistor and its current
+source. Fix: the switch is a third follower part ("switch", found by its gate on pd), with
+its own threshold, beta and length moves measured through a PMOS wrapper like the NMOS one.
+
+The model took an extracted follower's fingers by their mean
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An extracted follower has one instance a finger, each with its own draw. The model moved
+each part by the mean of its fingers, which is right to first order, but the follower
+sits near weak inversion, where fingers with different thresholds and lengths share the
+current unevenly: the spread between fingers moves the gain by about 1e-5 a follower,
+a tenth of the mean's effect, and the sign differs from follower to follower. Fix: the
+model's parameters take the second-order response of gain, Rout and level to the scatter
+of each part's fingers (copies whose fingers go in turn 2 of their own sigmas up and down,
+in one parameter or a pair, which leaves the part's mean where it is); the model draws
+every finger, and the per-sample bench reads back each finger's draw.
+
+A follower's level moved its branch's switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter has no DC path between branches, so every node of a branch sits at its own
+follower's output level, and the range switches of that branch (gate at vdd, about 0.2 V
+of overdrive) change their Ron with it: 3.55 % a volt at typical, so 3 sigma of the
+follower's threshold (3.2 mV) moves the three switches of its branch by 1.1 %, a whole
+sigma of their own mismatch. The model knew the level but not its effect. Fix: the follower
+copies print their output level, the device deck measures each switch's Ron at a level
+10 mV higher, and in range A each branch's Ron moves with its follower's level. Range B,
+whose switches are off, does not see it.
+
+The model read its block benches to six digits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's ``echo "x = $&v"`` prints six significant digits whatever numdgt says. A follower
+gain of 0.876211 then moves by steps of 1.1e-6, and a 3-sigma move of the current source's
+threshold is only 2.7e-5, so its slope was 4 % off, and the gain's small phase was dropped
+as well. Fix: every block bench of the model prints through ``print`` with numdgt set to
+twelve (a complex value as its real and imaginary parts), and the follower's gain is
+complex in the model.
+
+Beta's spread left out the width draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The recorded 1000 samples printed each part's read-back deviation spread over the samples:
+every part within 0.95 to 1.07 of its sigma except the current sources' beta at 1.15 to
+1.17. The kit draws each instance's width (4 nm) as well as its factuo, and a 7.2 um finger
+gets 0.056 % of beta from the width against 0.093 % from factuo. Fix: a part's beta sigma
+takes both in quadrature; the read-back already counted dw / w into beta.
+
+What the review's cause turned out to be
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review (design review V1) pointed at the tilt of the band's image rejection by the
+drawn core. With every block drawn the circuit's edges read 54.238 and 54.447 dB in range A
+and 54.223 and 54.508 dB in range B; the model with the schematic's block values read
+54.233 and 54.379, and 54.231 and 54.375 dB. With the extracted core's own capacitances
+(every plain capacitor of the extracted core, summed by pair of model nets) the model reads
+54.237 and 54.447, and 54.223 and 54.509 dB: the couplings between branch nets set the tilt,
+the capacitances to ground alone do not, and the top's 30 fF wire loads change nothing to
+0.001 dB (model agreement runs at typical). The spread, however, was missed for the four
+reasons above, not for the tilt: 4000 model draws (seed 1, throwaway runs) spread by
+0.199 / 0.207 dB with the core's capacitances and 0.200 / 0.209 dB without them.
+
+The kit draws every resistor one sigma high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's r3_cmc mismatch draws nsmm_rsh, nsmm_w and nsmm_l around one, not zero, so in a
+sample every rppd and rhigh sits about one sigma of its sheet above the run without
+mismatch: the read-back resistor deviations average 0.55 of the model's r_sigma. The
+shift is the same in every branch, so it moves the filter's zeros together and costs
+0.002 dB at the band minimum (model at typical with every resistor at its mean draw).
+The model's draws keep a zero mean; the per-sample bench reads the offset back with the
+rest.

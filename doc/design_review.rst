@@ -485,10 +485,95 @@ design of commit f42c271, recorded by ``make release``: ``signoff run signoff/or
      - core_irr cannot see a layout asymmetry until it nears 1 % I/Q: a layout image of
        -60 dB beside the schematic's -54.2 dB still reads 49.9 dB.
      - moderate
-     - A command bench (tools/layout_image.py) simulates the extracted core beside a
+     - A command bench (benches/layout_image.py) simulates the extracted core beside a
        copy with every capacitance spread over the four-branch rotation ip, qp, in, qn
        and prints the image of their difference against the wanted output.
      - Own row core_layout_image (at least 70 dB) in signoff/ormira_ppf.toml; pytest
        cases in tests/test_layout_image.py, among them one stage-1 node with 10 fF more
        than the others and then 20 fF, whose figures differ by 6.02 dB. Run R2: 92.3 dB
        at worst (slow, range B at 4.8 MHz), 99.0 to 103.0 dB in range A. Met.
+
+Review of the repairs and of the plan for the model per sample
+--------------------------------------------------------------
+
+The repairs were reviewed with 1000-sample fixed-seed Monte Carlo runs of the irr bench on
+the design of commit e3dad0d, when only the core was drawn (V1); the plan of the work that
+holds the model to each sample was reviewed before it was built (Q1 to Q5). The answers
+below were built with every block drawn. The recorded run M1 is ``make mc-readback``:
+``signoff sim signoff/sweeps/ormira_readback.toml readback --corner tt --samples 1000`` on
+the design of commit 22271da, with the model beside it (doc/runs/mc_readback_1000.txt).
+The bench run A1 is ``signoff sim signoff/ormira.toml agree_samples --corner tt
+--samples 30`` with the model as committed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - V1
+     - The statistical bound was no bound for the drawn circuit: the model spread about
+       14 % narrower than the circuit with the extracted core, and irr_3sigma_a read
+       0.37 dB above that circuit's own 0.135 % point.
+     - serious
+     - The model is held to each transistor sample: every drawn instance of the filter
+       and the followers is read back from ngspice, the model computes that sample, and
+       what it missed went into it (design notes, "The model held to each transistor
+       sample"): the extracted core's own capacitances, the followers' drain switch as a
+       third part, the second-order effect of the spread between an extracted follower's
+       fingers, the followers' level on the switches' Ron, twelve-digit block benches and
+       the width draw in beta. The model's draws now draw every finger, and irr_3sigma is
+       taken from them.
+     - M1: slope of the model's shifts against the transistors' 0.998 / 0.993; spreads
+       0.203 / 0.209 dB (model, 10^4 draws) inside the transistors' 95 % intervals
+       0.188 to 0.212 / 0.188 to 0.213 dB (0.200 / 0.201 dB); 2.3 % points 53.51 / 53.49
+       against 53.53 / 53.53 dB. Met. The bound bench prints irr_3sigma beside the
+       transistors' 0.135 % point of M1 (53.13 / 53.18 dB, standard error 0.11 dB).
+   * - Q1
+     - The model's block benches ran in the sample's header, whose _mismatch sections
+       drew the nominal follower but not its wrapped copies.
+     - serious
+     - The model's parameters are measured through the header with its _mismatch
+       sections replaced by the plain ones; a header naming a _mismatch library is
+       refused; a mapped instance that reads back without a draw (exactly zero or one)
+       fails the per-sample bench. The follower's moves are also taken from a wrapped
+       copy without a move, so the wrapper itself moves nothing.
+     - tests/test_model_params.py (a _mismatch header is refused, the plain header);
+       tests/test_readback.py; agree_samples_a and _b (A1). Met.
+   * - Q2
+     - An extracted follower is one instance a finger, each with its own draw.
+     - serious
+     - A part's deviation is the mean of its fingers' draws over the part's sigma
+       (threshold and beta over the total area, beta with the width draw, length over
+       the square root of the count); the worst-case bench's copies move every finger by
+       the part's sigma; the spread between the fingers enters the model at second
+       order.
+     - The bench prints each part's read-back deviation, and signoff its spread over the
+       samples; M1 prints it over 1000 samples: 0.95 to 1.07, mean 1.000, over 72 parts.
+       tests/test_sample_agreement.py (one finger moves its part by x / sqrt(8) and its
+       scatter by 7 x^2 / 8), tests/test_mismatch.py (copies). Met.
+   * - Q3
+     - Absolute per-sample agreement within 0.25 dB would pass with V1 unrepaired.
+     - serious
+     - Each side's shift from its own run without mismatch, at both band edges and the
+       band minimum, at most 0.1 dB a sample; the slope judged on M1.
+     - agree_samples_a and _b (A1): 0.027 and 0.025 dB at worst over 30 samples. M1:
+       slopes 0.998 / 0.993 (aim 0.95 to 1.05), largest difference 0.053 / 0.072 dB over
+       1000 samples. Met.
+   * - Q4
+     - 1000 samples cannot decide the tail.
+     - serious
+     - M1 prints the spreads with the transistors' 95 % bootstrap interval, compares the
+       2.3 % points and prints the 0.135 % points with their standard error, not judged.
+     - M1 as in V1: 0.135 % points 53.05 / 53.00 dB (model) against 53.13 / 53.18 dB
+       (transistors, standard error 0.11 dB). Printed.
+   * - Q5
+     - A round trip through one conversion cannot catch a wrong kit formula.
+     - serious
+     - In one seeded sample one rppd, one rhigh, one MIM unit and one MOS finger are read
+       back and also measured (resistance at DC, capacitance in AC, drain current).
+     - tests/test_readback.py: the deviations match within 5 % of a sigma, and a sign
+       slip on the width term or a missing exponential fails. Met.

@@ -1,8 +1,9 @@
 """Mismatch draws about one corner: each resistor, capacitor unit and switch its own draw, and
-each follower part's threshold, beta and length their own."""
+each finger of each follower part its own threshold, beta and length, as the kit draws an
+extracted follower."""
 import numpy as np
 
-from .parameters import BRANCHES, RANGES
+from .parameters import BRANCHES, FOLLOWER_PARTS, RANGES
 from .ppf import Deviations, band, irr_db
 
 LIMIT_DB = 40.0
@@ -19,7 +20,16 @@ def draw(params, count, seed):
             deviations.ron[:, stage, column] = generator.standard_normal(count) * values.ron_sigma
             units = np.array(values.c_unit_sigma)
             deviations.c_units[(stage, name)] = generator.standard_normal((count, units.size)) * units
-    deviations.follower[:] = generator.standard_normal(deviations.follower.shape)
+    # Each finger in its own sigmas: the part's mean in the part's sigmas is the fingers' mean
+    # times the square root of their count, and the scatter about it is kept for the second order.
+    spread = params.follower[RANGES[0]].spread
+    for index, part in enumerate(FOLLOWER_PARTS):
+        fingers = spread[part].fingers
+        drawn = generator.standard_normal((count, len(BRANCHES), fingers, deviations.follower.shape[-1]))
+        mean = drawn.mean(axis=2)
+        deviations.follower[:, :, index, :] = mean * np.sqrt(fingers)
+        about = drawn - mean[:, :, None, :]
+        deviations.follower_spread[:, :, index] = np.einsum("dbfp,dbfq->dbpq", about, about)
     return deviations
 
 

@@ -3,9 +3,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-FORMAT = "ormira model parameters 2"
+FORMAT = "ormira model parameters 4"
 BRANCHES = ("ip", "qp", "in", "qn")
-FOLLOWER_PARTS = ("device", "source")
+FOLLOWER_PARTS = ("device", "source", "switch")
 FOLLOWER_PARAMETERS = ("vt", "beta", "l")
 RANGES = ("a", "b")
 STAGES = 3
@@ -29,6 +29,8 @@ class BranchValues:
     ron_sigma: float         # relative one-sigma of ron
     ron_per_vt: float        # relative change of ron per volt of threshold, measured
     ron_per_beta: float      # relative change of ron per unit of relative beta, measured
+    ron_per_l: float         # relative change of ron per um of length, measured
+    ron_per_level: float     # relative change of ron per volt of the branch's DC level, measured
     off_g: float             # range switch off, S
     off_c: float             # range switch off, F
     r_keep: float            # rhigh across the switch, ohm
@@ -37,18 +39,33 @@ class BranchValues:
 @dataclass
 class FollowerMove:
     rout_up: float           # output resistance with one parameter of one part at +3 sigma, ohm
-    gain_up: float
+    gain_up: complex
+    level_up: float          # output DC level, V
     rout_down: float         # at -3 sigma
-    gain_down: float
+    gain_down: complex
+    level_down: float
+
+
+@dataclass
+class FollowerSpread:
+    """Second-order response to the spread between a part's fingers, which each draw their own
+    mismatch: a change of x is sum over p, q of x[p][q] S[p][q] / 2, where S is the scatter
+    matrix of the fingers' threshold, beta and length about their mean, each in the finger's
+    own sigmas. A part drawn as one instance has fingers 1 and no spread."""
+    fingers: int
+    rout: list               # 3 x 3, ohm
+    gain: list               # 3 x 3, complex
+    level: list              # 3 x 3, V
 
 
 @dataclass
 class FollowerValues:
     level: float             # output DC level, V
     rout: float              # output resistance, ohm
-    gain: float              # input to open output
+    gain: complex            # input to open output
     noise: float             # open-output noise, V/rtHz
-    parts: dict              # 'device' (the follower transistor) and 'source' -> parameter -> FollowerMove
+    parts: dict              # 'device' (the follower transistor), 'source' and 'switch' -> parameter -> FollowerMove
+    spread: dict             # part -> FollowerSpread
 
 
 @dataclass
@@ -68,6 +85,7 @@ class Parameters:
     stages: list             # per stage, {branch: BranchValues}
     follower: dict           # range -> FollowerValues
     summer: dict             # range -> SummerValues
+    parasitics: list         # (net, net, farads): the core's capacitances that are no kit device
 
 
 def positive(value, where):
@@ -98,7 +116,7 @@ def read_branch(data, where):
     fields = {}
     for key in ("r", "r_sigma", "ron", "ron_sigma", "r_keep"):
         fields[key] = positive(section(data, key, where), f"{where}.{key}")
-    for key in ("ron_per_vt", "ron_per_beta"):
+    for key in ("ron_per_vt", "ron_per_beta", "ron_per_l", "ron_per_level"):
         fields[key] = finite(section(data, key, where), f"{where}.{key}")
     for key in ("r_bulk_c", "off_g", "off_c"):
         fields[key] = finite(section(data, key, where), f"{where}.{key}")
@@ -119,6 +137,26 @@ def read_branch(data, where):
     fields["c_sigma"] = {r: positive(section(sigma, r, f"{where}.c_sigma"), f"{where}.c_sigma.{r}")
                          for r in RANGES}
     return BranchValues(**fields)
+
+
+def matrix(value, where, read):
+    size = len(FOLLOWER_PARAMETERS)
+    if not isinstance(value, list) or len(value) != size or any(not isinstance(r, list) or len(r) != size
+                                                               for r in value):
+        raise ParameterError(f"{where} is not a {size} x {size} matrix")
+    rows = [[read(v, f"{where}[{i}][{j}]") for j, v in enumerate(row)] for i, row in enumerate(value)]
+    if any(rows[i][j] != rows[j][i] for i in range(size) for j in range(size)):
+        raise ParameterError(f"{where} is not symmetric")
+    return rows
+
+
+def read_spread(data, where):
+    fingers = section(data, "fingers", where)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ParameterError(f"{where}.fingers is {fingers!r}, not a count")
+    return FollowerSpread(fingers, matrix(section(data, "rout", where), f"{where}.rout", finite),
+                          matrix(section(data, "gain", where), f"{where}.gain", complex_pair),
+                          matrix(section(data, "level", where), f"{where}.level", finite))
 
 
 def from_dict(data):
@@ -148,17 +186,21 @@ def from_dict(data):
     for name in RANGES:
         block = section(section(data, "follower", "file"), name, "follower")
         values = {k: positive(section(block, k, f"follower.{name}"), f"follower.{name}.{k}")
-                  for k in ("level", "rout", "gain", "noise")}
-        parts = {}
+                  for k in ("level", "rout", "noise")}
+        values["gain"] = complex_pair(section(block, "gain", f"follower.{name}"), f"follower.{name}.gain")
+        parts, spread = {}, {}
         for part in FOLLOWER_PARTS:
             moves = section(section(block, "parts", f"follower.{name}"), part, f"follower.{name}.parts")
             parts[part] = {}
             for parameter in FOLLOWER_PARAMETERS:
                 where = f"follower.{name}.{part}.{parameter}"
                 move = section(moves, parameter, f"follower.{name}.{part}")
-                parts[part][parameter] = FollowerMove(**{k: positive(section(move, k, where), f"{where}.{k}")
-                                                         for k in FollowerMove.__dataclass_fields__})
-        follower[name] = FollowerValues(parts=parts, **values)
+                parts[part][parameter] = FollowerMove(**{
+                    k: (complex_pair if k.startswith("gain") else positive)(section(move, k, where), f"{where}.{k}")
+                    for k in FollowerMove.__dataclass_fields__})
+            spread[part] = read_spread(section(section(block, "spread", f"follower.{name}"), part,
+                                               f"follower.{name}.spread"), f"follower.{name}.spread.{part}")
+        follower[name] = FollowerValues(parts=parts, spread=spread, **values)
 
     summer = {}
     for name in RANGES:
@@ -172,8 +214,20 @@ def from_dict(data):
                                     f"summer.{name}.weight.{b}") for b in BRANCHES},
             noise=positive(section(block, "noise", f"summer.{name}"), f"summer.{name}.noise"))
 
+    parasitics = []
+    listed = section(data, "parasitics", "file")
+    if not isinstance(listed, list):
+        raise ParameterError("parasitics is not a list")
+    for number, entry in enumerate(listed):
+        where = f"parasitics[{number}]"
+        if not isinstance(entry, list) or len(entry) != 3 or not all(isinstance(n, str) and n for n in entry[:2]):
+            raise ParameterError(f"{where} is {entry!r}, not [net, net, farads]")
+        if entry[0] == entry[1]:
+            raise ParameterError(f"{where} has both ends on {entry[0]}")
+        parasitics.append((entry[0], entry[1], positive(entry[2], where)))
+
     source_r = positive(section(section(data, "sources", "file"), "r", "sources"), "sources.r")
-    return Parameters(corner, temperature, ranges, source_r, stages, follower, summer)
+    return Parameters(corner, temperature, ranges, source_r, stages, follower, summer, parasitics)
 
 
 def load(path):

@@ -17,31 +17,36 @@ IMAGE = {"ip": 1, "qp": 1j, "in": -1, "qn": -1j}
 
 class Deviations:
     """Relative deviations of a batch of draws; each follower part's threshold, beta and length
-    in sigmas."""
+    in sigmas of the part, and the scatter of its fingers about that mean in each finger's own
+    sigmas (zero for a part drawn as one instance)."""
 
     def __init__(self, draws=1):
         self.draws = draws
         self.r = np.zeros((draws, STAGES, len(BRANCHES)))
         self.c = np.zeros((draws, STAGES, len(BRANCHES)))
         self.ron = np.zeros((draws, STAGES, len(BRANCHES)))
-        self.follower = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS), len(FOLLOWER_PARAMETERS)))
+        size = len(FOLLOWER_PARAMETERS)
+        self.follower = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS), size))
+        self.follower_spread = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS), size, size))
         self.c_units = {}    # (stage, branch) -> (draws, units), fixed units first
 
     def part(self, start, stop):
         piece = Deviations(0)
         piece.draws = min(stop, self.draws) - start
-        for key in ("r", "c", "ron", "follower"):
+        for key in ("r", "c", "ron", "follower", "follower_spread"):
             setattr(piece, key, getattr(self, key)[start:stop])
         piece.c_units = {key: units[start:stop] for key, units in self.c_units.items()}
         return piece
 
 
-def follower_values(follower, z):
-    """Output resistance and gain (draws, branch) of followers whose parts' parameters move by
-    z sigmas (draws, branch, part, parameter); each move is taken on a straight line to its
-    measured 3 sigma point on its own side, and the moves add."""
+def follower_values(follower, z, spread=None):
+    """Output resistance, gain and the change of the output DC level (draws, branch) of followers
+    whose parts' parameters move by z sigmas (draws, branch, part, parameter); each move is
+    taken on a straight line to its measured 3 sigma point on its own side, and the moves add.
+    spread (draws, branch, part, parameter, parameter) adds each part's fingers' scatter."""
     rout = np.full(z.shape[:2], follower.rout)
-    gain = np.full(z.shape[:2], follower.gain)
+    gain = np.full(z.shape[:2], follower.gain, dtype=complex)
+    level = np.zeros(z.shape[:2])
     for index, part in enumerate(FOLLOWER_PARTS):
         for column, parameter in enumerate(FOLLOWER_PARAMETERS):
             move, step = follower.parts[part][parameter], z[..., index, column] / MOVE_SIGMAS
@@ -50,7 +55,15 @@ def follower_values(follower, z):
                                    -step * (move.rout_down - follower.rout))
             gain = gain + np.where(up, step * (move.gain_up - follower.gain),
                                    -step * (move.gain_down - follower.gain))
-    return rout, gain
+            level = level + np.where(up, step * (move.level_up - follower.level),
+                                     -step * (move.level_down - follower.level))
+        if spread is not None:
+            scatter = spread[..., index, :, :]
+            second = follower.spread[part]
+            rout = rout + np.einsum("...pq,pq->...", scatter, np.array(second.rout)) / 2
+            gain = gain + np.einsum("...pq,pq->...", scatter, np.array(second.gain)) / 2
+            level = level + np.einsum("...pq,pq->...", scatter, np.array(second.level)) / 2
+    return rout, gain, level
 
 
 def stage_input(stage, branch):
@@ -90,9 +103,12 @@ def branch_elements(tag, source, node, middle, target, values, range_name, r, fi
     return elements
 
 
-def filter_elements(params, range_name, deviations):
-    """The three stages, branch by branch."""
-    elements = []
+def filter_elements(params, range_name, deviations, level=None):
+    """The three stages, branch by branch, and the core's own wiring and coupling capacitances.
+    level (draws, branch) is the change of each branch's DC level, which its follower sets and
+    which moves its switches' Ron."""
+    elements = [Element(f"wiring {a} {b}", a, b, "c", value) for a, b, value in params.parasitics]
+    level = np.zeros((deviations.draws, len(BRANCHES))) if level is None else level
     for stage, branches in enumerate(params.stages):
         for column, name in enumerate(BRANCHES):
             values = branches[name]
@@ -102,7 +118,7 @@ def filter_elements(params, range_name, deviations):
                 f"stage {stage + 1} {name}", stage_input(stage, name), f"s{stage + 1}_{name}",
                 f"m{stage + 1}_{name}", stage_input(stage, values.to), values, range_name,
                 values.r * (1 + deviations.r[:, stage, column]), fixed, switched,
-                values.ron * (1 + deviations.ron[:, stage, column]))
+                values.ron * (1 + deviations.ron[:, stage, column] + values.ron_per_level * level[:, column]))
     return elements
 
 
@@ -111,12 +127,13 @@ def receive_network(params, range_name, deviations):
 
     Returns the network, the followers' gains (draws, branch) and the summer's weights.
     """
-    rout, gain = follower_values(params.follower[range_name], deviations.follower)
+    rout, gain, level = follower_values(params.follower[range_name], deviations.follower,
+                                        deviations.follower_spread)
     summer = params.summer[range_name]
     elements = []
     for column, name in enumerate(BRANCHES):
         elements.append(Element(f"follower {name} rout", f"v_{name}", f"f_{name}", "r", rout[:, column]))
-    elements += filter_elements(params, range_name, deviations)
+    elements += filter_elements(params, range_name, deviations, level)
     # The summing nodes are no perfect ground, so every input's current depends on all four.
     load = np.array([[summer.load[o][b] for b in BRANCHES] for o in BRANCHES])
     elements.append(MultiPort("summer inputs", [f"s{STAGES}_{name}" for name in BRANCHES],
@@ -196,7 +213,7 @@ def noise(params, range_name, frequency):
     for column, name in enumerate(BRANCHES):
         through = abs(held[0, 0, network.held.index(f"v_{name}")]) ** 2
         add("followers", params.follower[range_name].noise ** 2 * through)
-        add("sources", four_kt * params.source_r * gain[0, column] ** 2 * through)
+        add("sources", four_kt * params.source_r * abs(gain[0, column]) ** 2 * through)
 
     summer = params.summer[range_name]
     pair = abs(summer.weight["ip"] - summer.weight["in"]) / 2

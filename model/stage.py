@@ -17,7 +17,7 @@ def reference_branch(r, c):
     switched half is empty, so its switch and keep resistor carry no current."""
     return BranchValues(to="", r=r, r_bulk_c=0.0, r_sigma=0.0, c_fixed=[c], c_switched=[0.0],
                         c_unit_sigma=[0.0, 0.0], c_sigma={}, ron=r, ron_sigma=0.0, ron_per_vt=0.0,
-                        ron_per_beta=0.0, off_g=0.0, off_c=0.0, r_keep=r)
+                        ron_per_beta=0.0, ron_per_l=0.0, ron_per_level=0.0, off_g=0.0, off_c=0.0, r_keep=r)
 
 
 def stage_network(x, r=1e4, c=1e-11):

@@ -60,7 +60,7 @@ def test_cmim_sigma_uses_total_area():
 def test_switch_sigma_from_its_sensitivities():
     switch = device(CELLS, "xs1ip")
     vt = 3.9e-3 / math.sqrt(20 * 0.13)
-    beta = 0.005 / math.sqrt(20 * 0.13)
+    beta = math.hypot(0.005 / math.sqrt(20 * 0.13), 0.004 / 20)     # factuo and the width draw
     # a 0.3 V overdrive and Ron proportional to 1 / beta
     assert mismatch.switch_sigma([switch], 1 / 0.3, -1.0) == pytest.approx(math.hypot(vt / 0.3, beta), rel=1e-9)
     # the threshold's share counts twice as much at twice the sensitivity, in either order
@@ -74,7 +74,7 @@ def test_switch_sigma_from_its_sensitivities():
 def test_device_settings_move_each_parameter_alone():
     follower = device(CELLS, "xfollower")
     vt = 3.9e-3 / math.sqrt(10)
-    beta = 0.005 / math.sqrt(10)
+    beta = math.hypot(0.005 / math.sqrt(10), 0.004 / 20)
     assert mismatch.device_settings(follower, {"vt": -3}) == pytest.approx((-3 * vt, 1.0, 0.5), rel=1e-12)
     assert mismatch.device_settings(follower, {"beta": 3}) == pytest.approx((0.0, 1 + 3 * beta, 0.5), rel=1e-12)
     assert mismatch.device_settings(follower, {"l": 0.25}) == pytest.approx((0.0, 1.0, 0.5005), rel=1e-12)
@@ -91,6 +91,7 @@ def test_follower_copy_moves_each_part_by_its_own():
     assert float(devices["xfollower"].params["delvto"]) == pytest.approx(-1.5 * 3.9e-3 / math.sqrt(10), rel=1e-11)
     assert float(devices["xsource"].params["delvto"]) == 0 and float(devices["xsource"].params["factuo"]) == 1
     assert all(d.model == "bound_lv_nmos" for d in copy.devices if d.name != "xswitch")
+    assert devices["xswitch"].model == "bound_lv_pmos"
 
 
 # FILTER EDITS
@@ -190,22 +191,27 @@ xwrap dw g 0 0 bound_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u delv
 def test_an_extracted_follower_moves_each_part_by_the_part_sigma():
     # Eight 10/0.13 fingers and twelve 7.2/4 fingers, each its own instance: every finger of a
     # part moves by the part's sigma (threshold and beta over the part's area, length over
-    # the square root of the count), never by its own, and the dummies stay as drawn.
+    # the square root of the count), never by its own; the drain switch, not moved here, goes
+    # through the PMOS wrapper unmoved, and the dummies stay as drawn.
     text = (CASES / "follower_extracted.spice").read_text()
     follower = netlist.read_netlist(text)["ormira_follower"]
     parts = mismatch.follower_parts(follower)
-    assert (len(parts["device"]), len(parts["source"])) == (8, 12)
+    assert (len(parts["device"]), len(parts["source"]), len(parts["switch"])) == (8, 12, 1)
     moves = {"device": {"vt": 3, "l": 3}, "source": {"beta": -3}}
     copy = netlist.read_netlist(mismatch.follower_copy(text, follower, moves, "copy"))["copy"]
     device_vt = 3.9e-3 / math.sqrt(80 * 0.13)
-    source_beta = 0.005 / math.sqrt(86.4 * 4)
-    moved = {"device": [], "source": [], None: []}
+    source_beta = math.hypot(0.005 / math.sqrt(86.4 * 4), 0.004 / 7.2 / math.sqrt(12))
+    moved = {"device": [], "source": [], "switch": [], None: []}
     for instance in copy.devices:
         if instance.model == "bound_lv_nmos":
             part = "device" if instance.nodes[1] == "in" else "source"
             moved[part].append(instance)
+        elif instance.model == "bound_lv_pmos":
+            moved["switch"].append(instance)
         elif instance.model.startswith("sg13_"):
             moved[None].append(instance)
+    assert [d.nodes[1] for d in moved["switch"]] == ["pd"]
+    assert float(moved["switch"][0].params["delvto"]) == 0 and float(moved["switch"][0].params["factuo"]) == 1
     assert len(moved["device"]) == 8 and len(moved["source"]) == 12
     for instance in moved["device"]:
         assert float(instance.params["delvto"]) == pytest.approx(3 * device_vt, rel=1e-10)
@@ -213,7 +219,7 @@ def test_an_extracted_follower_moves_each_part_by_the_part_sigma():
     for instance in moved["source"]:
         assert float(instance.params["factuo"]) == pytest.approx(1 - 3 * source_beta, rel=1e-10)
         assert float(instance.params["delvto"]) == 0 and netlist.size_um(instance, "l") == pytest.approx(4.0)
-    assert sorted(d.nodes[1] for d in moved[None]) == ["out", "out", "pd", "vss", "vss"]
+    assert sorted(d.nodes[1] for d in moved[None]) == ["out", "out", "vss", "vss"]
 
 
 def test_a_follower_without_its_current_source_is_refused():
@@ -221,3 +227,42 @@ def test_a_follower_without_its_current_source_is_refused():
                   flags=re.MULTILINE)
     with pytest.raises(netlist.NetlistError, match="source"):
         mismatch.follower_parts(netlist.read_netlist(text)["ormira_follower"])
+
+
+def test_spread_copy_alternates_fingers_about_an_unmoved_mean():
+    # Each of the eight follower fingers in turn 2 of its own sigmas up and down in threshold
+    # and length: the part's mean stays where it was, the current source is not touched.
+    text = (CASES / "follower_extracted.spice").read_text()
+    follower = netlist.read_netlist(text)["ormira_follower"]
+    copy = netlist.read_netlist(mismatch.follower_spread_copy(text, follower, "device", ("vt", "l"), 2.0,
+                                                              "copy"))["copy"]
+    fingers = [d for d in copy.devices if d.model == "bound_lv_nmos"]
+    assert len(fingers) == 8 and all(d.nodes[1] == "in" for d in fingers)
+    own_vt = 3.9e-3 / math.sqrt(10 * 0.13)
+    delvto = [float(d.params["delvto"]) for d in fingers]
+    lengths = [netlist.size_um(d, "l") for d in fingers]
+    assert sorted(delvto) == pytest.approx([-2 * own_vt] * 4 + [2 * own_vt] * 4, rel=1e-10)
+    assert sum(delvto) == pytest.approx(0.0, abs=1e-15)
+    assert sorted(lengths) == pytest.approx([0.126] * 4 + [0.134] * 4, rel=1e-10)
+    # each finger moves threshold and length the same way
+    assert all((v > 0) == (length > 0.13) for v, length in zip(delvto, lengths))
+    assert all(float(d.params["factuo"]) == 1 for d in fingers)
+    assert not any(d.model == "bound_lv_nmos" and d.nodes[1] == "nbias" for d in copy.devices)
+
+
+def test_an_odd_part_cannot_alternate():
+    text = (CASES / "follower_extracted.spice").read_text()
+    follower = netlist.read_netlist(text)["ormira_follower"]
+    with pytest.raises(netlist.NetlistError, match="no even count"):
+        mismatch.follower_spread_copy(text, follower, "switch", ("vt",), 2.0, "copy")
+
+
+def test_pmos_parts_take_the_pmos_coefficients():
+    text = (CASES / "follower_extracted.spice").read_text()
+    follower = netlist.read_netlist(text)["ormira_follower"]
+    switch = mismatch.follower_parts(follower)["switch"]
+    area = netlist.size_um(switch[0], "w") * netlist.size_um(switch[0], "l")
+    beta = math.hypot(0.0033 / math.sqrt(area), 0.004 / netlist.size_um(switch[0], "w"))
+    assert mismatch.part_sigmas(switch) == pytest.approx((2.2e-3 / math.sqrt(area), beta, 0.002))
+    with pytest.raises(netlist.NetlistError, match="no set of one kit MOS model"):
+        mismatch.part_sigmas(switch + mismatch.follower_parts(follower)["device"])

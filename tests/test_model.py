@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import direction, draws, parameters, ppf, reference, search, stage  # noqa: E402
 from model.network import Element, MultiPort, Network  # noqa: E402
-
 from conftest import design_parameters  # noqa: E402
+
 
 X = 0.01
 
@@ -218,7 +218,7 @@ def test_follower_gm_direction_follows_the_rout_slopes(params):
         if vector.kind == "follower" and vector.branch == "qp":
             row[column] = 3 * direction[(vector.part, vector.parameter)]
     deviations = search.pattern_deviations(params, "a", row, vectors)
-    rout, _ = ppf.follower_values(params.follower["a"], deviations.follower)
+    rout, _, _ = ppf.follower_values(params.follower["a"], deviations.follower)
     assert rout[0, parameters.BRANCHES.index("qp")] == pytest.approx(expected, rel=1e-12)
     assert rout[0, parameters.BRANCHES.index("ip")] == pytest.approx(388.0)
 
@@ -305,3 +305,80 @@ def test_chunks_give_the_same_answer(params, monkeypatch):
     whole = ppf.irr_db(params, "b", [4e6], copy.deepcopy(deviations))
     monkeypatch.setattr(ppf, "CHUNK", 5)
     assert np.allclose(ppf.irr_db(params, "b", [4e6], deviations), whole)
+
+
+# FINGERS, SPREAD AND LEVEL
+def with_fingers(data, part, fingers, rout=None, level=None):
+    for name in ("a", "b"):
+        spread = data["follower"][name]["spread"][part]
+        spread["fingers"] = fingers
+        if rout is not None:
+            spread["rout"] = rout
+        if level is not None:
+            spread["level"] = level
+    return parameters.from_dict(data)
+
+
+def test_finger_spread_adds_half_the_trace_of_its_matrix_times_the_scatter():
+    matrix = [[0.4, 0.1, 0.0], [0.1, 0.0, -0.2], [0.0, -0.2, 0.3]]
+    params = with_fingers(design_parameters(), "device", 8, rout=matrix)
+    deviations = ppf.Deviations(2)
+    scatter = np.array([[7.0, 1.0, 0.0], [1.0, 5.0, 2.0], [0.0, 2.0, 9.0]])
+    deviations.follower_spread[1, 2, parameters.FOLLOWER_PARTS.index("device")] = scatter
+    rout, _, _ = ppf.follower_values(params.follower["a"], deviations.follower, deviations.follower_spread)
+    expected = 0.5 * (0.4 * 7 + 2 * 0.1 * 1 + 2 * -0.2 * 2 + 0.3 * 9)
+    assert rout[1, 2] - 388.0 == pytest.approx(expected, rel=1e-12)
+    assert rout[0, 2] == pytest.approx(388.0) and rout[1, 0] == pytest.approx(388.0)
+
+
+def test_a_follower_level_moves_its_branch_switches_in_range_a_only(params):
+    # A follower part that only moves the DC level: range A sees it through the switches' Ron,
+    # range B, whose switches are off, does not.
+    data = design_parameters()
+    for name in ("a", "b"):
+        move = data["follower"][name]["parts"]["source"]["vt"]
+        move.update({"rout_up": 388.0, "rout_down": 388.0, "gain_up": [0.877, -9e-4], "gain_down": [0.877, -9e-4],
+                     "level_up": 0.35 + 3e-3, "level_down": 0.35 - 3e-3})
+    moved = parameters.from_dict(data)
+    deviations = ppf.Deviations(1)
+    deviations.follower[0, 0, parameters.FOLLOWER_PARTS.index("source"), 0] = 1.0
+    _, _, level = ppf.follower_values(moved.follower["a"], deviations.follower)
+    assert level[0, 0] == pytest.approx(1e-3, rel=1e-9) and not level[0, 1:].any()
+    for band, changes in (("a", True), ("b", False)):
+        frequencies = ppf.band(moved, band, 5)
+        shift = ppf.irr_db(moved, band, frequencies, deviations) - ppf.irr_db(moved, band, frequencies)
+        assert (np.abs(shift).max() > 1e-3) == changes
+    # and it is the switches' Ron that carries it: one branch's Ron moved by the same share
+    # in every stage gives the same figure
+    same = ppf.Deviations(1)
+    same.ron[0, :, 0] = moved.stages[0]["ip"].ron_per_level * 1e-3
+    frequencies = ppf.band(moved, "a", 5)
+    assert np.allclose(ppf.irr_db(moved, "a", frequencies, deviations), ppf.irr_db(moved, "a", frequencies, same),
+                       atol=1e-9)
+
+
+def test_draws_give_each_finger_its_own_draw():
+    params = with_fingers(design_parameters(), "source", 12)
+    deviations = draws.draw(params, 4000, 11)
+    part = parameters.FOLLOWER_PARTS.index("source")
+    # the part's mean in its own sigmas spreads by one; the fingers' scatter has n - 1 on its
+    # diagonal on average and nothing off it; a part of one instance has no scatter
+    assert deviations.follower[:, :, part].std() == pytest.approx(1.0, rel=0.03)
+    scatter = deviations.follower_spread[:, :, part].mean(axis=(0, 1))
+    assert np.allclose(np.diag(scatter), 11.0, rtol=0.03)
+    assert np.abs(scatter - np.diag(np.diag(scatter))).max() < 0.3
+    assert not deviations.follower_spread[:, :, parameters.FOLLOWER_PARTS.index("device")].any()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["follower"]["a"]["spread"]["device"].update(rout=[[0, 1, 0], [0, 0, 0], [0, 0, 0]]), "symmetric"),
+    (lambda d: d["follower"]["b"]["spread"]["source"].update(fingers=0), "not a count"),
+    (lambda d: d["follower"]["a"].update(gain=0.877), "pair"),
+    (lambda d: d.update(parasitics=[["s1_ip", "s1_ip", 1e-15]]), "both ends"),
+    (lambda d: d.update(parasitics=[["s1_ip", "0", -1e-15]]), "positive"),
+])
+def test_a_malformed_parameter_file_is_refused(change, message):
+    data = design_parameters()
+    change(data)
+    with pytest.raises(parameters.ParameterError, match=message):
+        parameters.from_dict(data)

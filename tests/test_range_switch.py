@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import envelope  # noqa: E402
+import settling  # noqa: E402
 
 VDD = 1.2
 CHANGE = 10e-6
@@ -66,7 +66,7 @@ def write_both(folder, tau_ab=0.5e-6, tau_ba=1.0e-6, **run):
 ])
 def test_known_settling_in_both_orders(tmp_path, capsys, tau_ab, tau_ba, ab_us, ba_us):
     write_both(tmp_path, tau_ab, tau_ba)
-    figures, refusals = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    figures, refusals = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert refusals == []
     assert figures["ab_us"] == pytest.approx(ab_us, abs=1e-6)
     assert figures["ba_us"] == pytest.approx(ba_us, abs=1e-6)
@@ -75,7 +75,7 @@ def test_known_settling_in_both_orders(tmp_path, capsys, tau_ab, tau_ba, ab_us, 
 
 def test_a_decaying_dc_step_is_not_counted(tmp_path):
     write_both(tmp_path, step=0.05)
-    figures, _ = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    figures, _ = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert figures["ab_us"] == pytest.approx(1.0, abs=1e-6)
 
 
@@ -84,7 +84,7 @@ def test_the_step_a_change_leaves_is_printed_beside(tmp_path, step):
     # 50 mV decaying with 1 us averages 44.2 mV over the first 0.25 us cycle, 31.6 % of 0.14 V;
     # the tone takes its new phasor at once, so no change of amplitude leaks into the means
     write_both(tmp_path, tau_ab=1e-12, step=step)
-    figures, _ = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    figures, _ = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert figures["step_ab_pct"] == pytest.approx(31.6, abs=0.3)
     # no step: only the tone's own decaying change of amplitude leaks into the means
     assert figures["step_ba_pct"] < 3.0
@@ -94,7 +94,7 @@ def test_a_change_that_never_settles_prints_its_length(tmp_path):
     # the new range's phasor with its sign flipped, and 8 % too small
     write_change(tmp_path, "ab", 0.5e-6, new=-NEW)
     write_change(tmp_path, "ba", 0.5e-6, new=0.92 * NEW)
-    figures, refusals = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    figures, refusals = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert refusals == []
     assert figures["ab_us"] == pytest.approx(10.0)
     assert figures["ba_us"] == pytest.approx(10.0)
@@ -104,27 +104,27 @@ def test_a_change_that_never_settles_prints_its_length(tmp_path):
 def test_a_swapped_edge_fails(tmp_path):
     write_both(tmp_path)
     write_change(tmp_path, "ab", 0.5e-6, levels=(1, 0))
-    with pytest.raises(envelope.TraceError, match="ab run"):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    with pytest.raises(settling.TraceError, match="ab run"):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE)
 
 
 def test_a_reference_that_changes_range_fails(tmp_path):
     write_both(tmp_path)
     write_change(tmp_path, "ba", 0.5e-6, reference_levels=(1, 0))
-    with pytest.raises(envelope.TraceError, match="ba reference"):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    with pytest.raises(settling.TraceError, match="ba reference"):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE)
 
 
 def test_a_change_at_another_time_fails(tmp_path):
     write_both(tmp_path)
-    with pytest.raises(envelope.TraceError):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE + 1e-6)
+    with pytest.raises(settling.TraceError):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE + 1e-6)
 
 
 def test_a_tone_other_than_the_new_centre_is_refused(tmp_path):
     write_both(tmp_path)
     write_change(tmp_path, "ab", 0.5e-6, tone=TONES["ba"])
-    _, refusals = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    _, refusals = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert any(reason.startswith("ab reference: phasor moves") for reason in refusals)
 
 
@@ -135,7 +135,7 @@ def test_a_tone_other_than_the_new_centre_is_refused(tmp_path):
 ])
 def test_not_operating_before_or_after_the_change_is_refused(tmp_path, run, where):
     write_both(tmp_path, **run)
-    _, refusals = envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    _, refusals = settling.measure_range_switch(tmp_path, VDD, CHANGE)
     assert any(where in reason for reason in refusals)
 
 
@@ -143,7 +143,7 @@ def test_main_prints_no_figure_when_refused(tmp_path, monkeypatch, capsys):
     write_both(tmp_path, outcm=0.6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert envelope.main(["range_switch", "--release", str(CHANGE)]) == 0
+    assert settling.main(["range_switch", "--release", str(CHANGE)]) == 0
     out = capsys.readouterr().out
     assert "ab_us =" not in out and "ba_us =" not in out
     assert "no figure" in out
@@ -153,7 +153,7 @@ def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
     write_both(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert envelope.main(["range_switch", "--release", str(CHANGE)]) == 0
+    assert settling.main(["range_switch", "--release", str(CHANGE)]) == 0
     out = capsys.readouterr().out
     assert "ab_us = 1.0000" in out and "ba_us = 2.0000" in out
 
@@ -162,11 +162,11 @@ def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
 def test_a_missing_reference_fails(tmp_path, monkeypatch):
     write_both(tmp_path)
     (tmp_path / "range_switch_ba_ref.txt").unlink()
-    with pytest.raises(envelope.TraceError):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    with pytest.raises(settling.TraceError):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert envelope.main(["range_switch", "--release", str(CHANGE)]) != 0
+    assert settling.main(["range_switch", "--release", str(CHANGE)]) != 0
 
 
 def test_a_garbled_run_fails(tmp_path, monkeypatch):
@@ -177,15 +177,15 @@ def test_a_garbled_run_fails(tmp_path, monkeypatch):
     path.write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert envelope.main(["range_switch", "--release", str(CHANGE)]) != 0
+    assert settling.main(["range_switch", "--release", str(CHANGE)]) != 0
 
 
 def test_a_trace_without_range_b_fails(tmp_path):
     write_both(tmp_path)
     write_trace(tmp_path / "range_switch_ab_ref.txt", TONES["ab"], lambda time: np.full(time.shape, NEW),
                 edge(1, 1), columns=["vout", "ready", "pd", "outcm"])
-    with pytest.raises(envelope.TraceError, match="range_b"):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    with pytest.raises(settling.TraceError, match="range_b"):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE)
 
 
 def test_a_run_shorter_than_its_reference_fails(tmp_path):
@@ -193,5 +193,5 @@ def test_a_run_shorter_than_its_reference_fails(tmp_path):
     path = tmp_path / "range_switch_ba.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:14001]) + "\n")
-    with pytest.raises(envelope.TraceError, match="differ in length"):
-        envelope.measure_range_switch(tmp_path, VDD, CHANGE)
+    with pytest.raises(settling.TraceError, match="differ in length"):
+        settling.measure_range_switch(tmp_path, VDD, CHANGE)

@@ -13,8 +13,17 @@ CMIM_PCT_UM = 1.0            # capacitance, %um / sqrt(area)
 NMOS_VT_MV_UM = 3.9          # delvto, mV um / sqrt(W L)
 NMOS_BETA_PCT_UM = 0.5       # factuo, %um / sqrt(W L)
 NMOS_L_UM = 0.002            # l, um, once a device whatever its size
+PMOS_VT_MV_UM = 2.2          # the same for sg13_lv_pmos
+PMOS_BETA_PCT_UM = 0.33
+PMOS_L_UM = 0.002
+MOS_W_UM = 0.004             # w, um, once an instance, either type; it moves beta by dw / w
+MOS = {"sg13_lv_nmos": (NMOS_VT_MV_UM, NMOS_BETA_PCT_UM, NMOS_L_UM),
+       "sg13_lv_pmos": (PMOS_VT_MV_UM, PMOS_BETA_PCT_UM, PMOS_L_UM)}
+WRAPPERS = {"sg13_lv_nmos": "bound_lv_nmos", "sg13_lv_pmos": "bound_lv_pmos"}
 
-FOLLOWER_PARTS = ("device", "source")
+# The follower transistor, its current source and its drain switch: the switch's drop sets
+# the follower's drain voltage, which moves the gain of a minimum-length follower.
+FOLLOWER_PARTS = ("device", "source", "switch")
 FOLLOWER_PARAMETERS = ("vt", "beta", "l")
 
 
@@ -37,24 +46,32 @@ def cmim_sigma(devices):
 
 
 def mos_sigmas(device):
-    """(delvto in V, factuo relative, length in um), one sigma of one kit NMOS instance."""
+    """(delvto in V, factuo relative, length in um), one sigma of one kit MOS instance."""
     return part_sigmas([device])
 
 
 def part_sigmas(devices):
-    """(delvto in V, factuo relative, length in um), one sigma of a part made of equal instances:
-    threshold and beta over the total area, the length over the square root of the count,
-    because each instance draws its own length."""
+    """(delvto in V, relative beta, length in um), one sigma of a part made of equal instances:
+    threshold and factuo over the total area, the length over the square root of the count,
+    because each instance draws its own length. Each instance draws its width too, which
+    moves beta by dw / w (15 % of the current source's beta spread), so beta takes both."""
+    models = {d.model for d in devices}
+    if len(models) != 1 or not models <= set(MOS):
+        raise NetlistError(f"a part of {sorted(models)} is no set of one kit MOS model")
+    vt, beta, length = MOS[models.pop()]
     area = sum(size_um(d, "w") * size_um(d, "l") * parse_value(d.params.get("m", "1")) for d in devices)
-    return (NMOS_VT_MV_UM * 1e-3 / math.sqrt(area), NMOS_BETA_PCT_UM / 100 / math.sqrt(area),
-            NMOS_L_UM / math.sqrt(len(devices)))
+    count = len(devices)
+    width = MOS_W_UM / (sum(size_um(d, "w") for d in devices) / count) / math.sqrt(count)
+    return (vt * 1e-3 / math.sqrt(area), math.hypot(beta / 100 / math.sqrt(area), width),
+            length / math.sqrt(count))
 
 
-def switch_sigma(devices, per_vt, per_beta):
+def switch_sigma(devices, per_vt, per_beta, per_l=0.0):
     """Relative Ron sigma of the parallel switches of one branch, from the relative change of
-    Ron per volt of threshold and per unit of relative beta, both measured at the corner."""
-    vt, beta, _ = mos_sigmas(devices[0])
-    one = math.hypot(per_vt * vt, per_beta * beta)
+    Ron per volt of threshold, per unit of relative beta and per um of length, each measured
+    at the corner."""
+    vt, beta, length = mos_sigmas(devices[0])
+    one = math.sqrt((per_vt * vt) ** 2 + (per_beta * beta) ** 2 + (per_l * length) ** 2)
     return one / math.sqrt(len(devices))
 
 
@@ -87,23 +104,31 @@ def deviate_ppf(text, stages, deltas):
     return apply_edits(text.splitlines(), edits)
 
 
+FOLLOWER_GATES = {"device": ("sg13_lv_nmos", 0), "source": ("sg13_lv_nmos", 2), "switch": ("sg13_lv_pmos", 3)}
+
+
 def follower_part(device, follower):
-    """'device' for the follower transistor (gate on the cell's input), 'source' for the
-    current source (gate on nbias), None for the rest (switch, dummies)."""
-    gate = device.nodes[1]
-    return {follower.ports[0]: "device", follower.ports[2]: "source"}.get(gate)
+    """'device' for the follower transistor (NMOS, gate on the cell's input), 'source' for the
+    current source (NMOS, gate on nbias), 'switch' for the drain switch (PMOS, gate on pd),
+    None for the rest (dummies)."""
+    for part, (model, port) in FOLLOWER_GATES.items():
+        if device.model == model and device.nodes[1] == follower.ports[port] and device.nodes[0] != device.nodes[2]:
+            return part
+    return None
 
 
 def follower_parts(follower):
-    """The kit NMOS instances of each follower part. An extracted follower has one instance a
+    """The kit MOS instances of each follower part. An extracted follower has one instance a
     finger, each with its own mismatch draw."""
     parts = {part: [] for part in FOLLOWER_PARTS}
     for device in follower.devices:
-        if device.model == "sg13_lv_nmos" and follower_part(device, follower):
+        if follower_part(device, follower):
             parts[follower_part(device, follower)].append(device)
     for part, devices in parts.items():
         if not devices:
-            raise NetlistError(f"{follower.name}: no NMOS with its gate on the {part}'s net")
+            model, port = FOLLOWER_GATES[part]
+            raise NetlistError(f"{follower.name}: no {model} with its gate on the {part}'s net "
+                               f"{follower.ports[port]}")
     return parts
 
 
@@ -116,16 +141,16 @@ def device_settings(device, moves, sigmas=None):
 
 
 def wrapper_subckt(model_dir):
-    """The kit's lv NMOS with delvto and factuo brought out as parameters."""
+    """The kit's lv NMOS and PMOS with delvto and factuo brought out as parameters."""
     parm = Path(model_dir) / "sg13g2_moslv_parm.lib"
-    return f"""
-.subckt bound_lv_nmos d g s b w=1u l=1u ng=1 m=1 as=0 ad=0 ps=0 pd=0 delvto=0 factuo=1
+    return "".join(f"""
+.subckt {wrapper} d g s b w=1u l=1u ng=1 m=1 as=0 ad=0 ps=0 pd=0 delvto=0 factuo=1
 + rfmode=0 pre_layout=1
 .include {parm}
-nmain d g s b sg13g2_lv_nmos_psp w=w l=l nf=ng mult=m as=as ad=ad ps=ps pd=pd
+nmain d g s b {model.replace("sg13_", "sg13g2_")}_psp w=w l=l nf=ng mult=m as=as ad=ad ps=ps pd=pd
 + dta=0 ngcon=2 delvto=delvto factuo=factuo
-.ends bound_lv_nmos
-"""
+.ends {wrapper}
+""" for model, wrapper in WRAPPERS.items())
 
 
 def follower_copy(text, follower, moves, new_name):
@@ -138,11 +163,33 @@ def follower_copy(text, follower, moves, new_name):
         sigmas = part_sigmas(devices)
         for device in devices:
             delvto, factuo, length = device_settings(device, moves.get(part, {}), sigmas)
-            line, count = re.subn(r"\bsg13_lv_nmos\b", "bound_lv_nmos", lines[device.line - offset], count=1)
+            line, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], lines[device.line - offset],
+                                  count=1)
             if count != 1:
                 raise NetlistError(f"{device.name}: the model name is not on its first line")
             lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
             lengths[device.line - offset] = {"l": length}
+    return "\n".join(apply_edits(lines, lengths))
+
+
+def follower_spread_copy(text, follower, part, parameters, sigmas, new_name):
+    """A copy of the follower whose part's instances move in turn up and down by sigmas of each
+    instance's own sigma in each of parameters (one or two): the part's mean stays, and only
+    the spread between its fingers moves."""
+    lines = renamed_lines(text, follower, new_name)
+    offset = follower.start
+    lengths = {}
+    devices = follower_parts(follower)[part]
+    if len(devices) % 2:
+        raise NetlistError(f"{follower.name}: the {part} has {len(devices)} instances, no even count to alternate")
+    for number, device in enumerate(devices):
+        sign = 1 if number % 2 == 0 else -1
+        delvto, factuo, length = device_settings(device, {p: sign * sigmas for p in parameters})
+        line, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], lines[device.line - offset], count=1)
+        if count != 1:
+            raise NetlistError(f"{device.name}: the model name is not on its first line")
+        lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
+        lengths[device.line - offset] = {"l": length}
     return "\n".join(apply_edits(lines, lengths))
 
 

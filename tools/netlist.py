@@ -97,6 +97,8 @@ def read_device(number, line):
         if len(positional) < 3:
             raise NetlistError(f"line {number + 1}: instance without nodes")
         return Device(positional[0], positional[1:-1], positional[-1], params, number)
+    if len(positional) > 3:
+        params.setdefault("value", positional[3])
     return Device(positional[0], positional[1:3], "", params, number)
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import envelope  # noqa: E402
+import settling  # noqa: E402
 
 DPI = 80
 
@@ -76,11 +76,61 @@ def histogram(samples_csv, draws_txt, bound_log, output, label):
     figure.savefig(output, dpi=DPI)
 
 
+# RECORDED MONTE CARLO WITH READBACK
+def read_columns(path):
+    """{column: values} of a CSV that tools/mc_readback.py wrote, its comment lines left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with path.open() as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if len(rows) < 10:
+        raise PlotError(f"{path} holds {len(rows)} rows")
+    return {name: np.array([float(r[name]) for r in rows]) for name in rows[0]}
+
+
+def readback(samples_csv, draws_csv, output, label):
+    """Per range: the transistors' band minimum over the recorded samples beside the model's
+    draws, and the model's shift against the transistors' for each sample."""
+    samples, draws = read_columns(samples_csv), read_columns(draws_csv)
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 2, figsize=(7.2, 5.6))
+    for column, band in enumerate("ab"):
+        for name in (f"irr_{band}_db", f"shift_{band}_db", f"model_shift_{band}_db"):
+            if name not in samples:
+                raise PlotError(f"{samples_csv} has no column {name}")
+        if f"irr_{band}_db" not in draws:
+            raise PlotError(f"{draws_csv} has no column irr_{band}_db")
+        transistors, model = samples[f"irr_{band}_db"], draws[f"irr_{band}_db"]
+        axis = axes[0, column]
+        bins = np.arange(np.floor(min(transistors.min(), model.min()) * 10) / 10, 55.0, 0.05)
+        axis.hist(model, bins=bins, density=True, alpha=0.45, color="tab:blue",
+                  label=f"model, {model.size} draws, sigma {model.std(ddof=1):.3f} dB")
+        axis.hist(transistors, bins=bins, density=True, alpha=0.55, color="tab:orange",
+                  label=f"transistors, {transistors.size} samples, sigma {transistors.std(ddof=1):.3f} dB")
+        axis.set_title(f"range {band.upper()}", fontsize=9)
+        axis.set_xlabel("lowest image rejection over the band (dB)", fontsize=8)
+        axis.legend(fontsize=6)
+        axis = axes[1, column]
+        shift, model_shift = samples[f"shift_{band}_db"], samples[f"model_shift_{band}_db"]
+        slope = np.polyfit(shift, model_shift, 1)[0]
+        ends = [min(shift.min(), model_shift.min()), max(shift.max(), model_shift.max())]
+        axis.plot(ends, ends, color="black", linewidth=0.8, label="model = transistors")
+        axis.scatter(shift, model_shift, s=3, color="tab:orange", label=f"each sample, slope {slope:.3f}")
+        axis.set_xlabel("transistors' shift of the band minimum (dB)", fontsize=8)
+        axis.set_ylabel("model's shift (dB)", fontsize=8)
+        axis.legend(fontsize=6)
+    axes[0, 0].set_ylabel("density", fontsize=8)
+    figure.suptitle(label, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
 # WAKE-UP
 def wake(folder, vdd, release, output, label):
-    run = envelope.read_trace(Path(folder) / "wake_a.txt")
-    reference = envelope.read_trace(Path(folder) / "wake_a_ref.txt")
-    released = envelope.crossing_time(run["time"], run["ready"], 0.5 * vdd)
+    run = settling.read_trace(Path(folder) / "wake_a.txt")
+    reference = settling.read_trace(Path(folder) / "wake_a_ref.txt")
+    released = settling.crossing_time(run["time"], run["ready"], 0.5 * vdd)
     if released is None:
         raise PlotError("ready never rises in the wake run")
     plt = pyplot()
@@ -154,6 +204,11 @@ def main(argv=None):
     one.add_argument("bound_log", type=Path)
     one.add_argument("output", type=Path)
     one.add_argument("--label", required=True)
+    one = commands.add_parser("readback")
+    one.add_argument("samples_csv", type=Path)
+    one.add_argument("draws_csv", type=Path)
+    one.add_argument("output", type=Path)
+    one.add_argument("--label", required=True)
     one = commands.add_parser("wake")
     one.add_argument("folder", type=Path)
     one.add_argument("output", type=Path)
@@ -168,11 +223,13 @@ def main(argv=None):
     try:
         if args.command == "histogram":
             histogram(args.samples_csv, args.draws, args.bound_log, args.output, args.label)
+        elif args.command == "readback":
+            readback(args.samples_csv, args.draws_csv, args.output, args.label)
         elif args.command == "wake":
             wake(args.folder, args.vdd, args.release, args.output, args.label)
         else:
             noise(args.log, args.output, args.label)
-    except (OSError, ValueError, PlotError, envelope.TraceError) as error:
+    except (OSError, ValueError, PlotError, settling.TraceError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     return 0

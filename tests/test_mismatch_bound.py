@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
-import bound  # noqa: E402
+import mismatch_bound  # noqa: E402
 import netlist  # noqa: E402
 from model import search  # noqa: E402
 
@@ -43,7 +43,7 @@ def sigmas_of(vectors, **named):
 def test_changes_scale_each_part_by_its_own_sigma(params):
     vectors = search.element_space()
     row = sigmas_of(vectors, stage_1_ip_R=3, stage_1_qp_C=-3, stage_2_in_switch=1.5, follower_qn_source_vt=-2)
-    deltas, moves = bound.netlist_changes(params, "b", row, vectors)
+    deltas, moves = mismatch_bound.netlist_changes(params, "b", row, vectors)
     values = params.stages[0]["ip"]
     assert deltas == pytest.approx({(0, "ip", "r"): 3 * values.r_sigma, (0, "qp", "c"): -3 * values.c_sigma["b"],
                                     (1, "in", "ron"): 1.5 * params.stages[1]["in"].ron_sigma})
@@ -54,7 +54,7 @@ def test_fractional_sigmas_reach_the_netlist_unrounded(params):
     vectors = search.element_space()
     row = sigmas_of(vectors, stage_1_ip_R=0.123456789, follower_ip_device_l=0.987654321,
                     follower_ip_device_vt=-0.314159265)
-    text = bound.build_netlist(CELLS, TOP, MODELS, *bound.netlist_changes(params, "a", row, vectors))
+    text = mismatch_bound.build_netlist(CELLS, TOP, MODELS, *mismatch_bound.netlist_changes(params, "a", row, vectors))
     length = netlist.size_um(device(text, "xr1ip"), "l")
     assert length == pytest.approx(77 * (1 + 0.123456789 * params.stages[0]["ip"].r_sigma), rel=1e-11)
     assert length != pytest.approx(77 * (1 + 0.1235 * params.stages[0]["ip"].r_sigma), rel=1e-9)
@@ -67,8 +67,8 @@ def test_fractional_sigmas_reach_the_netlist_unrounded(params):
 @pytest.mark.parametrize("pattern", search.spec_patterns_signs())
 def test_spec_pattern_moves_only_stage_one_and_the_followers(params, pattern):
     vectors = search.element_space()
-    changes = bound.netlist_changes(params, "a", search.spec_pattern(params, "a", pattern, vectors), vectors)
-    text = bound.build_netlist(CELLS, TOP, MODELS, *changes)
+    changes = mismatch_bound.netlist_changes(params, "a", search.spec_pattern(params, "a", pattern, vectors), vectors)
+    text = mismatch_bound.build_netlist(CELLS, TOP, MODELS, *changes)
     stage1, followers = pattern
     d_r = 3 * params.stages[0]["ip"].r_sigma
     assert netlist.size_um(device(text, "xr1ip"), "l") == pytest.approx(77 * (1 + stage1 * d_r), rel=1e-11)
@@ -85,7 +85,7 @@ def test_corner_moves_later_stages_in_the_real_cells(params):
     vectors = search.element_space()
     row = sigmas_of(vectors, stage_3_ip_R=3, stage_2_qn_C=-3, follower_qn_device_vt=3)
     cells_text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("ormira_ppf", "ormira_follower"))
-    text = bound.build_netlist(cells_text, TOP, MODELS, *bound.netlist_changes(params, "a", row, vectors))
+    text = mismatch_bound.build_netlist(cells_text, TOP, MODELS, *mismatch_bound.netlist_changes(params, "a", row, vectors))
     d_r = 3 * params.stages[2]["ip"].r_sigma
     d_c = 3 * params.stages[1]["qn"].c_sigma["a"]
     assert netlist.size_um(device(text, "xr3ip"), "l") == pytest.approx(77 * (1 + d_r), rel=1e-9)
@@ -101,7 +101,7 @@ def test_corner_moves_later_stages_in_the_real_cells(params):
 # FOLLOWER COPIES
 def test_followers_split_by_input_net(params):
     vectors = search.element_space()
-    text = bound.build_netlist(CELLS, TOP, MODELS, *bound.netlist_changes(
+    text = mismatch_bound.build_netlist(CELLS, TOP, MODELS, *mismatch_bound.netlist_changes(
         params, "a", search.spec_pattern(params, "a", (+1, -1), vectors), vectors))
     assert text.count(".subckt ormira_follower_bound_ip") == 1
     assert "xfip ip fip nbias pd vdd vss ormira_follower_bound_ip" in text
@@ -113,13 +113,13 @@ def test_followers_split_by_input_net(params):
 
 def test_top_without_four_followers_fails():
     with pytest.raises(netlist.NetlistError):
-        bound.build_netlist(CELLS, TOP.replace("xfqn qn", "xfqn fip"), MODELS, {}, {n: {} for n in "ip in qp qn".split()})
+        mismatch_bound.build_netlist(CELLS, TOP.replace("xfqn qn", "xfqn fip"), MODELS, {}, {n: {} for n in "ip in qp qn".split()})
 
 
 def test_extracted_netlist_builds_with_the_top(params):
     vectors = search.element_space()
-    changes = bound.netlist_changes(params, "b", search.spec_pattern(params, "b", (-1, +1), vectors), vectors)
-    text = bound.build_netlist(EXTRACTED, TOP, MODELS, *changes)
+    changes = mismatch_bound.netlist_changes(params, "b", search.spec_pattern(params, "b", (-1, +1), vectors), vectors)
+    text = mismatch_bound.build_netlist(EXTRACTED, TOP, MODELS, *changes)
     assert "xfqp qp fqp nbias pd vdd vss ormira_follower_bound_qp" in text
     assert text.count(".subckt ormira_ppf") == 1
     d_r = 3 * params.stages[0]["ip"].r_sigma
@@ -129,34 +129,34 @@ def test_extracted_netlist_builds_with_the_top(params):
 # MEASUREMENT
 def test_band_irr_is_the_lowest_point():
     wanted = np.array([1.0, 1.0, 1.0])
-    assert bound.band_irr_db(wanted, np.array([0.01, 0.001, 0.0001])) == pytest.approx(40.0)
-    assert bound.band_irr_db(wanted, np.array([0.0001, 0.001, 0.01])) == pytest.approx(40.0)
-    assert bound.band_irr_db(2 * wanted, np.array([0.02, 0.02, 0.02])) == pytest.approx(40.0)
+    assert mismatch_bound.band_irr_db(wanted, np.array([0.01, 0.001, 0.0001])) == pytest.approx(40.0)
+    assert mismatch_bound.band_irr_db(wanted, np.array([0.0001, 0.001, 0.01])) == pytest.approx(40.0)
+    assert mismatch_bound.band_irr_db(2 * wanted, np.array([0.02, 0.02, 0.02])) == pytest.approx(40.0)
 
 
 def test_band_irr_rejects_bad_sweeps():
     with pytest.raises(ValueError):
-        bound.band_irr_db(np.ones(3), np.zeros(3))
+        mismatch_bound.band_irr_db(np.ones(3), np.zeros(3))
     with pytest.raises(ValueError):
-        bound.band_irr_db(np.ones(3), np.ones(2))
+        mismatch_bound.band_irr_db(np.ones(3), np.ones(2))
 
 
 def test_worst_case_in_both_orders():
     first = {("a", (1, 1)): 45.0, ("a", (1, -1)): 41.0}
     second = {("a", (1, -1)): 41.0, ("a", (1, 1)): 45.0}
-    assert bound.worst_case(first)["a"] == (41.0, (1, -1))
-    assert bound.worst_case(second)["a"] == (41.0, (1, -1))
+    assert mismatch_bound.worst_case(first)["a"] == (41.0, (1, -1))
+    assert mismatch_bound.worst_case(second)["a"] == (41.0, (1, -1))
 
 
 def test_operating_point_refuses_a_stuck_reset():
     good = "ready_v = 1.2\noutcm_v = 0.45\noutcmn_v = 0.451\n"
-    bound.check_operating_point(good, 1.2)
-    with pytest.raises(bound.BenchError):
-        bound.check_operating_point(good.replace("ready_v = 1.2", "ready_v = 0.01"), 1.2)
-    with pytest.raises(bound.BenchError):
-        bound.check_operating_point(good.replace("outcm_v = 0.45", "outcm_v = 0.1"), 1.2)
-    with pytest.raises(bound.BenchError):
-        bound.check_operating_point("outcm_v = 0.45\n", 1.2)
+    mismatch_bound.check_operating_point(good, 1.2)
+    with pytest.raises(mismatch_bound.BenchError):
+        mismatch_bound.check_operating_point(good.replace("ready_v = 1.2", "ready_v = 0.01"), 1.2)
+    with pytest.raises(mismatch_bound.BenchError):
+        mismatch_bound.check_operating_point(good.replace("outcm_v = 0.45", "outcm_v = 0.1"), 1.2)
+    with pytest.raises(mismatch_bound.BenchError):
+        mismatch_bound.check_operating_point("outcm_v = 0.45\n", 1.2)
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
@@ -169,7 +169,18 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert bound.main() != 0
+    assert mismatch_bound.main() != 0
     (tmp_path / "garbled.spice").write_text(".subckt ormira_ppf ip\nxr1 ip\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "garbled.spice"))
-    assert bound.main() != 0
+    assert mismatch_bound.main() != 0
+
+
+def test_the_recorded_tail_is_read_or_the_bench_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text("# generated by a test\n"
+                      "point_0p135_transistors_a_db = 53.1318  # 0.135 % point, standard error 0.1140\n")
+    assert mismatch_bound.recorded_tail("a", record) == (53.1318, 0.114, "generated by a test")
+    with pytest.raises(mismatch_bound.BenchError, match="range b"):
+        mismatch_bound.recorded_tail("b", record)
+    with pytest.raises(mismatch_bound.BenchError, match="missing"):
+        mismatch_bound.recorded_tail("a", tmp_path / "none.txt")

@@ -8,14 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import rules  # noqa: E402
+import layout_rules  # noqa: E402
 
 
 def draw(path, boxes, name="top"):
     library = gdstk.Library()
     cell = library.new_cell(name)
     for layer, x0, y0, x1, y1 in boxes:
-        number, datatype = rules.LAYERS.get(layer, layer)
+        number, datatype = layout_rules.LAYERS.get(layer, layer)
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
     library.write_gds(str(path))
     return path
@@ -30,7 +30,7 @@ def tie(x0, y0, x1, y1):
 
 
 def measure(tmp_path, boxes):
-    return rules.measure(draw(tmp_path / "case.gds", boxes))
+    return layout_rules.measure(draw(tmp_path / "case.gds", boxes))
 
 
 def lu_b(tmp_path, boxes):
@@ -44,7 +44,7 @@ def margin(tmp_path, boxes):
 
 
 def run_script(*paths):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "rules.py"), *map(str, paths)],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "layout_rules.py"), *map(str, paths)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -115,19 +115,19 @@ def test_lu_b_follows_hierarchy(tmp_path):
     top = library.new_cell("top")
     top.add(gdstk.Reference(device, (-3, 0)), gdstk.Reference(device, (25, 0)))
     for layer, x0, y0, x1, y1 in tie(0, 0, 1, 1) + [("Metal1", 500, 0, 501, 5)]:
-        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=rules.LAYERS[layer][0]))
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layout_rules.LAYERS[layer][0]))
     path = tmp_path / "hierarchy.gds"
     library.write_gds(str(path))
-    assert rules.measure(path)[0] == pytest.approx(25.0, abs=0.002)
+    assert layout_rules.measure(path)[0] == pytest.approx(25.0, abs=0.002)
 
 
 def test_lu_b_needs_nplus(tmp_path):
-    with pytest.raises(rules.RulesError, match="no N. active"):
+    with pytest.raises(layout_rules.RulesError, match="no N. active"):
         lu_b(tmp_path, tie(0, 0, 1, 1))
 
 
 def test_lu_b_needs_tie(tmp_path):
-    with pytest.raises(rules.RulesError, match="no substrate tie"):
+    with pytest.raises(layout_rules.RulesError, match="no substrate tie"):
         lu_b(tmp_path, nmos_area(0, 0, 1, 1))
 
 
@@ -212,7 +212,7 @@ def test_topmetal2_space_broken(tmp_path):
 
 
 def test_topmetal2_width_threshold(tmp_path):
-    with pytest.raises(rules.RulesError, match="no wide line"):
+    with pytest.raises(layout_rules.RulesError, match="no wide line"):
         margin(tmp_path, pair("TopMetal2", 5.0, 4.99, 50.01))
 
 
@@ -232,7 +232,7 @@ def test_worst_pair_either_order(tmp_path, order):
 
 
 def test_needs_wide_line(tmp_path):
-    with pytest.raises(rules.RulesError, match="no wide line"):
+    with pytest.raises(layout_rules.RulesError, match="no wide line"):
         margin(tmp_path, pair("Metal1", 0.3, 0.18, 5))
 
 
@@ -286,8 +286,8 @@ def test_text_file_fails(tmp_path):
 def test_no_top_cell_fails(tmp_path):
     path = tmp_path / "empty.gds"
     gdstk.Library().write_gds(str(path))
-    with pytest.raises(rules.RulesError, match="no top cell"):
-        rules.measure(path)
+    with pytest.raises(layout_rules.RulesError, match="no top cell"):
+        layout_rules.measure(path)
 
 
 def test_two_top_cells_fail(tmp_path):
@@ -296,5 +296,5 @@ def test_two_top_cells_fail(tmp_path):
     library.new_cell("two").add(gdstk.rectangle((0, 0), (1, 1), layer=8))
     path = tmp_path / "two.gds"
     library.write_gds(str(path))
-    with pytest.raises(rules.RulesError, match="several top cells"):
-        rules.measure(path)
+    with pytest.raises(layout_rules.RulesError, match="several top cells"):
+        layout_rules.measure(path)

@@ -6,7 +6,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from netlist import (FOLLOWER_CELL, PPF_CELL, SUMMER_CELL, NetlistError, instances, one_instance,  # noqa: E402
                      read_deck)

@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 
-import bound  # noqa: E402
+import mismatch_bound  # noqa: E402
 import model_params  # noqa: E402
 import netlist  # noqa: E402
-import noise_table  # noqa: E402
+import noise_contributions  # noqa: E402
 from model import parameters, ppf, search  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
@@ -22,12 +22,12 @@ NOISE_DECK = ROOT / "benches" / "noise.sp"
 def circuit_patterns(circuit, params):
     """{(band, pattern): (band minimum, IRR at the centre)} of the whole circuit, extracted core inside."""
     results = {}
-    for (band, pattern), (frequencies, wanted, image) in bound.spec_sweeps(circuit, params).items():
-        low, high = bound.BANDS[band]
+    for (band, pattern), (frequencies, wanted, image) in mismatch_bound.spec_sweeps(circuit, params).items():
+        low, high = mismatch_bound.BANDS[band]
         centre = (low + high) / 2
         point = int(np.argmin(np.abs(frequencies - centre)))
         if abs(frequencies[point] - centre) > 1e-6 * centre:
-            raise bound.BenchError(f"the sweep of range {band} misses its centre {centre:g} Hz")
+            raise mismatch_bound.BenchError(f"the sweep of range {band} misses its centre {centre:g} Hz")
         irr = 20 * np.log10(np.abs(wanted) / np.abs(image))
         results[(band, pattern)] = (float(irr.min()), float(irr[point]))
     return results
@@ -38,18 +38,18 @@ def noise_run(header, cells_path, work):
     folder = work / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(cells_path, folder / "cells.spice")
-    shutil.copy(bound.TOP, folder / "ormira.spice")
+    shutil.copy(mismatch_bound.TOP, folder / "ormira.spice")
     lines = NOISE_DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     deck = [lines[0], f".include {Path(header).resolve()}", ".include cells.spice", ".include ormira.spice", *body]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    bound.run_deck(folder, (folder / "run.sp").read_text())
+    mismatch_bound.run_deck(folder, (folder / "run.sp").read_text())
     cells = netlist.read_deck(folder)
     totals = {}
-    for suffix in noise_table.RANGES:
-        table, _, refusals = noise_table.measure_range(folder, cells, suffix)
+    for suffix in noise_contributions.RANGES:
+        table, _, refusals = noise_contributions.measure_range(folder, cells, suffix)
         if refusals:
-            raise bound.BenchError(f"noise run, range {suffix}: {'; '.join(refusals)}")
+            raise mismatch_bound.BenchError(f"noise run, range {suffix}: {'; '.join(refusals)}")
         totals[suffix] = table["total"]
     return totals
 
@@ -64,9 +64,9 @@ def report(params, sweeps, noise):
         for parameter, move in moves.items():
             lines.append(f"# follower {part} {parameter}: Rout {move.rout_up:.2f} and {move.rout_down:.2f} ohm at "
                          f"+3 and -3 sigma, {follower.rout:.2f} ohm without, at 2 MHz")
-    for band in bound.BANDS:
+    for band in mismatch_bound.BANDS:
         _, centre, _ = params.ranges[band]
-        worst_irr, worst = bound.worst_case({k: v[0] for k, v in sweeps.items() if k[0] == band})[band]
+        worst_irr, worst = mismatch_bound.worst_case({k: v[0] for k, v in sweeps.items() if k[0] == band})[band]
         deviations = search.pattern_deviations(params, band, search.spec_pattern(params, band, worst, vectors),
                                                vectors)
         model_centre = ppf.irr_db(params, band, [centre], deviations)[0, 0]
@@ -103,12 +103,12 @@ def main():
         print(f"agree: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        params = bound.load_parameters(work)
-        circuit = bound.Circuit(header, netlist_path.read_text(), bound.TOP.read_text(), vdd, work)
+        params = mismatch_bound.load_parameters(work)
+        circuit = mismatch_bound.Circuit(header, netlist_path.read_text(), mismatch_bound.TOP.read_text(), vdd, work)
         sweeps = circuit_patterns(circuit, params)
         noise = noise_run(header, netlist_path, work)
         lines, figures = report(params, sweeps, noise)
-    except (OSError, netlist.NetlistError, bound.BenchError, noise_table.NoiseError, parameters.ParameterError,
+    except (OSError, netlist.NetlistError, mismatch_bound.BenchError, noise_contributions.NoiseError, parameters.ParameterError,
             ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1

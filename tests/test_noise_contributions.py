@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import netlist  # noqa: E402
-import noise_table  # noqa: E402
+import noise_contributions  # noqa: E402
 
 # Contributions typed into noise_known/noise_a.txt, referred to the input with
 # its gain of 2; noise_b.txt holds the same output noise with a gain of 4.
@@ -45,10 +45,10 @@ def figures(text):
 def test_contributors_known_answer(tmp_path):
     folder = run_folder(tmp_path)
     cells = netlist.read_deck(folder)
-    table_a, resistors, refusals = noise_table.measure_range(folder, cells, "a")
+    table_a, resistors, refusals = noise_contributions.measure_range(folder, cells, "a")
     assert refusals == []
     assert table_a == pytest.approx(KNOWN_A, rel=1e-9)
-    table_b, _, _ = noise_table.measure_range(folder, cells, "b")
+    table_b, _, _ = noise_contributions.measure_range(folder, cells, "b")
     assert table_b == pytest.approx({k: v / 2 for k, v in KNOWN_A.items()}, rel=1e-9)
 
     # the split stage-2 branch counts once per segment, both in stage 2
@@ -58,14 +58,14 @@ def test_contributors_known_answer(tmp_path):
 
 
 def test_figures_are_printed(tmp_path, capsys):
-    assert noise_table.main([str(run_folder(tmp_path))]) == 0
+    assert noise_contributions.main([str(run_folder(tmp_path))]) == 0
     assert figures(capsys.readouterr().out) == pytest.approx({"vn_a_nv": 18.0, "vn_b_nv": 9.0})
 
 
 # CLASSIFICATION BY NETS
 def test_schematic_core_by_nets():
     cells = netlist.read_deck(ROOT / "cells" / "ormira_ppf.spice", title=False)
-    groups, stage_of = noise_table.classify_ppf(cells["ormira_ppf"])
+    groups, stage_of = noise_contributions.classify_ppf(cells["ormira_ppf"])
     for branch in ("ip", "in", "qp", "qn"):
         for stage in (1, 2, 3):
             assert groups[f"xr{stage}{branch}"] == f"PPF stage {stage}"
@@ -80,19 +80,19 @@ def test_broken_ladder_is_refused():
     path = ROOT / "cells" / "ormira_ppf.spice"
     core = netlist.read_deck(path, title=False)["ormira_ppf"]
     core.devices = [d for d in core.devices if d.name != "xr3ip"]
-    with pytest.raises(noise_table.NoiseError, match="output oip"):
-        noise_table.classify_ppf(core)
+    with pytest.raises(noise_contributions.NoiseError, match="output oip"):
+        noise_contributions.classify_ppf(core)
 
     core = netlist.read_deck(path, title=False)["ormira_ppf"]
     core.devices.append(netlist.Device("xbridge", ["ip", "s2qp", "vss"], "rppd", {}, 0))
-    with pytest.raises(noise_table.NoiseError, match="a node of stage 1"):
-        noise_table.classify_ppf(core)
+    with pytest.raises(noise_contributions.NoiseError, match="a node of stage 1"):
+        noise_contributions.classify_ppf(core)
 
 
 # REFUSALS
 def test_silent_rppd_prints_no_figure(tmp_path, capsys):
     folder = run_folder(tmp_path, replace={"noise_a.txt": "noise_silent_a.txt"})
-    assert noise_table.main([str(folder)]) == 0
+    assert noise_contributions.main([str(folder)]) == 0
     out = capsys.readouterr().out
     assert "vn_a_nv" not in figures(out)
     assert "x12 make no noise" in out
@@ -109,8 +109,8 @@ STATE = {"bench_vdd": 1.2, "bench_ready": 1.2, "bench_pd": 0.0, "bench_rst": 0.0
     ({"bench_cm": 0.34}, "common mode"),
 ])
 def test_operating_state_refusals(change, reason):
-    assert noise_table.check_state(STATE) == []
-    problems = noise_table.check_state({**STATE, **change})
+    assert noise_contributions.check_state(STATE) == []
+    problems = noise_contributions.check_state({**STATE, **change})
     assert len(problems) == 1 and reason in problems[0]
 
 
@@ -124,7 +124,7 @@ def test_operating_state_refusals(change, reason):
 ])
 def test_bad_input_fails(tmp_path, capsys, replace, remove):
     folder = run_folder(tmp_path, replace=replace, remove=remove)
-    assert noise_table.main([str(folder)]) == 1
+    assert noise_contributions.main([str(folder)]) == 1
     assert figures(capsys.readouterr().out) == {}
 
 
@@ -142,6 +142,6 @@ X7 aop d1p vss vss sg13_lv_nmos w=20u l=1.5u
 X8 rsp cms vss rhigh l=50u w=0.5u
 .ends ormira_summer
 """
-    groups = noise_table.classify_summer(netlist.read_netlist(text)["ormira_summer"])
+    groups = noise_contributions.classify_summer(netlist.read_netlist(text)["ormira_summer"])
     assert groups == {"x0": "summer Rdc", "x1": "summer Rdc", "x2": "OTA input pair", "x3": "OTA input pair",
                       "x4": "OTA loads", "x5": "OTA loads"}

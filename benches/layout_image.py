@@ -4,9 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-import model_params
-import netlist
-from netlist import PPF_CELL, NetlistError, read_netlist, renamed_lines
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import model_params  # noqa: E402
+import netlist  # noqa: E402
+from netlist import PPF_CELL, NetlistError, read_netlist, renamed_lines  # noqa: E402
 
 # One step of the rotation under which the filter maps onto itself
 ROTATION = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}

@@ -37,7 +37,7 @@ def main(argv=None):
         print("model_yield: a draw gave no finite image rejection", file=sys.stderr)
         return 1
     header = (f"worst-band image rejection in dB of {args.count} model draws, seed {args.seed}, "
-              f"corner {params.corner['name']}; written by tools/model_yield.py")
+              f"corner {params.corner['name']}; written by benches/model_yield.py")
     np.savetxt(work / "yield_irr.txt", np.column_stack([minimum["a"], minimum["b"], worst]),
                fmt="%.3f", header=header + "\nrange_a range_b worst")
     for name in parameters.RANGES:

@@ -19,6 +19,9 @@ BAND_POINTS = 33
 DRAWS = 20000
 SEED = 1
 TOP = ROOT / "cells" / "ormira.spice"
+# The recorded 1000-sample Monte Carlo with its read-back (make mc-readback), whose
+# transistors' 0.135 % point the statistical bound is printed beside at typical.
+RECORD = ROOT / "doc" / "runs" / "mc_readback_1000.txt"
 
 # The follower copies at the pattern's 3 sigma must move Rout by the amount that the model's
 # straight lines give, within this share.
@@ -204,7 +207,7 @@ def follower_check(header, cells_path, work, params, vdd):
                 move.setdefault(part, {})[parameter] = sign * search.SIGMAS * share
             moves[f"pattern_{band}_{way}"] = move
             intended[(band, way, sign)] = -sign * search.SIGMAS * spread
-    measured, _, _ = model_params.measure_followers(header, cells_path, Path(work) / "follower", moves, vdd)
+    measured, _ = model_params.measure_followers(header, cells_path, Path(work) / "follower", moves, vdd)
 
     lines = []
     for (band, way, sign), change_wanted in intended.items():
@@ -216,6 +219,18 @@ def follower_check(header, cells_path, work, params, vdd):
             raise BenchError(f"range {band}: the follower copy moves Rout by {change:+.3f} ohm, "
                              f"not {change_wanted:+.3f} ohm")
     return lines
+
+
+def recorded_tail(band, record=RECORD):
+    """(0.135 % point, its standard error, the record's first line) of the transistors in the
+    recorded Monte Carlo."""
+    if not Path(record).is_file():
+        raise BenchError(f"{record} is missing (make mc-readback)")
+    text = Path(record).read_text()
+    match = re.search(rf"^point_0p135_transistors_{band}_db = (\S+)\s+#.*standard error (\S+)$", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{record} gives no 0.135 % point of range {band}")
+    return float(match.group(1)), float(match.group(2)), text.splitlines()[0].lstrip("# ")
 
 
 # RUN
@@ -263,6 +278,10 @@ def main():
                          f"{found.frequency / 1e6:.3f} MHz, reaches it at {found.length:.3f} sigma "
                          f"({found.model_db:.2f} dB in the model)")
             lines.append(f"# range {band}: its largest parts: {largest_parts(found.sigmas, found.vectors)}")
+            if params.corner.get("name") == "tt":
+                point, error, made = recorded_tail(band)
+                lines.append(f"# range {band}: the transistors' own 0.135 % point over the recorded 1000 samples is "
+                             f"{point:.2f} dB, standard error {error:.2f} dB ({RECORD.relative_to(ROOT)}, {made})")
             figures += [f"stat_{band}_db = {irr:.3f}", f"stat_{band}_sigma = {found.length:.4f}",
                         f"stat_{band}_share_pct = {direction.share_below(minima[band], irr):.3f}"]
 

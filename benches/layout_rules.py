@@ -132,7 +132,7 @@ def measure(path):
 
 def main(argv):
     if len(argv) < 2:
-        sys.exit("usage: rules.py LAYOUT.gds [LAYOUT.gds ...]")
+        sys.exit("usage: layout_rules.py LAYOUT.gds [LAYOUT.gds ...]")
     distances, margins = [], []
     try:
         for path in argv[1:]:
