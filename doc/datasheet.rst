@@ -88,9 +88,9 @@ crossings beyond them are in the crossing runs named below.
 Specification
 -------------
 
-Every figure below comes from the release runs on the design of commit f42c271,
-recorded by ``make release`` with their tables and their figures at every corner and
-sample:
+Every figure below comes from the release runs recorded by ``make release`` in doc/runs,
+with their tables and their figures at every corner and sample; each record names the
+commit of the design that it ran on:
 
 - R1: ``signoff run signoff/ormira.toml --release``, SIGNOFF PASS (doc/runs/release_ormira.md).
 - R2: ``signoff run signoff/ormira_ppf.toml --release`` (the drawn core alone), SIGNOFF PASS
@@ -161,13 +161,13 @@ its row names.
    * - irr_bound_a
      - range A, stage 1 and the followers at opposite 3 sigma on I and Q, lowest of four sign patterns
      - at least 34 dB
-     - 50.17 dB
+     - 50.23 dB
      - tt
      - circuit, R1
    * - irr_bound_b
      - the same, range B
      - at least 34 dB
-     - 50.06 dB
+     - 50.11 dB
      - tt
      - circuit, R1
    * - wake_a
@@ -227,13 +227,13 @@ its row names.
    * - agree_a
      - model against the extracted core, IRR at 2 MHz with the specification's lowest pattern
      - at most 2 dB
-     - 0.037 dB
+     - 0.026 dB
      - tt
      - model and circuit, R1
    * - agree_b
      - the same at 4 MHz
      - at most 2 dB
-     - 0.053 dB
+     - 0.031 dB
      - tt
      - model and circuit, R1
    * - yield (stretch)
@@ -322,6 +322,18 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
      - 8.28 %
      - tt, sample 20
      - circuit, R1
+   * - agree_samples_a
+     - model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum, range A, every fixed-seed sample
+     - at most 0.1 dB
+     - 0.027 dB
+     - tt, sample 29
+     - model against the circuit, each sample read back, R1
+   * - agree_samples_b
+     - the same, range B
+     - at most 0.1 dB
+     - 0.025 dB
+     - tt, sample 22
+     - model against the circuit, each sample read back, R1
    * - wake_phasor_a
      - en rising to within 5.6 % of the en-high run's per-cycle phasor, range A
      - at most 5 us
@@ -361,25 +373,25 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - irr_3sigma_a
      - range A along the model's worst direction at the length that 0.135 % of 20,000 model draws fall beyond
      - at least 34 dB
-     - 53.09 dB
+     - 53.10 dB
      - tt
      - circuit, direction from the model, R1
    * - irr_3sigma_b
      - the same, range B
      - at least 34 dB
-     - 53.03 dB
+     - 53.07 dB
      - tt
      - circuit, direction from the model, R1
    * - model_noise_a
      - model's noise against the noise bench at 2 MHz
      - at most 10 %
-     - 0.25 %
+     - 0.77 %
      - tt
      - model and circuit, R1
    * - model_noise_b
      - the same at 4 MHz
      - at most 10 %
-     - 1.45 %
+     - 2.42 %
      - tt
      - model and circuit, R1
    * - core_layout_image
@@ -480,37 +492,75 @@ input (v(ip) - v(in)) to the output falls slowly with frequency, from 6 to 7 dB 
 Mismatch
 --------
 
+.. image:: img/irr_readback.png
+
+At typical, 1000 fixed-seed Monte Carlo samples of the circuit with every block extracted
+beside the model's 10^4 draws, and for each sample the model's shift of the band minimum
+against the transistors' (``make mc-readback``, doc/runs/mc_readback_1000.txt, design of
+commit 22271da; M1 in the README). In each sample a bench reads back every drawn
+instance's mismatch draw from ngspice (threshold, factuo, length and width of each MOS
+finger, the r3_cmc draws of each resistor, each MIM unit's capacitance) and the model
+computes exactly that sample; each side's shift is taken from its own run without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Slope, model against transistors
+     - Spread, transistors (95 % interval)
+     - Spread, model
+     - 2.3 % point, transistors / model
+     - 0.135 % point, transistors (standard error) / model
+   * - A
+     - 0.998
+     - 0.200 dB (0.188 to 0.212)
+     - 0.203 dB
+     - 53.53 / 53.51 dB
+     - 53.13 (0.11) / 53.05 dB
+   * - B
+     - 0.993
+     - 0.201 dB (0.188 to 0.213)
+     - 0.209 dB
+     - 53.53 / 53.49 dB
+     - 53.18 (0.11) / 53.00 dB
+
+The transistors' worst sample reads 52.93 and 52.95 dB, the model's worst of 10^4 draws
+52.69 and 52.59 dB. The rows agree_samples_a and agree_samples_b hold the model to each of
+the 30 fixed-seed samples of the sign-off run, at most 0.1 dB apart in shift at either
+band edge and at the band minimum.
+
 .. image:: img/irr_histogram.png
 
-The histogram compares, at typical, the 200 fixed-seed Monte Carlo samples of the
-transistors with every block extracted (``make mc``,
-doc/runs/monte_carlo_200_extracted_samples.csv), the model's 1000 draws
-(``make model``, doc/runs/model_draws_tt.txt) and both bounds (same model record), all
-on the design of commit f42c271. The transistors' worst samples are 52.93 and 52.95 dB,
-their spread 0.23 and 0.24 dB a sigma; with every block from its schematic the spread is
-0.32 dB (doc/runs/monte_carlo_200_schematic.txt), which we take to come mostly from the
-extracted follower drawing each finger's length apart (no run here separates it). The model's draws spread by 0.19 and 0.20 dB, about
-17 % narrower than the extracted transistors, with 53.02 and 52.85 dB at worst. All 1000
-draws keep 40 dB in both ranges, which is the stretch row.
+The second histogram compares the 200 fixed-seed samples of ``make mc`` (design of commit
+f42c271, the same cells and layout; doc/runs/monte_carlo_200_extracted_samples.csv), the
+1000 draws of the yield row (``make model``, doc/runs/model_draws_tt.txt) and both
+bounds (same model record). The 200 samples spread by 0.23 and 0.24 dB, inside the
+sampling error of M1's 0.200 and 0.201 dB; with every block from its schematic the
+spread is 0.32 dB (doc/runs/monte_carlo_200_schematic.txt), which we take to come mostly
+from the extracted follower drawing each finger's length apart (no run here separates
+it). The 1000 draws spread by 0.205 and 0.208 dB, 52.78 and 52.68 dB at worst, and all
+keep 40 dB in both ranges, which is the stretch row.
 
 The specification's pattern moves stage 1's I branches (resistor, capacitor units and
 switch) and the I followers by 3 sigma of the kit's mismatch at the drawn sizes, and
 the Q branches and followers the opposite way, in the four combinations of signs. A
-follower's 3 sigma moves its transistor's and its current source's threshold, beta and
-length along the gradient of its output resistance, so that Rout moves by 3 sigma of
-its own spread; every finger of a part moves by the part's sigma (threshold and beta over
-the part's area, length over the square root of its finger count). At typical the
-lowest pattern reads 50.17 and 50.06 dB, 3.4 and 3.6 dB below the worst of the 30
-samples in R1.
+follower's 3 sigma moves its transistor's, its current source's and its drain switch's
+threshold, beta and length along the gradient of its output resistance, so that Rout
+moves by 3 sigma of its own spread; every finger of a part moves by the part's sigma
+(threshold and beta over the part's area, beta with the width draw, length over the
+square root of its finger count). At typical the lowest pattern reads 50.23 and 50.11 dB,
+3.4 and 3.5 dB below the worst of the 30 samples in R1.
 
 That pattern lies far from typical and says nothing of yield. The statistical bound is
 the direction in which the model's complex image grows fastest, at the worst band point
 (1.6 and 3.2 MHz at typical), scaled to the length that 0.135 % of 20,000 model draws
-fall beyond: 3.16 and 3.11 sigma. Simulated on the transistors it reads 53.09 and
-53.03 dB, under the worst of the 30 samples, and 0.145 and 0.155 % of the draws fall
-below those figures (R1). The direction is led by the stage-1 resistors (1.4 to 1.5
+fall beyond: 3.13 and 3.03 sigma. Simulated on the transistors it reads 53.10 and
+53.07 dB, 0.03 and 0.11 dB under the transistors' own 0.135 % point of M1 (53.13 and
+53.18 dB, standard error 0.11 dB), under the worst of the 30 samples, and 0.140 % of the
+draws fall below each (R1). The direction is led by the stage-1 resistors (1.3 to 1.5
 sigma each). The model's basis search also gives a corner of every part that matters at
-3 sigma (38 and 36 parts, 18 sigma from typical), which reads 49.08 and 49.13 dB and is
+3 sigma (46 and 44 parts, 20 sigma from typical), which reads 48.64 and 48.69 dB and is
 not a bound.
 
 Noise
@@ -592,22 +642,28 @@ the 1 kohm sources through each follower's gain, and the summer's input-referred
 noise, all referred to the differential I input as the noise bench refers them.
 
 Its parameters come from block simulations that the benches make at the same corner
-through the same netlist (tools/model_params.py): each size of resistor, capacitor
-and switch simulated alone at the filter's DC level (R at DC, C and the off switch at
-the range centres, Ron from a 1 mV step and again with its threshold or its beta one
-sigma high), the follower's level, gain, output resistance and noise with the bias
-cell running, the same with each of its transistor's and its current source's
-threshold, beta and length alone at +3 and -3 sigma, and the summer's input
-admittances, output weights and noise with each input driven alone. The mismatch
-sigma of each part comes from the kit's formulas that the worst-case bench uses
-(tools/mismatch.py); a switch's Ron sigma comes from its measured sensitivities. The
-draws give every resistor, capacitor unit, switch and follower parameter its own
-normal. A one-stage test against the reference's closed forms, built from the
-filter's own branch elements, planted model bugs and the parameter checks are in
+through the same netlist, with the header's library sections without _mismatch
+(tools/model_params.py): each size of resistor, capacitor and switch simulated alone at
+the filter's DC level (R at DC, C and the off switch at the range centres, Ron from a
+1 mV step and again with its threshold, its beta or its length one sigma high, and with
+its DC level 10 mV higher), the follower's level, complex gain, output resistance and
+noise with the bias cell running, the same with each of its transistor's, its current
+source's and its drain switch's threshold, beta and length alone at +3 and -3 sigma,
+the second-order response to the spread between a part's fingers (copies whose fingers
+go in turn up and down by 2 of their own sigmas), the summer's input admittances, output
+weights and noise with each input driven alone, and every plain capacitance of the
+extracted core summed by pair of model nets. Every value is printed with twelve digits.
+The mismatch sigma of each part comes from the kit's formulas that the worst-case bench
+uses (tools/mismatch.py); a switch's Ron sigma comes from its measured sensitivities. In
+range A each branch's switches also move with the output level of that branch's
+follower. The draws give every resistor, capacitor unit and switch its own normal, and
+every finger of each follower part its own threshold, beta and length, as the kit draws
+an extracted follower. A one-stage test against the reference's closed forms, built from
+the filter's own branch elements, planted model bugs and the parameter checks are in
 tests/.
 
-Agreement in R1, image rejection at the range centres with the specification's
-lowest pattern at each corner:
+Agreement in ``make model`` (the same benches that R1 runs), image rejection at the range
+centres with the specification's lowest pattern at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -619,26 +675,26 @@ lowest pattern at each corner:
      - 4 MHz, circuit
      - Noise at 2 and 4 MHz, model / bench
    * - tt
-     - 54.10 dB
-     - 54.13 dB
-     - 53.64 dB
-     - 53.70 dB
-     - 29.0 / 28.9, 27.6 / 27.2 nV/rtHz
+     - 54.27 dB
+     - 54.30 dB
+     - 53.82 dB
+     - 53.85 dB
+     - 29.1 / 28.9, 27.9 / 27.2 nV/rtHz
    * - slow
-     - 50.37 dB
-     - 50.35 dB
-     - 50.35 dB
+     - 50.38 dB
+     - 50.36 dB
      - 50.40 dB
-     - 26.2 / 26.0, 25.6 / 25.0 nV/rtHz
+     - 50.41 dB
+     - 26.3 / 26.0, 25.9 / 25.0 nV/rtHz
    * - fast
-     - 50.39 dB
-     - 50.40 dB
-     - 51.35 dB
-     - 51.37 dB
-     - 33.2 / 33.3, 30.3 / 30.1 nV/rtHz
+     - 50.59 dB
+     - 50.59 dB
+     - 50.41 dB
+     - 50.42 dB
+     - 33.4 / 33.3, 30.6 / 30.1 nV/rtHz
 
-The model's noise reads 0.3 % under to 2.4 % over the noise bench's (agreement bench
-logs of R1). With the summer extracted, its measured input-referred noise is taken from
+The model's noise reads 0.3 % to 3.4 % over the noise bench's (agreement bench logs of
+``make model``, doc/runs/model_tt.txt, model_slow.txt and model_fast.txt). With the summer extracted, its measured input-referred noise is taken from
 the extracted netlist as well; the model still leaves out the output load and the bias.
 
 Drawn blocks

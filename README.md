@@ -17,6 +17,9 @@ filter (model/) finds the image growing fastest, at the length that 0.135 % of 2
 model draws fall beyond. The model takes its parameters from block simulations at each
 corner, agrees with the extracted core, and also searches the basis vectors of the
 deviation space for the worst corner, which the bench prints with its length in sigma.
+The model is held to each transistor sample: a bench reads back every drawn instance's
+mismatch draw from ngspice in each fixed-seed sample, computes the model for exactly that
+sample, and compares the two shifts from their own runs without mismatch.
 
 ```
  ip,in,qp,qn     4 x ormira_follower     ormira_ppf (3 stages)         ormira_summer          outp,outn
@@ -49,9 +52,9 @@ boxes that signoff measures (R2, R4 to R6 below).
 ![The summer](doc/img/ormira_summer_layout.png)
 ![The bias](doc/img/ormira_bias_layout.png)
 
-Every figure below comes from the release runs on the design of commit f42c271, recorded
-by `make release` in doc/runs with their tables and their figures at every corner and
-sample:
+Every figure below comes from the release runs recorded by `make release` in doc/runs,
+with their tables and their figures at every corner and sample; each record names the
+commit of the design that it ran on:
 
 - R1: `signoff run signoff/ormira.toml --release`, SIGNOFF PASS (doc/runs/release_ormira.md).
 - R2: `signoff run signoff/ormira_ppf.toml --release`, SIGNOFF PASS (doc/runs/release_ormira_ppf.md).
@@ -80,8 +83,8 @@ block alone. doc/datasheet.rst has the same table with the curves.
 | irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.215 | dB | fast | extracted circuit | met |
 | irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.612 | dB | tt sample 27 | extracted circuit | met |
 | irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.66 | dB | tt sample 16 | extracted circuit | met |
-| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.174 | dB | tt | extracted circuit | met |
-| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.056 | dB | tt | extracted circuit | met |
+| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.227 | dB | tt | extracted circuit | met |
+| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.112 | dB | tt | extracted circuit | met |
 | wake_a | from en rising until the output stays within 0.5 dB of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_b | from en rising until the output stays within 0.5 dB of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 83.388 | deg | fast | extracted circuit | met |
@@ -91,8 +94,8 @@ block alone. doc/datasheet.rst has the same table with the curves.
 | noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 27.249 | nV/rtHz | tt | extracted circuit | met |
 | idd | active supply current | at most 1.7 | 0.9908 | mA | tt | extracted circuit | met |
 | ipd | power-down supply current | at most 1 | 0.19787 | uA | fast | extracted circuit | met |
-| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.037 | dB | tt | model against the extracted circuit | met |
-| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.053 | dB | tt | model against the extracted circuit | met |
+| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.026 | dB | tt | model against the extracted circuit | met |
+| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.031 | dB | tt | model against the extracted circuit | met |
 | yield | model draws (1000) reaching 40 dB in both ranges | at least 99 | 100 | % | tt | model | met (stretch) |
 | rule_lu_b | largest distance from N+ outside a well to a substrate tie in the drawn core | at most 20 | 10.8 | um | tt | every drawn block (GDS) | met |
 | rule_wide_space | smallest spacing beside a wide Metal1, Metal2 to Metal5 or TopMetal2 line, less its rule | at least 0 | 0.08 | um | tt | every drawn block (GDS) | met |
@@ -108,12 +111,14 @@ block alone. doc/datasheet.rst has the same table with the curves.
 | range_switch_ab | from range_b rising until the per-cycle output phasor at 4 MHz stays within 5.6 % (0.5 dB) of a run held in range B | at most 5 | 0.25 | us | slow | extracted circuit | met |
 | range_switch_ba | from range_b falling until the per-cycle output phasor at 2 MHz stays within 5.6 % (0.5 dB) of a run held in range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | idd_corners | active supply current | at most 1.7 | 1.453 | mA | fast | extracted circuit | met |
-| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.25 | % | tt | model against the extracted circuit | met |
-| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 1.45 | % | tt | model against the extracted circuit | met |
-| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.088 | dB | tt | extracted circuit, direction from the model | met |
-| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.028 | dB | tt | extracted circuit, direction from the model | met |
+| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.77 | % | tt | model against the extracted circuit | met |
+| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.42 | % | tt | model against the extracted circuit | met |
+| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.104 | dB | tt | extracted circuit, direction from the model | met |
+| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.072 | dB | tt | extracted circuit, direction from the model | met |
 | release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 8.6684 | % | tt sample 20 | extracted circuit | met |
 | release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 8.2796 | % | tt sample 20 | extracted circuit | met |
+| agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0269 | dB | tt sample 29 | model against the extracted circuit, each sample read back | met |
+| agree_samples_b | the same over range B | at most 0.1 | 0.025 | dB | tt sample 22 | model against the extracted circuit, each sample read back | met |
 | core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.215 | dB | fast | extracted core alone | met |
 | core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 92.276 | dB | slow | extracted core alone | met |
 | core_area | area of the drawn filter core | at most 250000 | 2.132e+05 | um2 | the bounding box of ormira_ppf | drawn core (GDS) | met |
@@ -135,35 +140,51 @@ from the deck's own extraction, so that run checks where they connect, not their
 The kit's density deck fails the global minimum on most layers of every block, as an
 unfilled block does (`make density`, doc/runs/density.txt).
 
-irr_3sigma_a and irr_3sigma_b lie 3.16 and 3.11 sigma from typical, and 0.145 and
-0.155 % of the model's 20,000 draws fall below them (bound bench log of R1). The goals of
-R1 hold both bounds under the worst of the 30 fixed-seed samples: the specification's
-pattern reads 3.44 and 3.60 dB below it, the statistical bound 0.52 and 0.63 dB. The
-basis search's corner, which moves 38 and 36 parts at 3 sigma at once (18.5 and 18.0
-sigma from typical), reads 49.08 and 49.13 dB and is not a bound.
+irr_3sigma_a and irr_3sigma_b lie 3.13 and 3.03 sigma from typical, and 0.140 % of the
+model's 20,000 draws fall below each (bound bench log of R1); the same log prints them
+beside the transistors' own 0.135 % point of the recorded 1000 samples, 53.13 and
+53.18 dB with a standard error of 0.11 dB. The goals of R1 hold both bounds under the
+worst of the 30 fixed-seed samples: the specification's pattern reads 3.39 and 3.55 dB
+below it, the statistical bound 0.51 and 0.59 dB. The basis search's corner, which moves
+46 and 44 parts at 3 sigma at once (20.3 and 19.9 sigma from typical), reads 48.64 and
+48.69 dB and is not a bound.
 
-At typical the 200-sample runs (`make mc`), the model's draws (`make model`) and the
-bounds compare as follows, all on the design of commit f42c271:
+At typical the recorded runs compare as follows. M1 is `make mc-readback`: 1000
+fixed-seed samples of the circuit with every block extracted, each sample's drawn
+instances read back, and the model beside them (doc/runs/mc_readback_1000.txt, on the
+design of commit 22271da; the 0.135 % points carry a standard error of 0.11 dB there and
+are not judged). The 200-sample runs (`make mc`) are on the design of commit f42c271, the
+same cells and layout; the model's draws and bounds (`make model`) and R1 are on the model
+as it stands here.
 
-| Source | Worst, A / B | Spread a sigma, A / B |
-|---|---|---|
-| 200 samples, every block extracted (doc/runs/monte_carlo_200_extracted.txt) | 52.93 / 52.95 dB | 0.23 / 0.24 dB |
-| 200 samples, every block from its schematic (doc/runs/monte_carlo_200_schematic.txt) | 52.41 / 52.41 dB | 0.32 / 0.32 dB |
-| 1000 model draws (doc/runs/model_draws_tt.txt) | 53.02 / 52.85 dB | 0.19 / 0.20 dB |
-| statistical bound, 3.16 / 3.11 sigma (R1) | 53.09 / 53.03 dB | |
-| specification's pattern (R1) | 50.17 / 50.06 dB | |
+| Source | Worst, A / B | Spread a sigma, A / B | 0.135 % point, A / B |
+|---|---|---|---|
+| 1000 samples, every block extracted (M1) | 52.93 / 52.95 dB | 0.200 / 0.201 dB | 53.13 / 53.18 dB |
+| model beside them, 10^4 draws (M1) | 52.69 / 52.59 dB | 0.203 / 0.209 dB | 53.05 / 53.00 dB |
+| 200 samples, every block extracted (doc/runs/monte_carlo_200_extracted.txt) | 52.93 / 52.95 dB | 0.23 / 0.24 dB | |
+| 200 samples, every block from its schematic (doc/runs/monte_carlo_200_schematic.txt) | 52.41 / 52.41 dB | 0.32 / 0.32 dB | |
+| 1000 model draws, yield row (doc/runs/model_draws_tt.txt) | 52.78 / 52.68 dB | 0.205 / 0.208 dB | |
+| statistical bound, 3.13 / 3.03 sigma (R1) | 53.10 / 53.07 dB | | |
+| specification's pattern (R1) | 50.23 / 50.11 dB | | |
 
-The extracted circuit spreads about 28 % narrower than the schematic. The extracted
-follower is simulated finger by finger, each finger with its own length draw, which
-lowers the spread of the followers' lengths, their largest mismatch lever, by the square
-root of the finger count against the schematic's single device; we take that to be the
-main cause, though no run here separates it. The model takes each follower
-part's sigma the same way and spreads about 17 % narrower still; holding the model to
-each transistor sample is the next issue's work.
+Over M1 the model's shift of the band minimum from its own figure without mismatch
+follows the transistors' shift from theirs with a slope of 0.998 and 0.993 (aim 0.95 to
+1.05), 0.008 and 0.015 dB of scatter about that line, and 0.053 and 0.072 dB at worst in
+any sample at the band edges or minimum. The model's spread lies inside the transistors'
+95 % bootstrap intervals (0.188 to 0.212 and 0.188 to 0.213 dB), its 2.3 % points read
+53.51 and 53.49 dB against 53.53 and 53.53 dB, and each of the 72 parts' read-back
+deviations spreads by 0.95 to 1.07 of its sigma over the samples. The rows
+agree_samples_a and agree_samples_b hold the same comparison in each of the 30 fixed-seed
+samples of CI, at most 0.1 dB. The statistical bound reads 0.03 and 0.11 dB under the
+transistors' own 0.135 % point. What the model had missed, and how the per-sample
+residuals found it, is in doc/design_notes.rst ("The model held to each transistor
+sample"). The extracted circuit spreads about a third narrower than the schematic, which
+we take to come mostly from the extracted follower drawing each finger's length apart (no
+run here separates it).
 
-The model and the extracted circuit agree within 0.06 dB at the range centres under
-the specification's lowest pattern at all three corners (R1, agreement bench logs), and
-the model's noise reads within 2.4 % of the noise bench's. `make spread`
+The model and the extracted circuit agree within 0.031 dB at the range centres under
+the specification's lowest pattern at all three corners (R1 and `make model`, agreement
+bench logs), and the model's noise reads 0.3 to 3.4 % over the noise bench's. `make spread`
 (doc/runs/kit_spread.txt) checks the bench's sigma formulas and the switch's measured
 sensitivity against the kit's own mismatch models.
 
@@ -222,7 +243,9 @@ table and figures in doc/runs with the commit of the design,
 `make gmid` writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three
 corners into tables/gmid, `make mc` runs the 200-sample Monte Carlo of the
 image-rejection bench on the extracted core and on the schematic and records both in
-doc/runs, `make model` records the bounds, the model's agreement and its draws at the
+doc/runs, `make mc-readback` records 1000 samples of the circuit with every block
+extracted, each sample's read-back draws and the model beside them with its own 10^4
+draws (doc/runs/mc_readback_1000*), `make model` records the bounds, the model's agreement and its draws at the
 three corners, `make spread` records the kit's own mismatch spread of the filter's
 parts and the follower, `make crossings` runs every circuit bench at the
 crossings and records them, `make kit-lvs` runs the kit's KLayout LVS deck on the drawn core and records it,
