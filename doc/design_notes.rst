@@ -624,9 +624,13 @@ Throwaway studies, not kept, then re-ran the same 30 samples with the same seeds
   model's network, range B agreed to 0.001 to 0.003 dB, and range A still scattered by
   0.016 to 0.023 dB.
 
-Those gave the four misses below. After them the same bench met both rows, and the
-recorded 1000 samples (``make mc-readback``, doc/runs/mc_readback_1000.txt) give the
-figures of the README's mismatch section.
+Those gave the misses below. After them the same bench met both rows (0.027 and
+0.025 dB at worst over the 30 samples), and the recorded 1000 samples (``make
+mc-readback``, doc/runs/mc_readback_1000.txt) give the figures of the README's mismatch
+section. What the model still leaves out is left on purpose: the summer's draws do not
+reach the image (silencing them changed nothing), and the bias cell's, which move all four
+followers together, correlate with the remaining miss at -0.21 in range A and -0.06 in
+range B over the 1000 samples, whose scatter about the fitted line is 0.008 and 0.015 dB.
 
 The model left out the followers' drain switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
