@@ -30,13 +30,25 @@ class Deviations:
         self.follower_spread = np.zeros((draws, len(BRANCHES), len(FOLLOWER_PARTS), size, size))
         self.c_units = {}    # (stage, branch) -> (draws, units), fixed units first
 
+    ARRAYS = ("r", "c", "ron", "follower", "follower_spread")
+
     def part(self, start, stop):
         piece = Deviations(0)
         piece.draws = min(stop, self.draws) - start
-        for key in ("r", "c", "ron", "follower", "follower_spread"):
+        for key in self.ARRAYS:
             setattr(piece, key, getattr(self, key)[start:stop])
         piece.c_units = {key: units[start:stop] for key, units in self.c_units.items()}
         return piece
+
+    @classmethod
+    def joined(cls, pieces):
+        """One batch of the draws of several, in order."""
+        batch = cls(0)
+        batch.draws = sum(piece.draws for piece in pieces)
+        for key in cls.ARRAYS:
+            setattr(batch, key, np.concatenate([getattr(piece, key) for piece in pieces]))
+        batch.c_units = {key: np.concatenate([piece.c_units[key] for piece in pieces]) for key in pieces[0].c_units}
+        return batch
 
 
 def follower_values(follower, z, spread=None):

@@ -382,3 +382,12 @@ def test_a_malformed_parameter_file_is_refused(change, message):
     change(data)
     with pytest.raises(parameters.ParameterError, match=message):
         parameters.from_dict(data)
+
+
+def test_joined_pieces_are_the_whole(params):
+    deviations = draws.draw(params, 7, 4)
+    whole = ppf.Deviations.joined([deviations.part(0, 3), deviations.part(3, 7)])
+    assert whole.draws == 7
+    for key in ppf.Deviations.ARRAYS:
+        assert np.array_equal(getattr(whole, key), getattr(deviations, key))
+    assert all(np.array_equal(whole.c_units[k], deviations.c_units[k]) for k in deviations.c_units)

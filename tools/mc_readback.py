@@ -59,15 +59,6 @@ def corner_of(header_text):
     return {"name": "tt", "process": "tt", "vdd": float(vdd.group(1)), "temp": float(temp.group(1))}
 
 
-def stack(pieces):
-    """One batch of deviations from single draws."""
-    batch = ppf.Deviations(len(pieces))
-    for key in ("r", "c", "ron", "follower", "follower_spread"):
-        setattr(batch, key, np.concatenate([getattr(p, key) for p in pieces]))
-    batch.c_units = {key: np.concatenate([p.c_units[key] for p in pieces]) for key in pieces[0].c_units}
-    return batch
-
-
 # STATISTICS
 def slope(transistors, model):
     """Least-squares slope of the model's shifts against the transistors', and the residual's
@@ -118,7 +109,7 @@ def study(run, work, expected, count, seed):
         samples.append(saved)
         pieces.append(deviations)
         zs.append(sigmas)
-    batch = stack(pieces)
+    batch = ppf.Deviations.joined(pieces)
     labels = list(zs[0])
     z = np.array([[s[label] for label in labels] for s in zs])
 

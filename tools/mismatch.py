@@ -153,44 +153,41 @@ nmain d g s b {model.replace("sg13_", "sg13g2_")}_psp w=w l=l nf=ng mult=m as=as
 """ for model, wrapper in WRAPPERS.items())
 
 
-def follower_copy(text, follower, moves, new_name):
-    """A copy of the follower with each part moved by {part: {parameter: sigmas}} of the part:
-    every instance of a part moves by the part's sigma, so that their mean moves by it."""
+def wrapped_copy(text, follower, new_name, settings):
+    """A copy of the follower with each instance of settings, a list of (device, (delvto,
+    factuo, l)), through the wrapper of its model at those values."""
     lines = renamed_lines(text, follower, new_name)
     offset = follower.start
     lengths = {}
-    for part, devices in follower_parts(follower).items():
-        sigmas = part_sigmas(devices)
-        for device in devices:
-            delvto, factuo, length = device_settings(device, moves.get(part, {}), sigmas)
-            line, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], lines[device.line - offset],
-                                  count=1)
-            if count != 1:
-                raise NetlistError(f"{device.name}: the model name is not on its first line")
-            lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
-            lengths[device.line - offset] = {"l": length}
-    return "\n".join(apply_edits(lines, lengths))
-
-
-def follower_spread_copy(text, follower, part, parameters, sigmas, new_name):
-    """A copy of the follower whose part's instances move in turn up and down by sigmas of each
-    instance's own sigma in each of parameters (one or two): the part's mean stays, and only
-    the spread between its fingers moves."""
-    lines = renamed_lines(text, follower, new_name)
-    offset = follower.start
-    lengths = {}
-    devices = follower_parts(follower)[part]
-    if len(devices) % 2:
-        raise NetlistError(f"{follower.name}: the {part} has {len(devices)} instances, no even count to alternate")
-    for number, device in enumerate(devices):
-        sign = 1 if number % 2 == 0 else -1
-        delvto, factuo, length = device_settings(device, {p: sign * sigmas for p in parameters})
+    for device, (delvto, factuo, length) in settings:
         line, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], lines[device.line - offset], count=1)
         if count != 1:
             raise NetlistError(f"{device.name}: the model name is not on its first line")
         lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
         lengths[device.line - offset] = {"l": length}
     return "\n".join(apply_edits(lines, lengths))
+
+
+def follower_copy(text, follower, moves, new_name):
+    """A copy of the follower with each part moved by {part: {parameter: sigmas}} of the part:
+    every instance of a part moves by the part's sigma, so that their mean moves by it."""
+    settings = []
+    for part, devices in follower_parts(follower).items():
+        sigmas = part_sigmas(devices)
+        settings += [(device, device_settings(device, moves.get(part, {}), sigmas)) for device in devices]
+    return wrapped_copy(text, follower, new_name, settings)
+
+
+def follower_spread_copy(text, follower, part, parameters, sigmas, new_name):
+    """A copy of the follower whose part's instances move in turn up and down by sigmas of each
+    instance's own sigma in each of parameters (one or two): the part's mean stays, and only
+    the spread between its fingers moves."""
+    devices = follower_parts(follower)[part]
+    if len(devices) % 2:
+        raise NetlistError(f"{follower.name}: the {part} has {len(devices)} instances, no even count to alternate")
+    settings = [(device, device_settings(device, {p: (1 if number % 2 == 0 else -1) * sigmas for p in parameters}))
+                for number, device in enumerate(devices)]
+    return wrapped_copy(text, follower, new_name, settings)
 
 
 def top_copy(top_text, top, new_name, follower_names):

@@ -311,7 +311,7 @@ def follower_values(moved, name, noise, follower):
     spread = {}
     for part, devices in mismatch.follower_parts(follower).items():
         size = len(mismatch.FOLLOWER_PARAMETERS)
-        second = {key: [[0.0] * size for _ in range(size)] for key in keys}
+        second = {}
         scale = 2 / (len(devices) * SPREAD_SIGMAS ** 2)
         change = {}
         for copy, (owner, parameters) in found.items():
