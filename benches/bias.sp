@@ -8,6 +8,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrb range_b 0 0
+vside side 0 0
 
 * INPUTS HELD THROUGH 1 KOHM
 vip sip 0 {vcm}
@@ -19,7 +20,7 @@ rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

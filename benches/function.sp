@@ -2,26 +2,28 @@
 
 .include $ROOT/cells/ormira.spice
 
-.param fsig=2e6 img=0 rb=0
+.param fsig=2e6 img=0 rb=0 side=0
 .param amp=0.05 vcm=0.75
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrb range_b 0 {rb*vdd}
+vside side 0 {side*vdd}
 
 * I/Q SOURCES THROUGH 1 KOHM
-* I = cos, Q = sin for the wanted sequence (Q lagging), Q = -sin for the image
+* I = cos, Q = sin for the wanted sequence (Q lagging), Q = -sin for the image.
+* With side = 1 the wanted channel arrives with Q leading, so both sequences turn round.
 vip sip 0 dc {vcm} ac {amp} 0 sin({vcm} {amp} {fsig} 0 0 90)
 vin sin 0 dc {vcm} ac {amp} 180 sin({vcm} {amp} {fsig} 0 0 270)
-vqp sqp 0 dc {vcm} ac {amp} {-90+180*img} sin({vcm} {amp} {fsig} 0 0 {180*img})
-vqn sqn 0 dc {vcm} ac {amp} {90+180*img} sin({vcm} {amp} {fsig} 0 0 {180+180*img})
+vqp sqp 0 dc {vcm} ac {amp} {-90+180*img+180*side} sin({vcm} {amp} {fsig} 0 0 {180*img+180*side})
+vqn sqn 0 dc {vcm} ac {amp} {90+180*img+180*side} sin({vcm} {amp} {fsig} 0 0 {180+180*img+180*side})
 rip sip ip 1k
 rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 import mismatch  # noqa: E402
 import model_params  # noqa: E402
 import netlist  # noqa: E402
-from model import direction, draws, parameters, search  # noqa: E402
+from model import direction, draws, parameters, ppf, search  # noqa: E402
 
 BANDS = {"a": (1.6e6, 2.4e6), "b": (3.2e6, 4.8e6)}
 BAND_POINTS = 33
@@ -26,6 +26,10 @@ RECORD = ROOT / "doc" / "runs" / "mc_readback_1000.txt"
 # The follower copies at the pattern's 3 sigma must move Rout by the amount that the model's
 # straight lines give, within this share.
 FOLLOWER_CHECK = 0.25
+
+# AC phase of each filter input's drive, in degrees
+WANTED_PHASES = {name: float(np.degrees(np.angle(value))) for name, value in ppf.WANTED.items()}
+IMAGE_PHASES = {name: float(np.degrees(np.angle(value))) for name, value in ppf.IMAGE.items()}
 
 
 class BenchError(Exception):
@@ -61,46 +65,50 @@ def build_netlist(cells_text, top_text, model_dir, deltas, moves):
     names = {net: f"ormira_follower_bound_{net}" for net in netlist.STAGE1_INPUTS}
     follower = cells[netlist.FOLLOWER_CELL]
     copies = [mismatch.follower_copy(cells_text, follower, moves[net], names[net]) for net in netlist.STAGE1_INPUTS]
-    top = mismatch.top_copy(top_text, tops[netlist.TOP_CELL], "ormira_bound", names)
+
+    # SIDE PATHS
+    paths = netlist.side_paths({**cells, **tops})
+    side_name = None
+    if paths:
+        side_name = f"{netlist.SIDE_CELL}_bound"
+        copies.append(mismatch.side_copy(cells_text, cells[netlist.SIDE_CELL], paths, moves, side_name))
+    elif any(part in mismatch.SIDE_PARTS for move in moves.values() for part in move):
+        raise netlist.NetlistError("the pattern moves the side cell's paths, and the top has no side cell")
+
+    top = mismatch.top_copy(top_text, {**cells, **tops}, "ormira_bound", names, side_name)
     return "\n".join([ppf_text, mismatch.wrapper_subckt(model_dir), *copies, top, ""])
 
 
+def pin_drive(cells_text, top_text, side=0):
+    """(pins of the top in order, {pin: wanted phase, image phase}) with each pin driven by the
+    phase of the filter input that it feeds at the side setting."""
+    cells = {**netlist.read_netlist(cells_text), **netlist.read_netlist(top_text)}
+    pins = netlist.branch_pins(cells, side)
+    drive = {pin: (WANTED_PHASES[branch], IMAGE_PHASES[branch]) for branch, pin in pins.items()}
+    return cells[netlist.TOP_CELL].ports, drive
+
+
 # DECK AND MEASUREMENT
-def deck_text(header, cells, band, top_name):
+def deck_text(header, cells, band, top_name, ports, drive):
     start, stop = BANDS[band]
     range_b = "0" if band == "a" else "{vdd}"
-    return f"""* ormira worst-case mismatch bench, range {band}
-.include {header}
-.include {cells}
-xdut ip in qp qn outp outn en range_b vdd 0 {top_name}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vrange range_b 0 {range_b}
-vip sip 0 dc 0.75 ac 1 0
-vin sin 0 dc 0.75 ac 1 180
-vqp sqp 0 dc 0.75 ac 1 -90
-vqn sqn 0 dc 0.75 ac 1 90
-rip sip ip 1k
-rin sin in 1k
-rqp sqp qp 1k
-rqn sqn qn 1k
-rload outp outn 20k
-cloadp outp 0 2p
-cloadn outn 0 2p
-.control
-op
-echo "ready_v = $&v(xdut.ready)"
-echo "outcm_v = $&v(outp)"
-echo "outcmn_v = $&v(outn)"
-ac lin {BAND_POINTS} {start:g} {stop:g}
-wrdata wanted.txt v(outp)-v(outn)
-alter @vqp[acphase] = 90
-alter @vqn[acphase] = -90
-ac lin {BAND_POINTS} {start:g} {stop:g}
-wrdata image.txt v(outp)-v(outn)
-.endc
-.end
-"""
+    nets = " ".join("0" if port == "vss" else port for port in ports)
+    sources = []
+    for pin, (wanted, _) in drive.items():
+        sources += [f"v{pin} s{pin} 0 dc 0.75 ac 1 {wanted:g}", f"r{pin} s{pin} {pin} 1k"]
+    image = [f"alter @v{pin}[acphase] = {phase:g}" for pin, (wanted, phase) in drive.items() if phase != wanted]
+    side = ["vside side 0 0"] if "side" in ports else []
+    return "\n".join([f"* ormira worst-case mismatch bench, range {band}",
+                      f".include {header}", f".include {cells}",
+                      f"xdut {nets} {top_name}",
+                      "vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vrange range_b 0 {range_b}", *side, *sources,
+                      "rload outp outn 20k", "cloadp outp 0 2p", "cloadn outn 0 2p",
+                      ".control", "op",
+                      'echo "ready_v = $&v(xdut.ready)"', 'echo "outcm_v = $&v(outp)"', 'echo "outcmn_v = $&v(outn)"',
+                      f"ac lin {BAND_POINTS} {start:g} {stop:g}", "wrdata wanted.txt v(outp)-v(outn)",
+                      *image,
+                      f"ac lin {BAND_POINTS} {start:g} {stop:g}", "wrdata image.txt v(outp)-v(outn)",
+                      ".endc", ".end", ""])
 
 
 def read_complex(path):
@@ -161,7 +169,8 @@ class Circuit:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "netlist.spice").write_text(build_netlist(self.cells_text, self.top_text, self.model_dir,
                                                            deltas, moves))
-        log = run_deck(folder, deck_text(self.header, "netlist.spice", band, "ormira_bound"))
+        ports, drive = pin_drive(self.cells_text, self.top_text)
+        log = run_deck(folder, deck_text(self.header, "netlist.spice", band, "ormira_bound", ports, drive))
         check_operating_point(log, self.vdd)
         frequencies, wanted = read_complex(folder / "wanted.txt")
         _, image = read_complex(folder / "image.txt")

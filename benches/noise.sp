@@ -9,6 +9,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrb range_b 0 {rb*vdd}
+vside side 0 0
 
 * I/Q SOURCES THROUGH 1 KOHM
 * wanted sequence: I = cos, Q = sin (Q lagging)
@@ -21,7 +22,7 @@ rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

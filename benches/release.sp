@@ -9,6 +9,7 @@
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 vrb range_b 0 {rb*vdd}
+vside side 0 0
 
 * I/Q SOURCES THROUGH 1 KOHM
 vip sip 0 dc {vcm} sin({vcm} {amp} {fsig} 0 0 90)
@@ -20,7 +21,7 @@ rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

@@ -33,9 +33,10 @@ class BenchError(Exception):
 
 
 # DECK
-def deck_text(header, netlist_name, instances):
+def deck_text(header, netlist_name, instances, ports, pins):
     """The irr bench's sweeps in both ranges, each instance's draw printed after the first
-    operating point (a capacitor reads zero before an analysis)."""
+    operating point (a capacitor reads zero before an analysis). pins gives the filter input
+    that each pin feeds at side = 0."""
     control = ["op", *readback.print_lines(instances), 'echo "nbias = $&v(xdut.nbias)"']
     for number, (band, (low, high)) in enumerate(BANDS.items()):
         control += [f"alterparam rb = {number}", "alterparam img = 0", "reset", "op",
@@ -46,15 +47,19 @@ def deck_text(header, netlist_name, instances):
                     "destroy all", "alterparam img = 1", "reset",
                     f"ac lin {POINTS} {low:g} {high:g}", f"wrdata image_{band}.txt v(outp)-v(outn)",
                     "destroy all"]
+    nets = " ".join("0" if port == "vss" else port for port in ports)
+    sources = []
+    for pin, branch in pins.items():
+        wanted, image = (float(np.degrees(np.angle(sequence[branch]))) for sequence in (ppf.WANTED, ppf.IMAGE))
+        sources += [f"v{pin} s{pin} 0 dc 0.75 ac 1 {{{wanted:g}+{image - wanted:g}*img}}", f"r{pin} s{pin} {pin} 1k"]
     return "\n".join([
         "* Ormira per-sample agreement: the irr bench's sweeps, each instance's draw read back",
         f".include {header}", f".include {netlist_name}",
         ".param img=0 rb=0",
         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrb range_b 0 {rb*vdd}",
-        "vip sip 0 dc 0.75 ac 1 0", "vin sin 0 dc 0.75 ac 1 180",
-        "vqp sqp 0 dc 0.75 ac 1 {-90+180*img}", "vqn sqn 0 dc 0.75 ac 1 {90+180*img}",
-        "rip sip ip 1k", "rin sin in 1k", "rqp sqp qp 1k", "rqn sqn qn 1k",
-        f"{PREFIX} ip in qp qn outp outn en range_b vdd 0 {netlist.TOP_CELL}",
+        *(["vside side 0 0"] if "side" in ports else []),
+        *sources,
+        f"{PREFIX} {nets} {netlist.TOP_CELL}",
         "rload outp outn 20k", "cloadp outp 0 2p", "cloadn outn 0 2p",
         ".control", *control, ".endc", ".end", ""])
 
@@ -93,8 +98,12 @@ def run_circuit(folder, header, cells_text, instances, vdd, drawn):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*_[ab].txt"):
         stale.unlink()
-    (folder / "netlist.spice").write_text(cells_text + "\n" + TOP.read_text())
-    log = model_params.run(folder, "run", deck_text(Path(header).resolve(), "netlist.spice", instances))
+    text = cells_text + "\n" + TOP.read_text()
+    (folder / "netlist.spice").write_text(text)
+    cells = netlist.read_netlist(text)
+    pins = {pin: branch for branch, pin in netlist.branch_pins(cells, side=0).items()}
+    deck = deck_text(Path(header).resolve(), "netlist.spice", instances, cells[netlist.TOP_CELL].ports, pins)
+    log = model_params.run(folder, "run", deck)
     values = model_params.read_values(log)
     check_state(values, vdd)
     try:
@@ -129,7 +138,8 @@ def one_instance_of(top, cell):
 def map_instances(cells):
     """Each kit instance of the filter's branches and of the followers' parts, found by nets:
     the filter's by the branch nets, a follower by the filter input that its output drives, a
-    follower's part by its gate (dummies and the power-down switch left out)."""
+    follower's part by its gate (dummies left out), and the side cell's path in front of it,
+    where there is one, by the pin that feeds it at side = 0 and the follower's gate."""
     for name in (netlist.TOP_CELL, netlist.PPF_CELL, netlist.FOLLOWER_CELL):
         if name not in cells:
             raise BenchError(f"the netlist holds no {name}")
@@ -146,23 +156,27 @@ def map_instances(cells):
                 group[(number, name)] = [f"{core_path}.{d.name}" for d in devices]
                 mapping.devices.update({f"{core_path}.{d.name}": d for d in devices})
 
-    inputs = dict(zip(core.ports, core_instance.nodes))
-    branch_of_net = {inputs[name]: name for name in BRANCHES}
-    output = follower.ports.index("out")
     parts = mismatch.follower_parts(follower)
-    for instance in top.devices:
-        if instance.model != netlist.FOLLOWER_CELL:
-            continue
-        name = branch_of_net.get(instance.nodes[output])
-        if name is None or name in mapping.followers:
-            raise BenchError(f"follower {instance.name} drives {instance.nodes[output]}, "
-                             "which is no free input of the filter")
+    try:
+        followers = netlist.follower_branches(cells)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    for name, instance in followers.items():
         mapping.followers[name] = {}
         for part, devices in parts.items():
             mapping.followers[name][part] = [f"{PREFIX}.{instance.name}.{d.name}" for d in devices]
             mapping.devices.update({f"{PREFIX}.{instance.name}.{d.name}": d for d in devices})
-    if sorted(mapping.followers) != sorted(BRANCHES):
-        raise BenchError(f"found followers on {sorted(mapping.followers)}, not on every filter input")
+
+    try:
+        paths = netlist.side_paths(cells)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    if paths:
+        side = netlist.side_instance(cells)
+        for name, (pin, gate) in paths.items():
+            for part, devices in mismatch.side_parts(cells[netlist.SIDE_CELL], pin, gate).items():
+                mapping.followers[name][part] = [f"{PREFIX}.{side.name}.{d.name}" for d in devices]
+                mapping.devices.update({f"{PREFIX}.{side.name}.{d.name}": d for d in devices})
     return mapping
 
 
@@ -198,6 +212,10 @@ def sample_deviations(params, mapping, drawn, plain):
 
     for column, name in enumerate(BRANCHES):
         for index, part in enumerate(parameters.FOLLOWER_PARTS):
+            if part not in mapping.followers[name]:
+                continue
+            if part not in params.follower["a"].parts:
+                raise BenchError(f"the model holds no {part}, which the netlist draws")
             devices = [mapping.devices[p] for p in mapping.followers[name][part]]
             shifts = np.array([mos_shift(device, drawn[p]) for device, p in zip(devices, mapping.followers[name][part])])
             mean = shifts.mean(axis=0) / mismatch.part_sigmas(devices)
@@ -248,7 +266,8 @@ def report(shifts, circuit, sigmas, unmapped, nbias_shift):
                     f"signed_{band}_db = {model - transistors:.4f}",
                     f"diff_{band}_db = {max(abs(m - t) for t, m in table.values()):.4f}"]
     lines.append(f"# {unmapped} kit instances carry draws that the model does not take (summer, bias, "
-                 "followers' dummies, the filter's dummies and keep resistors)")
+                 "followers' dummies, the filter's dummies and keep resistors, the side cell's off paths "
+                 "and drivers)")
     # Each part's read-back deviation in its own sigmas: over many samples each spreads by
     # about one, and within one sample their root mean square is about one.
     figures += [f"z_{label} = {value:.3f}" for label, value in sigmas.items()]

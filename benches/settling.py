@@ -23,14 +23,24 @@ BENCHES = {
 }
 PHASOR_FIGURES = {"wake": {"a": "phasor_a_us", "b": "phasor_b_us"}}
 RANGE_SWITCHES = {
-    # change: (figure, range_b before and after, tone at the new range's centre)
+    # change: (figure, control before and after, tone at the new range's centre)
     "ab": ("ab_us", (0, 1), 4e6),
     "ba": ("ba_us", (1, 0), 2e6),
+}
+SIDE_SWITCHES = {
+    # range: (figure, side before and after, tone at the range's centre)
+    "a": ("a_us", (0, 1), 2e6),
+    "b": ("b_us", (1, 0), 4e6),
+}
+SWITCH_BENCHES = {
+    # bench: (control, changes)
+    "range_switch": ("range_b", RANGE_SWITCHES),
+    "side_switch": ("side", SIDE_SWITCHES),
 }
 EDGE_WINDOW_S = 5e-9
 STEADY_FRACTION = 0.25
 RANGE_LEVEL_FRACTION = 0.1
-SWITCH_COLUMNS = ("time", "vout", "range_b", "ready", "pd", "outcm")
+SWITCH_COLUMNS = ("time", "vout", "ready", "pd", "outcm")
 STEP_FIGURES = {bench: {"a": "release_step_a", "b": "release_step_b"} for bench in ("wake", "release")}
 
 
@@ -231,10 +241,10 @@ def measure(folder, bench, vdd, release):
     return figures, refusals
 
 
-# RANGE SWITCH
-def read_switch_trace(path):
+# RANGE AND SIDE SWITCH
+def read_switch_trace(path, control="range_b"):
     trace = read_trace(path)
-    missing = [name for name in SWITCH_COLUMNS if name not in trace]
+    missing = [name for name in SWITCH_COLUMNS + (control,) if name not in trace]
     if missing:
         raise TraceError(f"{path} lacks {', '.join(missing)}")
     return trace
@@ -248,26 +258,27 @@ def before(trace, time):
     return {name: column[keep] for name, column in trace.items()}
 
 
-def check_range_edge(trace, levels, change_time, vdd, label):
-    """Fail unless range_b holds levels[0] up to the change and levels[1] after it."""
-    time, range_b = trace["time"], trace["range_b"] / vdd
+def check_range_edge(trace, levels, change_time, vdd, label, control="range_b"):
+    """Fail unless the control holds levels[0] up to the change and levels[1] after it."""
+    time, setting = trace["time"], trace[control] / vdd
     early = time < change_time - EDGE_WINDOW_S
     late = time > change_time + EDGE_WINDOW_S
     if not np.any(early) or not np.any(late):
         raise TraceError(f"{label}: the trace does not span the change at {change_time * 1e6:g} us")
     for part, level, name in ((early, levels[0], "before"), (late, levels[1], "after")):
-        if np.max(np.abs(range_b[part] - level)) > RANGE_LEVEL_FRACTION:
-            raise TraceError(f"{label}: range_b is not {level} {name} the change")
+        if np.max(np.abs(setting[part] - level)) > RANGE_LEVEL_FRACTION:
+            raise TraceError(f"{label}: {control} is not {level} {name} the change")
 
 
-def measure_range_switch(folder, vdd, change_time):
-    """Settling of each range change against a run held in the new range, and the reasons to print none."""
+def measure_range_switch(folder, vdd, change_time, bench="range_switch"):
+    """Settling of each change against a run held in the new setting, and the reasons to print none."""
+    control, changes = SWITCH_BENCHES[bench]
     figures, refusals = {}, []
-    for change, (figure, (old, new), tone) in RANGE_SWITCHES.items():
-        run = read_switch_trace(Path(folder) / f"range_switch_{change}.txt")
-        reference = read_switch_trace(Path(folder) / f"range_switch_{change}_ref.txt")
-        check_range_edge(run, (old, new), change_time, vdd, f"{change} run")
-        check_range_edge(reference, (new, new), change_time, vdd, f"{change} reference")
+    for change, (figure, (old, new), tone) in changes.items():
+        run = read_switch_trace(Path(folder) / f"{bench}_{change}.txt", control)
+        reference = read_switch_trace(Path(folder) / f"{bench}_{change}_ref.txt", control)
+        check_range_edge(run, (old, new), change_time, vdd, f"{change} run", control)
+        check_range_edge(reference, (new, new), change_time, vdd, f"{change} reference", control)
         for label, trace in (("run", run), ("reference", reference)):
             for problem in operating(before(trace, change_time), vdd):
                 refusals.append(f"{change} {label} at the change: {problem}")
@@ -293,7 +304,7 @@ def measure_range_switch(folder, vdd, change_time):
 
         _, old_phasors = cycle_phasors(run["time"], run["vout"], tone, change_time - period)
         step = np.abs(old_phasors[0] - ref_phasors[0]) / np.abs(ref_phasors[0])
-        print(f"# range_switch {change}: the old range's phasor lies {step * 100:.1f} % from the new one's")
+        print(f"# {bench} {change}: the old setting's phasor lies {step * 100:.1f} % from the new one's")
 
         settled = phasor_settle_time(starts, phasors, ref_phasors, period, change_time)
         figures[figure] = settled_us(settled, run, change_time)
@@ -329,15 +340,15 @@ def envelope_figures(folder, bench, band, run, vdd, release, refusals):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["range_switch"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + sorted(SWITCH_BENCHES))
     parser.add_argument("--release", type=float, required=True,
-                        help="time of en rising, the ramp start or the range change, s")
+                        help="time of en rising, the ramp start or the range or side change, s")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        if args.bench == "range_switch":
-            figures, refusals = measure_range_switch(folder, vdd, args.release)
+        if args.bench in SWITCH_BENCHES:
+            figures, refusals = measure_range_switch(folder, vdd, args.release, args.bench)
         else:
             figures, refusals = measure(folder, args.bench, vdd, args.release)
     except (KeyError, ValueError, TraceError) as error:

@@ -10,6 +10,7 @@
 vdd vdd 0 pwl(0 {vdd0*vdd} 1u {vdd})
 ven en vdd 0
 vrb range_b 0 0
+vside side 0 0
 
 * I/Q SOURCES THROUGH 1 KOHM
 vip sip 0 dc {vcm} sin({vcm} {amp} {fsig} 0 0 90)
@@ -21,7 +22,7 @@ rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

@@ -9,6 +9,7 @@
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 vrb range_b 0 pwl(0 0 40u 0 40.01u {vdd})
+vside side 0 0
 
 * INPUTS HELD THROUGH 1 KOHM
 vip sip 0 {vcm}
@@ -20,7 +21,7 @@ rin sin in 1k
 rqp sqp qp 1k
 rqn sqn qn 1k
 
-xdut ip in qp qn outp outn en range_b vdd 0 ormira
+xdut ip in qp qn outp outn en range_b side vdd 0 ormira
 
 * LOAD
 rload outp outn 20k

@@ -19,11 +19,14 @@ Block diagram
 
 ::
 
-   ip,in,qp,qn    4 x ormira_follower    ormira_ppf (3 stages)           ormira_summer            outp,outn
-   ---1k--->[SF]--->--------------------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
-                      ^                     ^ range switches                ^
-   en --------------->[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready timer]
-   range_b -------------------------------> inverting gate driver (inside ormira_ppf)
+   ip,in,qp,qn   ormira_side  4 x ormira_follower   ormira_ppf (3 stages)          ormira_summer            outp,outn
+   ---1k--->[Q straight/crossed]-->[SF]-->-------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
+                  ^                 ^                ^ range switches               ^
+   en ------------|---------------->[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready timer]
+   range_b -------|----------------------------------> inverting gate driver (inside ormira_ppf)
+   side ----------'
+
+   ormira_ctrl (RTL, 40 MHz): rx_on, chan[6:0], wide, chan_load, high_side_below[6:0] -> registered en, range_b, side, settled
 
 Each stage has four branches, one for each of ip, qp, in and qn. A branch is a
 10 kohm rppd resistor to its node and a cap_cmim capacitor from its node to the next
@@ -61,6 +64,11 @@ Pins
      - input
      - CMOS
      - 0 selects range A (1.6 to 2.4 MHz), 1 selects range B (3.2 to 4.8 MHz)
+   * - side
+     - input
+     - CMOS
+     - 0 passes the wanted channel with Q lagging I (low-side injection), 1 with Q
+       leading I (high-side injection)
 
 Operating conditions
 --------------------
@@ -97,12 +105,13 @@ commit of the design that it ran on:
   (doc/runs/release_ormira_ppf.md).
 - R3: ``signoff run signoff/ormira_crossings.toml --release`` (three crossings), SIGNOFF PASS
   (doc/runs/release_ormira_crossings.md).
-- R4, R5 and R6: ``signoff run signoff/ormira_follower.toml --release``,
-  ``signoff/ormira_summer.toml`` and ``signoff/ormira_bias.toml``, the other drawn blocks
-  alone, each SIGNOFF PASS (doc/runs/release_ormira_follower.md, _summer.md, _bias.md).
+- R4 to R7: ``signoff run signoff/ormira_follower.toml --release``,
+  ``signoff/ormira_summer.toml``, ``signoff/ormira_bias.toml`` and
+  ``signoff/ormira_side.toml``, the other drawn blocks alone, each SIGNOFF PASS
+  (doc/runs/release_ormira_follower.md, _summer.md, _bias.md, _side.md).
 
 Every block is drawn, and every circuit figure is simulated with the extracted netlists
-of all four blocks (wiring capacitance included) inside the top's schematic, which keeps
+of all five blocks (wiring capacitance included) inside the top's schematic, which keeps
 estimated wire loads between the blocks. Each figure is the worst over the corners that
 its row names.
 
@@ -624,6 +633,108 @@ mean of the differential output is 2.0 to 2.8 % of the amplitude from A to B and
 to 9.5 % from B to A over the first cycle, decaying within a few microseconds (range
 switch logs of R1).
 
+Side select
+-----------
+
+The receiver picks the LO injection side per channel. With high-side injection the
+wanted channel arrives with Q leading I, and side = 1 lets the filter pass it: the side
+cell in front of the followers crosses qp and qn, so the filter sees exactly the
+sequence of side = 0 behind the swap, and image rejection, gain and the mismatch
+patterns are those of side = 0. The cell is eight CMOS transmission gates (PMOS 64/0.13 um
+in eight fingers, NMOS 8/0.13 um). I passes straight through, and every follower gate
+sees one gate on and one off, so the swap adds no I/Q asymmetry. Its on-resistance at the
+lowest instantaneous input (0.65 V), where the NMOS is off, is @RON_SLOW@ ohm at slow
+(side_ron, R7), and it adds about 2 nV/rtHz beside the sources' 4.1.
+
+- Image rejection at side = 1 with the inputs in the other sequence: @IRR_SIDE@
+  (irr_side_a, irr_side_b and function_side, R1).
+- A side change with the tone running, the inputs turning sequence at the same instant:
+  the per-cycle phasor is within 5.6 % of a run held in the new setting within
+  @SIDE_SWITCH@ (side_switch_a and side_switch_b, R1).
+- Crossing Q also flips the mixer's differential DC offset on Q, which the filter and Cin
+  pass to the output as a step decaying with Rdc Cf. With 2 mV on Q the largest per-cycle
+  mean after the change is @SIDE_STEP@ of the amplitude (side_step_a and side_step_b,
+  R1). The interface therefore asks for a differential offset on Q of 2 mV or less. The
+  controller's change count does not wait for that decay, which the 10 % limit covers.
+
+The controller
+--------------
+
+ormira_ctrl (rtl/ormira_ctrl.sv) is synthesisable SystemVerilog clocked by the receiver's
+40 MHz reference. It drives ormira's en, range_b and side from the channel word that the
+PLL takes, and tells the receiver when the filter has settled. It is not inside the
+analog cell: the integrator's digital flow places it from its RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 40 MHz reference clock
+   * - rst_n
+     - input
+     - asynchronous active-low reset, released through two flip-flops
+   * - rx_on
+     - input
+     - receiver on request; en follows it one clock later
+   * - chan[6:0], wide, chan_load
+     - input
+     - channel word and its one-cycle strobe, taken at any time, in power-down too
+   * - high_side_below[6:0]
+     - input
+     - static threshold: channels below it use high-side injection
+   * - en, range_b, side
+     - output
+     - registered controls to ormira: en = rx_on, range_b = wide, side = 1 when chan is
+       below high_side_below
+   * - settled
+     - output
+     - 1 once the filter has settled in its present setting
+
+Every output is a register, so the analog controls never glitch. A strobe takes the
+channel word on the next rising edge, and range_b and side change on that edge; the PLL
+reads side as well, so the LO and the filter always agree. settled is 0 in reset, while en
+is 0, and for the wake count after en rises. It falls on the edge at which range_b or side
+changes and rises again after the change count. A change during a count restarts the
+count, and a change during the wake count keeps the longer remainder. A strobe in
+power-down changes range_b and side at once and leaves settled at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Cycles
+     - Time
+     - Sized on
+   * - WAKE_CYCLES
+     - 160
+     - 4 us
+     - the summer's reset release at slow, 2.16 us after en (margin 1.85); the output's
+       phasor settles 0.54 us after en
+   * - CHANGE_CYCLES
+     - 40
+     - 1 us
+     - the slowest change at slow, range A to B, 0.34 us (margin 2.9)
+
+The controller runs in Icarus through d_cosim with the transistors at every corner
+(ctrl_settle, R1): power-up with a strobe in power-down, a range change, a side change
+with a range strobe during its count, and a reset mid-run, with 2 mV of offset on Q.
+settled never rises before the output has settled (phasor within 5.6 % of a run held in
+the setting, per-cycle mean within 10 % of the amplitude); it rises @MARGIN@ after the
+output has settled at worst. Routed on ihp-sg13g2 by the kit's ORFS platform at 40 MHz
+(``make flow``) it takes @CELLS@ cells and closes with @SETUP@ ns of setup and @HOLD@ ns
+of hold slack over the slow and fast corners, no routing violation, and the kit's KLayout
+LVS matching the routed GDS (flow rows, R1).
+
+.. image:: img/side_change_slow.png
+
+The plot is the d_cosim bench at slow (``make plots``, doc/runs/ctrl_settle_slow.txt):
+side falls at 10 us and a strobe during the count moves range_b at 10.5 us, which restarts
+the count; settled rises 1 us later.
+
 The model
 ---------
 
@@ -703,8 +814,8 @@ Drawn blocks
 Every block is drawn by a short gdstk script of its own in layout/ that places the kit's
 KLayout PCells and wires them with straight metal (layout/kit.py holds what the scripts
 share), and each is signed off alone: DRC in the kit's KLayout decks, LVS against its
-schematic, extraction, and one row on the extracted block at every corner (R2, R4, R5
-and R6). The whole circuit simulates the top's schematic with every block extracted. The
+schematic, extraction, and one row on the extracted block at every corner (R2, R4 to
+R7). The whole circuit simulates the top's schematic with every block extracted. The
 pictures are made by layout/plot_layout.py (``make layout-plot``).
 
 .. list-table::
@@ -730,6 +841,10 @@ pictures are made by layout/plot_layout.py (``make layout-plot``).
      - 100.0 x 92.0 um
      - 0.0092 mm2, 0.02 mm2
      - bias_iref_supply 8.3 % (slow), at most 10 %
+   * - ormira_side
+     - 61.5 x 27.2 um
+     - 0.0017 mm2, 0.003 mm2
+     - side_ron @RON_SLOW@ ohm (slow), at most 500 ohm
 
 .. image:: img/ormira_ppf_layout.png
 
@@ -779,6 +894,13 @@ resistor. Its own row reads the isum sink current, which is 0.8 of the reference
 1.14 to 1.26 V: 8.3 % at slow. Most of it is the sink's own output conductance, since its
 drain follows vdd with no cascode; the reference itself moved by 2.0 % at slow in a
 scratch deck with device probes on the schematic (not kept).
+
+.. image:: img/ormira_side_layout.png
+
+The side cell draws one slice for each follower gate, gip, gin, gqp and gqn left to right,
+each with its two transmission gates (the on path and the off copy) as one PMOS row above
+one NMOS row. The four slices are one drawing moved along x, so extraction gives the four
+gate nets the same wiring (313.4 aF each); the side inverters stand at the right end.
 
 The kit's density deck fails the global minimum density on most layers of every block,
 as an unfilled block does; each block is judged again at chip level after fill

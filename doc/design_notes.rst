@@ -597,6 +597,23 @@ Bias layout
 - V2.a: two risers of pd landed 0.14 um apart, and their Via2 cuts overlapped; close
   risers of one net now share one via.
 
+Side-select switch layout
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The four follower-gate nets are four copies of one slice, but the first draw, with the
+  gip slice 1.5 um right of the vdd line, extracted 306.9 aF of wiring on gip and 313.4 aF
+  on gin, gqp and gqn (``signoff extract signoff/ormira_side.toml``): the vdd line and its
+  well tie lie inside Magic's 8 um side halo. At 3.5 um gip read 0.3 aF more; at 5.5 um all
+  four read 313.4 aF.
+- With the slices 1.5 um further right, LVS left one inverter PMOS's source unconnected:
+  the well tie's Metal1, which the kit's ntap1 stops 0.23 um inside its active, ended
+  0.01 um short of the source strip. The tie now runs 0.4 um further right.
+- The on-resistance bench took the worst path as the largest of the eight readings, and a
+  path wired to the wrong input (qp in place of qn on xcqn, in a scratch copy) read
+  -3.7e16 ohm, so the row passed. Each reading is now a magnitude.
+- M1.d: the side input's gate contact with its via pad was under 0.09 um2; a Metal1
+  patch covers it.
+
 The model held to each transistor sample
 ----------------------------------------
 
@@ -710,3 +727,74 @@ shift is the same in every branch, so it moves the filter's zeros together and c
 0.002 dB at the band minimum (model at typical with every resistor at its mean draw).
 The model's draws keep a zero mean; the per-sample bench reads the offset back with the
 rest.
+
+The channel-word mode
+---------------------
+
+A PMOS wider than one finger read a higher on-resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The side cell's transmission gates were first sized in a plain deck with one finger of
+each width (ss, 1.14 V, -20 C, 0.65 V on the channel). The PMOS read 2.5 kohm at 10 um,
+4.4 kohm at 20 um and 97 kohm at 40 um: the on-resistance rose as the device widened.
+Split into fingers of 10 um or less (ng) it falls as 1/W: 1.27 kohm at 20 um in two
+fingers and 398 ohm at 64 um in eight. We did not find why the single wide finger reads wrong; every MOS of
+the side cell, like those of the other blocks, has fingers of 10 um or less, and the side
+cell's own row (side_ron) measures the drawn, extracted fingers.
+
+The flow's LVS and the kit's LVS both exit 0 on a mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ORFS's ``make lvs`` on ihp-sg13g2 exits 0 but checks nothing: the platform leaves its
+LVS deck switched off, and the target only writes "LVS not supported on this platform"
+into 6_lvs.lvsdb. The kit's KLayout deck (run_lvs.py) does check the routed controller
+against the flow's CDL netlist with the kit's standard-cell CDL appended, but it too
+exits 0 when the netlists differ. Fix: benches/flow.py runs the kit's deck and counts the
+mismatched circuits, nets, devices, pins and instances in its result file, and fails when
+the top is not paired. One rewired instance in the netlist gave 4, one cell deleted from
+the GDS gave 7 (throwaway runs while building the bench).
+
+The first change count was the budget, not a measurement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ormira_ctrl's change count was first set to the plan's budget of 2 us (80 cycles). The
+d_cosim bench then measured the slowest change at slow, a range change from A to B that
+settles 0.34 us after range_b moves (``signoff sim signoff/ormira.toml ctrl_settle
+--corner slow``), and the side change alone settles within its first cycle (side_switch
+rows). The count is now 40 cycles (1 us, 2.9 times the slowest case). The wake count
+stays at 160 cycles (4 us): the output's phasor settles 0.54 us after en, but the summer's
+reset opens 2.16 us after en at slow, and that release is a step in the per-cycle mean
+(up to 8.7 % over the mismatch samples), so the count covers the release with a margin of
+1.85.
+
+The d_cosim run stopped on a time reversal at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole run of the controller through d_cosim (``signoff run signoff/ormira.toml``)
+stopped at the fast corner 13.8 ns after the range strobe's clock edge with "time reversal
+(6.013849e-06->6.013840036e-06) in Icarus Shim VPI". The analog solver had rejected a
+10 ns step after range_b moved (the bias's leak string reported a singular matrix and
+the step was cut back), but Icarus had already run to the end of it and cannot step
+back. Slower edges on the controller's outputs (2 ns) did not help. Fix: the controlled
+run takes at most 1 ns a step, which ran through at fast in under three minutes; the held
+runs keep 10 ns.
+
+The model missed the side cell's draws per sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the side cell in front of the followers, the first whole run of the configuration
+(``signoff run signoff/ormira.toml``) missed agree_samples_b: 0.16 dB at typical, sample
+12, three of the 30 samples over 0.1 dB (agree_samples_a still met). The model drew the
+followers' parts only. The side cell's on PMOS (64/0.13 um in eight fingers) holds about
+125 fF of gate-channel capacitance on the follower's gate node behind the 1 kohm source,
+and the kit's per-finger length draw moves it by about 0.7 fF: a side cell run alone
+with mismatch (throwaway deck) showed about 30 urad of phase scatter between the gates.
+That image is near -100 dB of the wanted, harmless for image rejection, but it shifts the
+band edges' figures by up to 0.1 dB against a model without it. Fix: the side cell's
+on path in front of each follower is two more follower parts, side_n and side_p, with
+their threshold, beta and length moves (and their fingers' spread) measured on a follower
+driven through a copy of that path (tools/model_params.py), read back per sample and drawn
+in the model's Monte Carlo; the worst-case search keeps them out of the follower's gm
+direction. The same 30 samples then gave 0.029 and 0.036 dB at worst (``signoff sim
+signoff/ormira.toml agree_samples --corner tt``), and the agreement without mismatch
+0.023 and 0.025 dB (``signoff sim signoff/ormira.toml agree --corner tt``).

@@ -577,3 +577,57 @@ The bench run A1 is ``signoff sim signoff/ormira.toml agree_samples --corner tt
        back and also measured (resistance at DC, capacitance in AC, drain current).
      - tests/test_readback.py: the deviations match within 5 % of a sigma, and a sign
        slip on the width term or a missing exponential fails. Met.
+
+The channel-word mode
+---------------------
+
+The plan's review for the drawn IP and the channel-word mode found P2 to P4 before the
+side cell and the controller were built. The answers below were built in this work. R1 is
+the release run of the whole circuit (``signoff run signoff/ormira.toml --release``,
+doc/runs/release_ormira.md), with the side cell drawn and extracted like every block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - P2
+     - The controller saw neither en nor ready: after a strobe in power-down, or more than
+       2 us before en rises, settled stayed high through power-down and the whole
+       wake-up, and an asynchronous reset could change the controls with settled high.
+     - serious
+     - ormira_ctrl drives en from rx_on. settled is 0 in reset, while en is 0 and for the
+       wake count after en rises; a change of range_b or side takes it low on the same
+       edge and restarts the count. Every output is a register, and the reset is
+       asynchronous with a two-flop release.
+     - ctrl_failures (tb/ormira_ctrl_tb.sv against its own reference model, strobes in
+       power-down and during a count, rx_on toggled, reset mid-run, thresholds at 0, 127
+       and between, three parameter sets): @CTRL_FAIL@. ctrl_settle_margin_us at every
+       corner (the RTL through d_cosim with the transistors): @MARGIN_ALL@. The planted
+       slip ctrl_no_restart is caught by ctrl_failures. Met.
+   * - P3
+     - The worst-case bench refused a top whose followers are not driven from the pins.
+     - serious
+     - benches/mismatch_bound.py finds each follower by the filter input that its output
+       drives, and each pin that feeds a filter input through the side cell at the bench's
+       side setting (tools/netlist.py, branch_pins); the per-sample bench takes the same
+       map. The model's image rejection at side = 1 with the other sequence at the pins
+       equals that at side = 0 (tests/test_model.py).
+     - irr_bound_a and _b, irr_3sigma_a and _b and agree_a and _b (R1) with the side
+       cell in; irr_side_a, irr_side_b and function_side at every corner (R1):
+       @IRR_SIDE_ALL@. tests/test_mismatch_bound.py maps the pins through a side cell at
+       both settings. Met.
+   * - P4
+     - Crossing Q flips the mixer's differential offset on Q, which the phasor rows and
+       the settled count leave out.
+     - moderate
+     - The interface asks for a Q offset of 2 mV or less, the side-switch bench and the
+       d_cosim bench run with 2 mV on Q, and the side change is judged on its per-cycle
+       mean too. The change count does not wait for the decay, because the step stays
+       under 10 % from the first cycle.
+     - side_step_a and _b at every corner (R1): @SIDE_STEP_ALL@; side_switch_a and _b:
+       @SIDE_SWITCH_ALL@. Met.

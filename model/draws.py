@@ -1,6 +1,6 @@
 """Mismatch draws about one corner: each resistor, capacitor unit and switch its own draw, and
-each finger of each follower part its own threshold, beta and length, as the kit draws an
-extracted follower."""
+each finger of each follower part (the side cell's path in front of it included) its own
+threshold, beta and length, as the kit draws an extracted follower."""
 import numpy as np
 
 from .parameters import BRANCHES, FOLLOWER_PARTS, RANGES
@@ -24,6 +24,8 @@ def draw(params, count, seed):
     # times the square root of their count, and the scatter about it is kept for the second order.
     spread = params.follower[RANGES[0]].spread
     for index, part in enumerate(FOLLOWER_PARTS):
+        if part not in spread:
+            continue
         fingers = spread[part].fingers
         drawn = generator.standard_normal((count, len(BRANCHES), fingers, deviations.follower.shape[-1]))
         mean = drawn.mean(axis=2)

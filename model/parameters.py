@@ -5,7 +5,10 @@ from pathlib import Path
 
 FORMAT = "ormira model parameters 4"
 BRANCHES = ("ip", "qp", "in", "qn")
-FOLLOWER_PARTS = ("device", "source", "switch")
+# The side cell's path in front of each follower (its NMOS and PMOS) counts as two more parts
+# of the follower; a netlist without a side cell has none.
+FOLLOWER_PARTS = ("device", "source", "switch", "side_n", "side_p")
+SIDE_PARTS = ("side_n", "side_p")
 FOLLOWER_PARAMETERS = ("vt", "beta", "l")
 RANGES = ("a", "b")
 STAGES = 3
@@ -64,7 +67,8 @@ class FollowerValues:
     rout: float              # output resistance, ohm
     gain: complex            # input to open output
     noise: float             # open-output noise, V/rtHz
-    parts: dict              # 'device' (the follower transistor), 'source' and 'switch' -> parameter -> FollowerMove
+    parts: dict              # 'device' (the follower transistor), 'source', 'switch' and the side path's
+                             # 'side_n' and 'side_p' where there is one -> parameter -> FollowerMove
     spread: dict             # part -> FollowerSpread
 
 
@@ -189,8 +193,14 @@ def from_dict(data):
                   for k in ("level", "rout", "noise")}
         values["gain"] = complex_pair(section(block, "gain", f"follower.{name}"), f"follower.{name}.gain")
         parts, spread = {}, {}
+        listed = section(block, "parts", f"follower.{name}")
+        sides = [part for part in SIDE_PARTS if isinstance(listed, dict) and part in listed]
+        if sides and len(sides) != len(SIDE_PARTS):
+            raise ParameterError(f"follower.{name}.parts holds {sides[0]} without the rest of the side path")
         for part in FOLLOWER_PARTS:
-            moves = section(section(block, "parts", f"follower.{name}"), part, f"follower.{name}.parts")
+            if part in SIDE_PARTS and not sides:
+                continue
+            moves = section(listed, part, f"follower.{name}.parts")
             parts[part] = {}
             for parameter in FOLLOWER_PARAMETERS:
                 where = f"follower.{name}.{part}.{parameter}"
@@ -201,6 +211,8 @@ def from_dict(data):
             spread[part] = read_spread(section(section(block, "spread", f"follower.{name}"), part,
                                                f"follower.{name}.spread"), f"follower.{name}.spread.{part}")
         follower[name] = FollowerValues(parts=parts, spread=spread, **values)
+    if len({tuple(values.parts) for values in follower.values()}) != 1:
+        raise ParameterError("the ranges' followers do not hold the same parts")
 
     summer = {}
     for name in RANGES:

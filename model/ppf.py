@@ -14,6 +14,20 @@ MOVE_SIGMAS = 3.0   # the followers' parameters are measured at +3 and -3 sigma
 WANTED = {"ip": 1, "qp": -1j, "in": -1, "qn": 1j}
 IMAGE = {"ip": 1, "qp": 1j, "in": -1, "qn": -1j}
 
+# SIDE SELECT
+# The pin that feeds each filter input: side = 1 crosses Q, and the wanted channel then
+# arrives at the pins with Q leading, so the filter sees the wanted sequence again.
+SIDE_ROUTES = {
+    0: {"ip": "ip", "in": "in", "qp": "qp", "qn": "qn"},
+    1: {"ip": "ip", "in": "in", "qp": "qn", "qn": "qp"},
+}
+PIN_SEQUENCES = {0: (WANTED, IMAGE), 1: (IMAGE, WANTED)}   # (wanted channel, its image) at the pins
+
+
+def behind_side(pins, side):
+    """The filter inputs' drive from the pins' drive at a side setting."""
+    return {branch: pins[pin] for branch, pin in SIDE_ROUTES[side].items()}
+
 
 class Deviations:
     """Relative deviations of a batch of draws; each follower part's threshold, beta and length
@@ -55,11 +69,14 @@ def follower_values(follower, z, spread=None):
     """Output resistance, gain and the change of the output DC level (draws, branch) of followers
     whose parts' parameters move by z sigmas (draws, branch, part, parameter); each move is
     taken on a straight line to its measured 3 sigma point on its own side, and the moves add.
-    spread (draws, branch, part, parameter, parameter) adds each part's fingers' scatter."""
+    spread (draws, branch, part, parameter, parameter) adds each part's fingers' scatter. A part
+    that the follower does not hold (no side cell) moves nothing."""
     rout = np.full(z.shape[:2], follower.rout)
     gain = np.full(z.shape[:2], follower.gain, dtype=complex)
     level = np.zeros(z.shape[:2])
     for index, part in enumerate(FOLLOWER_PARTS):
+        if part not in follower.parts:
+            continue
         for column, parameter in enumerate(FOLLOWER_PARAMETERS):
             move, step = follower.parts[part][parameter], z[..., index, column] / MOVE_SIGMAS
             up = step >= 0
@@ -160,30 +177,40 @@ def band(params, range_name, points=BAND_POINTS):
     return np.linspace(low, high, points)
 
 
+def over_band(gain, frequencies, centre):
+    """Followers' gains (draws) measured at the range centre, over the band (draws,
+    frequencies). Their imaginary part is the phase of the capacitances behind the 1 kohm
+    sources (the side path's channel, the follower's gate), which grows with frequency."""
+    scale = np.asarray(frequencies, dtype=float) / centre
+    return gain.real[:, None] + 1j * gain.imag[:, None] * scale[None, :]
+
+
 def outputs(params, range_name, frequencies, deviations, sequence):
     """Summer output (draws, frequencies) for the four inputs driven with unit phasors."""
     omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    centre = params.ranges[range_name][1]
     pieces = []
     for start in range(0, deviations.draws, CHUNK):
         network, gain, weights = receive_network(params, range_name, deviations.part(start, start + CHUNK))
-        sources = {f"v_{name}": (gain[:, column] * sequence[name])[:, None]
+        sources = {f"v_{name}": over_band(gain[:, column], frequencies, centre) * sequence[name]
                    for column, name in enumerate(BRANCHES)}
         voltages = network.solve(omega, sources)
         pieces.append(sum(weight * voltages[..., network.index[net]] for net, weight in weights.items()))
     return np.concatenate(pieces)
 
 
-def irr_and_image(params, range_name, frequencies, deviations=None):
+def irr_and_image(params, range_name, frequencies, deviations=None, side=0):
     """Image rejection in dB and the image output, each (draws, frequencies)."""
     deviations = deviations or Deviations()
-    wanted = outputs(params, range_name, frequencies, deviations, WANTED)
-    image = outputs(params, range_name, frequencies, deviations, IMAGE)
+    wanted_pins, image_pins = PIN_SEQUENCES[side]
+    wanted = outputs(params, range_name, frequencies, deviations, behind_side(wanted_pins, side))
+    image = outputs(params, range_name, frequencies, deviations, behind_side(image_pins, side))
     return 20 * np.log10(np.abs(wanted) / np.abs(image)), image
 
 
-def irr_db(params, range_name, frequencies, deviations=None):
+def irr_db(params, range_name, frequencies, deviations=None, side=0):
     """Image rejection (draws, frequencies) in dB."""
-    return irr_and_image(params, range_name, frequencies, deviations)[0]
+    return irr_and_image(params, range_name, frequencies, deviations, side)[0]
 
 
 def gain_db(params, range_name, frequencies, deviations=None):

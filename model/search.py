@@ -2,14 +2,15 @@
 "Worst mismatch combination" (Martinez Perez et al., "Estimation of the mismatch degradation
 of image rejection in passive polyphase filters"). Every vector is counted in sigmas of its
 own part: a filter part's R, C or switch, or one parameter (threshold, beta, length) of a
-follower's transistor or current source."""
+follower's transistor, current source or drain switch, or of the side cell's NMOS or PMOS in
+front of it."""
 import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from .parameters import BRANCHES, FOLLOWER_PARAMETERS, FOLLOWER_PARTS, STAGES
+from .parameters import BRANCHES, FOLLOWER_PARAMETERS, FOLLOWER_PARTS, SIDE_PARTS, STAGES
 from .ppf import MOVE_SIGMAS, Deviations, band, irr_and_image, irr_db
 
 SIGMAS = 3.0
@@ -29,7 +30,7 @@ class Vector:
     kind: str          # r, c, ron or follower
     stage: int         # 0-based; None for a follower
     branch: str
-    part: str = ""     # a follower's device or current source
+    part: str = ""     # a follower part (FOLLOWER_PARTS)
     parameter: str = ""  # a follower part's vt, beta or l
 
 
@@ -74,11 +75,11 @@ def pattern_deviations(params, range_name, rows, vectors):
 def follower_gm_direction(params, range_name):
     """{(part, parameter): share} of one follower's parameters that lowers its output
     resistance fastest, as a unit vector in sigmas. Moved by 3 along it, the follower's Rout
-    drops by 3 sigma of its own spread."""
+    drops by 3 sigma of its own spread. The side cell's path is no part of the follower here."""
     follower = params.follower[range_name]
     slopes = {(part, parameter): (follower.parts[part][parameter].rout_up
                                   - follower.parts[part][parameter].rout_down) / (2 * MOVE_SIGMAS)
-              for part in FOLLOWER_PARTS for parameter in FOLLOWER_PARAMETERS}
+              for part in FOLLOWER_PARTS if part not in SIDE_PARTS for parameter in FOLLOWER_PARAMETERS}
     spread = math.sqrt(sum(s ** 2 for s in slopes.values()))
     if not spread > 0:
         raise ValueError("the follower's output resistance moves with none of its parameters")
@@ -100,7 +101,7 @@ def spec_pattern(params, range_name, pattern, vectors):
     for column, vector in enumerate(vectors):
         side = 1 if vector.branch in I_BRANCHES else -1
         if vector.kind == "follower":
-            row[column] = SIGMAS * side * followers * stage1 * direction[(vector.part, vector.parameter)]
+            row[column] = SIGMAS * side * followers * stage1 * direction.get((vector.part, vector.parameter), 0.0)
         elif vector.stage == 0:
             row[column] = SIGMAS * side * stage1
     return row

@@ -4,7 +4,7 @@ import pytest
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic"}
-OWN_CELLS = {"ormira_follower", "ormira_ppf", "ormira_summer", "ormira_bias"}
+OWN_CELLS = {"ormira_follower", "ormira_ppf", "ormira_summer", "ormira_bias", "ormira_side"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
-BLOCKS = ["ormira_ppf", "ormira_follower", "ormira_summer", "ormira_bias"]
+BLOCKS = ["ormira_ppf", "ormira_follower", "ormira_summer", "ormira_bias", "ormira_side"]
 
 
 def run(block, arguments, environment=None):

@@ -266,3 +266,99 @@ def test_pmos_parts_take_the_pmos_coefficients():
     assert mismatch.part_sigmas(switch) == pytest.approx((2.2e-3 / math.sqrt(area), beta, 0.002))
     with pytest.raises(netlist.NetlistError, match="no set of one kit MOS model"):
         mismatch.part_sigmas(switch + mismatch.follower_parts(follower)["device"])
+
+
+# THE SIDE CELL'S PATHS
+SIDE = (ROOT / "cells" / "ormira_side.spice").read_text()
+SIDE_EXTRACTED = (CASES / "side_extracted.spice").read_text()
+
+
+def test_side_parts_are_the_fingers_between_pin_and_gate():
+    side = netlist.read_netlist(SIDE_EXTRACTED)["ormira_side"]
+    parts = mismatch.side_parts(side, "ip", "gip")
+    assert (len(parts["side_n"]), len(parts["side_p"])) == (2, 8)
+    assert {d.nodes[1] for d in parts["side_n"]} == {"vdd"} and {d.nodes[1] for d in parts["side_p"]} == {"vss"}
+    # the crossed path into gqp, which is on at side = 1, is found the same way
+    crossed = mismatch.side_parts(side, "qn", "gqp")
+    assert {d.nodes[1] for d in crossed["side_n"]} == {"sidet"} and {d.nodes[1] for d in crossed["side_p"]} == {"sideb"}
+    with pytest.raises(netlist.NetlistError, match="no side_n between ip and gqp"):
+        mismatch.side_parts(side, "ip", "gqp")
+
+
+def test_side_part_sigmas_take_the_pmos_coefficients_over_the_fingers():
+    # Eight 8/0.13 PMOS fingers: threshold and factuo over 64 x 0.13 um2, the width draw of
+    # 4 nm a finger over sqrt(8) fingers, the length over sqrt(8); the schematic's one
+    # instance of ng = 8 draws one length.
+    side = netlist.read_netlist(SIDE_EXTRACTED)["ormira_side"]
+    fingers = mismatch.side_parts(side, "qp", "gqp")["side_p"]
+    area = 64 * 0.13
+    assert mismatch.part_sigmas(fingers) == pytest.approx(
+        (2.2e-3 / math.sqrt(area), math.hypot(0.0033 / math.sqrt(area), 0.004 / 8 / math.sqrt(8)),
+         0.002 / math.sqrt(8)), rel=1e-12)
+    nmos = mismatch.side_parts(side, "qp", "gqp")["side_n"]
+    assert mismatch.part_sigmas(nmos)[0] == pytest.approx(3.9e-3 / math.sqrt(8 * 0.13), rel=1e-12)
+    one = mismatch.side_parts(netlist.read_netlist(SIDE)["ormira_side"], "qp", "gqp")["side_p"]
+    assert mismatch.part_sigmas(one) == pytest.approx(
+        (2.2e-3 / math.sqrt(area), math.hypot(0.0033 / math.sqrt(area), 0.004 / 64), 0.002), rel=1e-12)
+
+
+def test_side_path_holds_one_path_turned_on():
+    side = netlist.read_netlist(SIDE)["ormira_side"]
+    text, path = mismatch.side_path(SIDE, side, "qn", "gqn", "path")
+    assert list(path.ports) == ["a", "g", "vdd", "vss"]
+    nodes = {d.name: d.nodes for d in path.devices}
+    assert nodes == {"xsqn_n": ["a", "vdd", "g", "vss"], "xsqn_p": ["a", "vss", "g", "vdd"]}
+    # moved, the settings stay ahead of a comment at the end of the line
+    commented = text.replace("pd=83.64u", "pd=83.64u $ a comment")
+    copy = mismatch.moved_copy(commented, path, mismatch.side_parts(path, "a", "g"), {"side_p": {"vt": 1}}, "copy")
+    moved = device(copy, "xsqn_p")
+    assert moved.model == "bound_lv_pmos" and float(moved.params["delvto"]) == pytest.approx(2.2e-3 / math.sqrt(64 * 0.13))
+    assert float(device(copy, "xsqn_n").params["delvto"]) == 0
+
+
+def test_side_copy_moves_only_the_named_branch_path():
+    side = netlist.read_netlist(SIDE_EXTRACTED)["ormira_side"]
+    paths = {b: (b, f"g{b}") for b in ("ip", "in", "qp", "qn")}
+    copy = netlist.read_netlist(mismatch.side_copy(SIDE_EXTRACTED, side, paths, {"in": {"side_p": {"l": -3}}},
+                                                   "side_copy"))["side_copy"]
+    shorter = 0.13 - 3 * 0.002 / math.sqrt(8)
+    wrapped = [d for d in copy.devices if d.model.startswith("bound_")]
+    assert len(wrapped) == 40
+    for instance in wrapped:
+        ends = {instance.nodes[0], instance.nodes[2]}
+        moved = ends == {"in", "gin"} and instance.model == "bound_lv_pmos"
+        assert netlist.size_um(instance, "l") == pytest.approx(shorter if moved else 0.13, rel=1e-10)
+        assert float(instance.params["delvto"]) == 0
+    # the off copies and the drivers keep the kit's models
+    assert sum(d.model.startswith("sg13_") for d in copy.devices) == 44
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI, which installs ngspice")
+def test_a_longer_side_pmos_lags_the_follower_gate(tmp_path):
+    # The path from 1 kohm into a follower's gate (60 fF) at 4 MHz: the on PMOS's channel
+    # capacitance grows with its length, so the gate's phase falls; its threshold turns far less.
+    side = netlist.read_netlist(SIDE)["ormira_side"]
+    text, path = mismatch.side_path(SIDE, side, "ip", "gip", "path_nom")
+    parts = mismatch.side_parts(path, "a", "g")
+    moves = {"zero": {}, "up": {"side_p": {"l": 3}}, "down": {"side_p": {"l": -3}}, "vt": {"side_p": {"vt": 3}}}
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_tt", mismatch.wrapper_subckt(MODELS), "vdd vdd 0 1.2"]
+    for name, move in moves.items():
+        lines += [mismatch.moved_copy(text, path, parts, move, f"path_{name}"),
+                  f"v{name} s{name} 0 dc 0.75 ac 1", f"r{name} s{name} a{name} 1k",
+                  f"x{name} a{name} g{name} vdd 0 path_{name}", f"c{name} g{name} 0 60f"]
+    control = ["set numdgt=12", "ac lin 1 4e6 4e6"]
+    for name in moves:
+        control += [f"let {name} = ph(v(g{name}))", f"print {name}"]
+    init = "\n".join(["set num_threads=1", "set ng_nomodcheck", f"osdi {MODELS.parent}/osdi/psp103.osdi"])
+    (tmp_path / ".spiceinit").write_text(init + "\n")
+    (tmp_path / "run.sp").write_text("\n".join(["* side path phase", *lines, ".control", *control, ".endc",
+                                                ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    phase = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE)
+             if name in moves}
+    assert set(phase) == set(moves), result.stdout
+    assert phase["up"] < phase["zero"] < phase["down"]
+    step = phase["zero"] - phase["up"]
+    assert 3e-5 < step < 5e-4
+    assert abs(phase["vt"] - phase["zero"]) < 0.2 * step

@@ -99,7 +99,7 @@ def test_corner_moves_later_stages_in_the_real_cells(params):
 
 
 # FOLLOWER COPIES
-def test_followers_split_by_input_net(params):
+def test_followers_split_by_the_filter_input_they_drive(params):
     vectors = search.element_space()
     text = mismatch_bound.build_netlist(CELLS, TOP, MODELS, *mismatch_bound.netlist_changes(
         params, "a", search.spec_pattern(params, "a", (+1, -1), vectors), vectors))
@@ -113,7 +113,50 @@ def test_followers_split_by_input_net(params):
 
 def test_top_without_four_followers_fails():
     with pytest.raises(netlist.NetlistError):
-        mismatch_bound.build_netlist(CELLS, TOP.replace("xfqn qn", "xfqn fip"), MODELS, {}, {n: {} for n in "ip in qp qn".split()})
+        mismatch_bound.build_netlist(CELLS, TOP.replace("fqn nbias", "fip nbias"), MODELS, {}, {n: {} for n in "ip in qp qn".split()})
+
+
+# THE SIDE CELL
+SIDE_CELL = (ROOT / "cells" / "ormira_side.spice").read_text()
+TOP_SIDE = (CASES / "bound_top_side.spice").read_text()
+
+
+def test_followers_behind_the_side_cell_keep_their_filter_input(params):
+    vectors = search.element_space()
+    text = mismatch_bound.build_netlist(CELLS + SIDE_CELL, TOP_SIDE, MODELS, *mismatch_bound.netlist_changes(
+        params, "a", search.spec_pattern(params, "a", (+1, -1), vectors), vectors))
+    assert "xfqn gqn fqn nbias pd vdd vss ormira_follower_bound_qn" in text
+    assert "xside ip in qp qn side gip gin gqp gqn vdd vss ormira_side" in text
+
+
+def test_pins_map_through_the_side_cell():
+    ports, straight = mismatch_bound.pin_drive(CELLS + SIDE_CELL, TOP_SIDE, side=0)
+    _, crossed = mismatch_bound.pin_drive(CELLS + SIDE_CELL, TOP_SIDE, side=1)
+    assert "side" in ports
+    assert straight == {"ip": (0, 0), "in": (180, 180), "qp": (-90, 90), "qn": (90, -90)}
+    # crossed, the qn pin feeds the filter's qp input
+    assert crossed["qn"] == straight["qp"] and crossed["qp"] == straight["qn"]
+    assert crossed["ip"] == straight["ip"] and crossed["in"] == straight["in"]
+
+
+def test_pins_of_a_top_without_the_side_cell_are_its_inputs():
+    ports, drive = mismatch_bound.pin_drive(CELLS, TOP)
+    assert "side" not in ports
+    assert sorted(drive) == ["in", "ip", "qn", "qp"]
+
+
+def test_a_follower_fed_from_no_pin_fails():
+    with pytest.raises(netlist.NetlistError):
+        mismatch_bound.pin_drive(CELLS + SIDE_CELL, TOP_SIDE.replace("xfin gin", "xfin nbias"))
+
+
+def test_deck_drives_each_pin_with_its_filter_input_phase():
+    ports, drive = mismatch_bound.pin_drive(CELLS + SIDE_CELL, TOP_SIDE, side=1)
+    deck = mismatch_bound.deck_text("h.spice", "n.spice", "a", "ormira_bound", ports, drive)
+    assert "xdut ip in qp qn outp outn en range_b side vdd 0 ormira_bound" in deck
+    assert "vqn sqn 0 dc 0.75 ac 1 -90" in deck
+    assert "alter @vqn[acphase] = 90" in deck and "alter @vqp[acphase] = -90" in deck
+    assert "alter @vip" not in deck
 
 
 def test_extracted_netlist_builds_with_the_top(params):
@@ -184,3 +227,22 @@ def test_the_recorded_tail_is_read_or_the_bench_fails(tmp_path):
         mismatch_bound.recorded_tail("b", record)
     with pytest.raises(mismatch_bound.BenchError, match="missing"):
         mismatch_bound.recorded_tail("a", tmp_path / "none.txt")
+
+
+def test_side_moves_reach_the_side_cell_of_their_branch(params):
+    # A pattern that moves the qn path's PMOS length: the top takes a copy of the side cell in
+    # which that path alone is longer; the followers' copies stay as they were.
+    vectors = search.element_space()
+    row = sigmas_of(vectors, follower_qn_side_p_l=2.5, follower_ip_device_vt=1)
+    deltas, moves = mismatch_bound.netlist_changes(params, "b", row, vectors)
+    assert moves["qn"] == {"side_p": {"l": 2.5}}
+    text = mismatch_bound.build_netlist(CELLS + SIDE_CELL, TOP_SIDE, MODELS, deltas, moves)
+    assert "xside ip in qp qn side gip gin gqp gqn vdd vss ormira_side_bound" in text
+    assert netlist.size_um(device(text, "xsqn_p", "ormira_side_bound"), "l") == pytest.approx(0.13 + 2.5 * 0.002)
+    for name in ("xiip_p", "xsqp_p", "xsqn_n", "xcqn_p"):
+        assert netlist.size_um(device(text, name, "ormira_side_bound"), "l") == pytest.approx(0.13)
+    assert device(text, "xcqn_p", "ormira_side_bound").model == "sg13_lv_pmos"
+    assert device(text, "xsqp_p", "ormira_side_bound").model == "bound_lv_pmos"
+    # a top without the side cell cannot take them
+    with pytest.raises(netlist.NetlistError, match="no side cell"):
+        mismatch_bound.build_netlist(CELLS, TOP, MODELS, deltas, moves)

@@ -153,6 +153,28 @@ def test_nominal_filter_rejects_the_image(params):
         assert irr.min() > 50
 
 
+def test_side_one_puts_the_wanted_sequence_back_behind_the_swap():
+    wanted, image = ppf.PIN_SEQUENCES[1]
+    assert ppf.behind_side(wanted, 1) == ppf.WANTED
+    assert ppf.behind_side(image, 1) == ppf.IMAGE
+    assert ppf.behind_side(ppf.WANTED, 0) == ppf.WANTED
+
+
+def test_side_one_keeps_the_image_rejection_and_its_mismatch(params):
+    deviations = draws.draw(params, 20, seed=3)
+    frequencies = ppf.band(params, "b")
+    straight = ppf.irr_db(params, "b", frequencies, deviations)
+    crossed = ppf.irr_db(params, "b", frequencies, deviations, side=1)
+    np.testing.assert_array_equal(crossed, straight)
+
+
+def test_the_wrong_sequence_at_side_one_is_the_image(params):
+    frequencies = ppf.band(params, "a")
+    swapped = ppf.outputs(params, "a", frequencies, ppf.Deviations(), ppf.behind_side(ppf.WANTED, 1))
+    _, image = ppf.irr_and_image(params, "a", frequencies)
+    np.testing.assert_allclose(swapped, image)
+
+
 def test_zeros_sit_where_the_stages_put_them(params):
     # range A: the switched halves double each stage's capacitor
     for frequency in (1 / (2 * math.pi * 1e4 * 4 * c) for c in (2.9e-12, 2.05e-12, 1.45e-12)):
@@ -216,7 +238,7 @@ def test_follower_gm_direction_follows_the_rout_slopes(params):
     row = np.zeros(len(vectors))
     for column, vector in enumerate(vectors):
         if vector.kind == "follower" and vector.branch == "qp":
-            row[column] = 3 * direction[(vector.part, vector.parameter)]
+            row[column] = 3 * direction.get((vector.part, vector.parameter), 0.0)
     deviations = search.pattern_deviations(params, "a", row, vectors)
     rout, _, _ = ppf.follower_values(params.follower["a"], deviations.follower)
     assert rout[0, parameters.BRANCHES.index("qp")] == pytest.approx(expected, rel=1e-12)
@@ -391,3 +413,69 @@ def test_joined_pieces_are_the_whole(params):
     for key in ppf.Deviations.ARRAYS:
         assert np.array_equal(getattr(whole, key), getattr(deviations, key))
     assert all(np.array_equal(whole.c_units[k], deviations.c_units[k]) for k in deviations.c_units)
+
+
+# THE SIDE CELL'S PATH
+def with_side(data, phase=2.4e-5):
+    """The side path's parts on every follower: only the PMOS length moves, and it turns the
+    gain's phase by phase at 3 sigma, longer lagging."""
+    for name in ("a", "b"):
+        follower = data["follower"][name]
+        still = {"rout_up": 388.0, "gain_up": follower["gain"], "level_up": 0.35,
+                 "rout_down": 388.0, "gain_down": follower["gain"], "level_down": 0.35}
+        real, imag = follower["gain"]
+        for part in parameters.SIDE_PARTS:
+            follower["parts"][part] = {parameter: dict(still) for parameter in parameters.FOLLOWER_PARAMETERS}
+        follower["parts"]["side_p"]["l"].update(gain_up=[real, imag - phase * real],
+                                                 gain_down=[real, imag + phase * real])
+        follower["spread"]["side_p"]["fingers"] = 8
+        follower["spread"]["side_n"]["fingers"] = 2
+    return parameters.from_dict(data)
+
+
+def test_a_longer_side_pmos_lags_its_own_branch_only():
+    params = with_side(design_parameters())
+    deviations = ppf.Deviations(1)
+    deviations.follower[0, parameters.BRANCHES.index("qp"), parameters.FOLLOWER_PARTS.index("side_p"), 2] = 1.5
+    rout, gain, level = ppf.follower_values(params.follower["a"], deviations.follower)
+    base = complex(0.877, -9e-4)
+    assert gain[0, 1] - base == pytest.approx(-0.5 * 2.4e-5 * 0.877j, rel=1e-9)
+    assert np.allclose(np.delete(gain[0], 1), base) and np.allclose(rout, 388.0) and not level.any()
+    frequencies = ppf.band(params, "b", 5)
+    shift = ppf.irr_db(params, "b", frequencies, deviations) - ppf.irr_db(params, "b", frequencies)
+    assert 1e-3 < np.abs(shift).max() < 0.5
+    # the same deviation moves nothing in a model without the side path
+    plain = parameters.from_dict(design_parameters())
+    assert np.allclose(ppf.irr_db(plain, "b", frequencies, deviations), ppf.irr_db(plain, "b", frequencies),
+                       atol=1e-12)
+
+
+def test_the_followers_phase_grows_with_frequency_over_the_band():
+    gain = np.array([0.877 - 9e-4j, 0.8 + 1e-3j])
+    over = ppf.over_band(gain, [3.2e6, 4e6, 4.8e6], 4e6)
+    assert over[:, 1] == pytest.approx(gain)
+    assert over[0] == pytest.approx([0.877 - 7.2e-4j, 0.877 - 9e-4j, 0.877 - 1.08e-3j])
+
+
+def test_draws_give_the_side_path_its_fingers_and_leave_the_rest_alone():
+    plain = draws.draw(parameters.from_dict(design_parameters()), 3000, 7)
+    sided = draws.draw(with_side(design_parameters()), 3000, 7)
+    side = [parameters.FOLLOWER_PARTS.index(part) for part in parameters.SIDE_PARTS]
+    rest = [index for index in range(len(parameters.FOLLOWER_PARTS)) if index not in side]
+    assert not plain.follower[:, :, side].any() and not plain.follower_spread[:, :, side].any()
+    assert np.array_equal(plain.follower[:, :, rest], sided.follower[:, :, rest])
+    assert np.array_equal(plain.r, sided.r) and np.array_equal(plain.ron, sided.ron)
+    for index, fingers in zip(side, (2, 8)):
+        assert sided.follower[:, :, index].std() == pytest.approx(1.0, rel=0.03)
+        scatter = sided.follower_spread[:, :, index].mean(axis=(0, 1))
+        assert np.allclose(np.diag(scatter), fingers - 1, rtol=0.05)
+
+
+def test_half_a_side_path_is_refused():
+    data = design_parameters()
+    data["follower"]["a"]["parts"]["side_p"] = data["follower"]["a"]["parts"]["switch"]
+    with pytest.raises(parameters.ParameterError, match="side_p without the rest"):
+        parameters.from_dict(data)
+    data["follower"]["a"]["parts"]["side_n"] = data["follower"]["a"]["parts"]["switch"]
+    with pytest.raises(parameters.ParameterError, match="same parts"):
+        parameters.from_dict(data)

@@ -166,3 +166,63 @@ def test_the_model_is_measured_without_mismatch(tmp_path):
     path.write_text(header)
     with pytest.raises(model_params.MeasureError, match="mismatch library"):
         model_params.measure(path, tmp_path / "cells.spice", tmp_path / "model", {"vdd": 1.2})
+
+
+# THE SIDE CELL'S PATH
+FOLLOWER = (CASES / "follower_extracted.spice").read_text()
+SIDE = (CASES / "side_extracted.spice").read_text()
+MODELS = "/kit/models"
+
+
+def test_without_a_side_cell_the_followers_are_driven_straight():
+    cells = netlist.read_netlist(FOLLOWER)
+    assert model_params.side_path(FOLLOWER, cells) == (None, None)
+    assert set(model_params.input_parts(cells["ormira_follower"])) == {"device", "source", "switch"}
+    deck = model_params.follower_deck(Path("h.spice"), Path("n.spice"), Path("f.spice"), ["zero"])
+    assert "xf_zero fi_zero fo_zero nbc pd vdd 0 ormira_follower_zero" in deck and "xp_" not in deck
+
+
+def test_the_side_path_stands_in_front_of_every_follower_copy():
+    # The path into the ip follower at side = 0: two NMOS and eight PMOS fingers, which become
+    # parts of the follower, each moved and spread through the path's own copies.
+    text = FOLLOWER + "\n" + SIDE
+    cells = netlist.read_netlist(text)
+    _, path = model_params.side_path(text, cells)
+    parts = model_params.input_parts(cells["ormira_follower"], path)
+    assert {part: len(devices) for part, devices in parts.items()} == {
+        "device": 8, "source": 12, "switch": 1, "side_n": 2, "side_p": 8}
+    moves = model_params.part_moves(parts)
+    assert len(moves) == 31 and moves["side_p_l_up"] == {"side_p": {"l": 3.0}}
+    spread = model_params.spreads(cells["ormira_follower"], path)
+    assert spread["spread_side_p_vt_l"] == ("side_p", ("vt", "l")) and "spread_side_n_beta" in spread
+    copies = netlist.read_netlist(model_params.follower_copies(text, cells, MODELS, moves, spread))
+    longer = copies["ormira_path_side_p_l_up"].devices
+    assert sorted(netlist.size_um(d, "l") for d in longer) == pytest.approx([0.13] * 2 + [0.13 + 0.006 / 8 ** 0.5] * 8)
+    assert all(float(d.params["delvto"]) == 0 for d in copies["ormira_path_device_vt_up"].devices)
+    assert all(d.model.startswith("sg13_") for d in copies["ormira_path_nom"].devices)
+    # a spread of the path leaves the follower's copy unmoved, and the other way round
+    assert all(float(d.params.get("delvto", 0)) == 0 for d in copies["ormira_follower_spread_side_p_vt"].devices)
+    assert sorted(float(d.params["delvto"]) > 0 for d in copies["ormira_path_spread_side_p_vt"].devices
+                  if d.model == "bound_lv_pmos") == [False] * 4 + [True] * 4
+    assert all(float(d.params["delvto"]) == 0 for d in copies["ormira_path_spread_device_vt"].devices)
+    deck = model_params.follower_deck(Path("h.spice"), Path("n.spice"), Path("f.spice"), list(moves), path=True)
+    assert "xp_side_p_l_up fi_side_p_l_up fg_side_p_l_up vdd 0 ormira_path_side_p_l_up" in deck
+    assert "xf_side_p_l_up fg_side_p_l_up fo_side_p_l_up nbc pd vdd 0 ormira_follower_side_p_l_up" in deck
+    assert "xp_nom fi_nom fg_nom vdd 0 ormira_path_nom" in deck
+    assert "xp_quiet fi_quiet fg_quiet vdd 0 ormira_path_nom" in deck
+
+
+def test_the_side_parts_enter_the_follower_values():
+    text = FOLLOWER + "\n" + SIDE
+    cells = netlist.read_netlist(text)
+    _, path = model_params.side_path(text, cells)
+    follower = cells["ormira_follower"]
+    nominal = (388.0, 0.877 - 2e-3j, 0.35)
+    names = [*model_params.part_moves(model_params.input_parts(follower, path)),
+             *model_params.spreads(follower, path)]
+    moved = {name: {"a": nominal} for name in ["nom", *names]}
+    moved["side_p_l_up"] = {"a": (388.0, 0.877 - 2.02e-3j, 0.35)}
+    values = model_params.follower_values(moved, "a", 2e-9, follower, path)
+    assert values["parts"]["side_p"]["l"]["gain_up"] == pytest.approx([0.877, -2.02e-3])
+    assert values["parts"]["side_n"]["vt"]["gain_down"] == pytest.approx([0.877, -2e-3])
+    assert (values["spread"]["side_n"]["fingers"], values["spread"]["side_p"]["fingers"]) == (2, 8)

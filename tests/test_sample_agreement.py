@@ -8,7 +8,7 @@ import pytest
 import mismatch
 import netlist
 import sample_agreement
-from conftest import ROOT
+from conftest import ROOT, design_parameters
 from model import parameters
 
 CASES = ROOT / "tests" / "cases"
@@ -146,3 +146,59 @@ def test_shifts_are_taken_from_each_sides_own_run_without_mismatch():
     assert "z_rms = 1.000" in figures and "nbias_shift_mv = 1.2000" in figures
     assert any(re.match(r"# range a: model against transistors at the band minimum: 0\.750", line)
                for line in lines)
+
+
+# THE SIDE CELL
+def side_cells_text():
+    core, _ = extracted_style_core()
+    return "\n".join([core, (CASES / "follower_extracted.spice").read_text(),
+                      (CASES / "side_extracted.spice").read_text(), (CASES / "sample_top_side.spice").read_text()])
+
+
+def test_each_side_path_maps_to_the_branch_it_feeds_by_nets():
+    # The side cell's fingers between the pin that feeds a branch at side = 0 and that branch's
+    # follower gate; the off copies on the same gate and the drivers stay out.
+    cells = netlist.read_netlist(side_cells_text())
+    mapping = sample_agreement.map_instances(cells)
+    side = cells[netlist.SIDE_CELL]
+    gates = {"ip": "gip", "in": "gin", "qp": "gqp", "qn": "gqn"}
+    mapped = set()
+    for branch, gate in gates.items():
+        parts = mapping.followers[branch]
+        assert (len(parts["side_n"]), len(parts["side_p"])) == (2, 8)
+        for part, model in (("side_n", "sg13_lv_nmos"), ("side_p", "sg13_lv_pmos")):
+            for path in parts[part]:
+                assert path.startswith("xdut.xside.")
+                device = mapping.devices[path]
+                assert device.model == model and {device.nodes[0], device.nodes[2]} == {branch, gate}
+                mapped.add(device.name)
+    onto_gates = {d.name for d in side.devices if d.model.startswith("sg13_") and set(d.nodes[::2]) & set(gates.values())}
+    assert mapped < onto_gates and len(onto_gates - mapped) == 40
+    # the followers still map by the filter input that they drive
+    assert all(p.startswith("xdut.xfqp.") for p in mapping.followers["ip"]["device"])
+
+
+def test_a_longer_side_finger_moves_its_branch_side_part(params):
+    # One of the eight PMOS fingers of the qn path 2 nm longer: the part moves by one finger's
+    # length sigma over sqrt(8) a finger, so x / sqrt(8) with x = 1 in the part's sigma of
+    # 2 nm / sqrt(8); nothing else moves.
+    data = design_parameters()
+    for name in ("a", "b"):
+        follower = data["follower"][name]
+        for part in parameters.SIDE_PARTS:
+            follower["parts"][part] = follower["parts"]["switch"]
+    sided = parameters.from_dict(data)
+    mapping = sample_agreement.map_instances(netlist.read_netlist(side_cells_text()))
+    plain = plain_draws(mapping)
+    drawn = {path: dict(values) for path, values in plain.items()}
+    finger = mapping.followers["qn"]["side_p"][5]
+    drawn[finger]["l"] += 0.002e-6
+    deviations, sigmas = sample_agreement.sample_deviations(sided, mapping, drawn, plain)
+    column, part = BRANCHES.index("qn"), parameters.FOLLOWER_PARTS.index("side_p")
+    expected = (0.002 / 8) / (0.002 / math.sqrt(8))
+    assert deviations.follower[0, column, part, 2] == pytest.approx(expected, rel=1e-6)
+    assert sigmas["f_qn_side_p_l"] == pytest.approx(expected, rel=1e-6)
+    assert np.count_nonzero(np.abs(deviations.follower) > 1e-9) == 1
+    # a model without the side path refuses draws that it cannot take
+    with pytest.raises(sample_agreement.BenchError, match="side_n"):
+        sample_agreement.sample_deviations(params, mapping, drawn, plain)

@@ -2,8 +2,8 @@ import math
 import re
 from pathlib import Path
 
-from netlist import (FOLLOWER_CELL, STAGE1_INPUTS, NetlistError, apply_edits, format_number,
-                     parse_value, renamed_lines, size_um)
+from netlist import (FOLLOWER_CELL, SIDE_CELL, TOP_CELL, NetlistError, apply_edits, follower_branches,
+                     format_number, parse_value, read_netlist, renamed_lines, side_instance, size_um)
 
 # KIT MISMATCH, ONE SIGMA
 RPPD_RSH_PCT_UM = 1.5        # sheet resistance, %um / sqrt(W L)
@@ -25,6 +25,13 @@ WRAPPERS = {"sg13_lv_nmos": "bound_lv_nmos", "sg13_lv_pmos": "bound_lv_pmos"}
 # the follower's drain voltage, which moves the gain of a minimum-length follower.
 FOLLOWER_PARTS = ("device", "source", "switch")
 FOLLOWER_PARAMETERS = ("vt", "beta", "l")
+
+# The side cell's on path in front of each follower: its NMOS and PMOS fingers between the pin
+# and the follower's gate. The PMOS's gate-channel capacitance (about 125 fF) sits on the
+# signal node behind the 1 kohm source, so its length draw turns the branch's phase.
+SIDE_PARTS = ("side_n", "side_p")
+SIDE_MODELS = {"sg13_lv_nmos": "side_n", "sg13_lv_pmos": "side_p"}
+PATH_PORTS = ("a", "g", "vdd", "vss")
 
 
 # SIGMAS
@@ -153,57 +160,118 @@ nmain d g s b {model.replace("sg13_", "sg13g2_")}_psp w=w l=l nf=ng mult=m as=as
 """ for model, wrapper in WRAPPERS.items())
 
 
-def wrapped_copy(text, follower, new_name, settings):
-    """A copy of the follower with each instance of settings, a list of (device, (delvto,
-    factuo, l)), through the wrapper of its model at those values."""
-    lines = renamed_lines(text, follower, new_name)
-    offset = follower.start
+def wrapped_copy(text, cell, new_name, settings):
+    """A copy of cell with each instance of settings, a list of (device, (delvto, factuo, l)),
+    through the wrapper of its model at those values."""
+    lines = renamed_lines(text, cell, new_name)
+    offset = cell.start
     lengths = {}
     for device, (delvto, factuo, length) in settings:
-        line, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], lines[device.line - offset], count=1)
+        # The settings go in front of an end-of-line comment, which would swallow them.
+        code, comment = re.match(r"(.*?)((?:\s*(?:;|\$(?=\s|$)).*)?)$", lines[device.line - offset]).groups()
+        code, count = re.subn(rf"\b{device.model}\b", WRAPPERS[device.model], code, count=1)
         if count != 1:
             raise NetlistError(f"{device.name}: the model name is not on its first line")
-        lines[device.line - offset] = line + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
+        lines[device.line - offset] = (code + f" delvto={format_number(delvto)} factuo={format_number(factuo)}"
+                                       + comment)
         lengths[device.line - offset] = {"l": length}
     return "\n".join(apply_edits(lines, lengths))
 
 
-def follower_copy(text, follower, moves, new_name):
-    """A copy of the follower with each part moved by {part: {parameter: sigmas}} of the part:
-    every instance of a part moves by the part's sigma, so that their mean moves by it."""
+def moved_copy(text, cell, parts, moves, new_name):
+    """A copy of cell with each of its parts ({part: instances}) moved by {part: {parameter:
+    sigmas}} of the part: every instance of a part moves by the part's sigma, so that their
+    mean moves by it. Moves of parts that cell does not hold are left out."""
     settings = []
-    for part, devices in follower_parts(follower).items():
+    for part, devices in parts.items():
         sigmas = part_sigmas(devices)
         settings += [(device, device_settings(device, moves.get(part, {}), sigmas)) for device in devices]
-    return wrapped_copy(text, follower, new_name, settings)
+    return wrapped_copy(text, cell, new_name, settings)
+
+
+def follower_copy(text, follower, moves, new_name):
+    """A copy of the follower with each part moved by {part: {parameter: sigmas}} of the part."""
+    return moved_copy(text, follower, follower_parts(follower), moves, new_name)
+
+
+def spread_copy(text, cell, part, devices, parameters, sigmas, new_name):
+    """A copy of cell whose part's instances move in turn up and down by sigmas of each
+    instance's own sigma in each of parameters (one or two): the part's mean stays, and only
+    the spread between its fingers moves."""
+    if len(devices) % 2:
+        raise NetlistError(f"{cell.name}: the {part} has {len(devices)} instances, no even count to alternate")
+    settings = [(device, device_settings(device, {p: (1 if number % 2 == 0 else -1) * sigmas for p in parameters}))
+                for number, device in enumerate(devices)]
+    return wrapped_copy(text, cell, new_name, settings)
 
 
 def follower_spread_copy(text, follower, part, parameters, sigmas, new_name):
-    """A copy of the follower whose part's instances move in turn up and down by sigmas of each
-    instance's own sigma in each of parameters (one or two): the part's mean stays, and only
-    the spread between its fingers moves."""
-    devices = follower_parts(follower)[part]
-    if len(devices) % 2:
-        raise NetlistError(f"{follower.name}: the {part} has {len(devices)} instances, no even count to alternate")
-    settings = [(device, device_settings(device, {p: (1 if number % 2 == 0 else -1) * sigmas for p in parameters}))
-                for number, device in enumerate(devices)]
-    return wrapped_copy(text, follower, new_name, settings)
+    return spread_copy(text, follower, part, follower_parts(follower)[part], parameters, sigmas, new_name)
 
 
-def top_copy(top_text, top, new_name, follower_names):
-    """The top with each follower instance pointed at its own copy by its input net."""
+# SIDE CELL
+def side_parts(side, pin, gate):
+    """The kit MOS instances of one path of the side cell: 'side_n' (NMOS) and 'side_p'
+    (PMOS), each with drain and source on the input port pin and the output port gate."""
+    parts = {part: [] for part in SIDE_PARTS}
+    for device in side.devices:
+        if device.model in SIDE_MODELS and {device.nodes[0], device.nodes[2]} == {pin, gate}:
+            parts[SIDE_MODELS[device.model]].append(device)
+    for part, devices in parts.items():
+        if not devices:
+            raise NetlistError(f"{side.name}: no {part} between {pin} and {gate}")
+    return parts
+
+
+def side_path(text, side, pin, gate, new_name):
+    """(text, subckt) of a cell new_name (a g vdd vss) holding the side cell's path from the
+    input port pin (a) to the output port gate (g), each NMOS gate at vdd and each PMOS gate at
+    vss, as at the setting that turns the path on."""
+    lines = text.splitlines()
+    body = [f".subckt {new_name} {' '.join(PATH_PORTS)}"]
+    ends = {pin: "a", gate: "g"}
+    for part, devices in side_parts(side, pin, gate).items():
+        for device in devices:
+            drain, _, source, bulk = device.nodes[:4]
+            if bulk not in PATH_PORTS[2:]:
+                raise NetlistError(f"{side.name}: {device.name} has its bulk on {bulk}, not on vdd or vss")
+            nodes = [ends[drain], "vdd" if part == "side_n" else "vss", ends[source], bulk]
+            first = lines[device.line].split()
+            if len(first) < 6 or first[5].lower() != device.model:
+                raise NetlistError(f"{device.name}: the nodes and model are not on its first line")
+            body.append(" ".join([first[0], *nodes, *first[5:]]))
+            number = device.line + 1
+            while number < len(lines) and lines[number].lstrip().startswith("+"):
+                body.append(lines[number])
+                number += 1
+    body.append(f".ends {new_name}")
+    path_text = "\n".join(body)
+    return path_text, read_netlist(path_text)[new_name]
+
+
+def side_copy(text, side, paths, moves, new_name):
+    """A copy of the side cell with the path of each filter input, paths {branch: (input port,
+    output port)}, moved by {branch: {part: {parameter: sigmas}}}. Every instance of those
+    paths goes through the wrapper, moved or not, so that the paths stay alike."""
+    settings = []
+    for branch, (pin, gate) in paths.items():
+        for part, devices in side_parts(side, pin, gate).items():
+            sigmas = part_sigmas(devices)
+            move = moves.get(branch, {}).get(part, {})
+            settings += [(device, device_settings(device, move, sigmas)) for device in devices]
+    return wrapped_copy(text, side, new_name, settings)
+
+
+def top_copy(top_text, cells, new_name, follower_names, side_name=None):
+    """The top with each follower instance pointed at its own copy, named after the filter input
+    that it drives, and the side cell instance, where there is one, at side_name."""
+    top = cells[TOP_CELL]
     lines = renamed_lines(top_text, top, new_name)
-    offset = top.start
-    found = []
-    for device in top.devices:
-        if device.model != FOLLOWER_CELL:
-            continue
-        net = device.nodes[0]
-        if net not in STAGE1_INPUTS:
-            raise NetlistError(f"follower {device.name} is not driven from ip, in, qp or qn")
-        found.append(net)
-        number = device.line - offset
-        lines[number] = re.sub(rf"\b{FOLLOWER_CELL}\b", follower_names[net], lines[number], count=1)
-    if sorted(found) != sorted(STAGE1_INPUTS):
-        raise NetlistError(f"expected one follower on each of ip, in, qp and qn in {top.name}, found {found}")
+    for branch, device in follower_branches(cells).items():
+        number = device.line - top.start
+        lines[number] = re.sub(rf"\b{FOLLOWER_CELL}\b", follower_names[branch], lines[number], count=1)
+    side = side_instance(cells)
+    if side_name and side is not None:
+        number = side.line - top.start
+        lines[number] = re.sub(rf"\b{SIDE_CELL}\b", side_name, lines[number], count=1)
     return "\n".join(lines)

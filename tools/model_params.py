@@ -27,11 +27,17 @@ LEVEL_STEP = 10e-3          # V, the switches' DC level moved for Ron's slope
 SIZE_KEYS = ("w", "l", "b", "ng", "m", "as", "ad", "ps", "pd")
 SIGMAS = 3.0
 
-# Each follower part's threshold, beta and length, one at a time at +3 and -3 sigma, and a
-# copy through the same wrapper with no move, from which the moves are taken.
-MOVES = {"zero": {}, **{f"{part}_{parameter}_{way}": {part: {parameter: sign * SIGMAS}}
-                        for part in mismatch.FOLLOWER_PARTS for parameter in mismatch.FOLLOWER_PARAMETERS
-                        for way, sign in (("up", 1), ("down", -1))}}
+
+def part_moves(parts):
+    """Each part's threshold, beta and length, one at a time at +3 and -3 sigma, and a copy
+    through the same wrapper with no move, from which the moves are taken."""
+    return {"zero": {}, **{f"{part}_{parameter}_{way}": {part: {parameter: sign * SIGMAS}}
+                           for part in parts for parameter in mismatch.FOLLOWER_PARAMETERS
+                           for way, sign in (("up", 1), ("down", -1))}}
+
+
+MOVES = part_moves(mismatch.FOLLOWER_PARTS)
+
 # The spread between a part's fingers: the fingers in turn up and down by this many of their
 # own sigmas in one parameter or in a pair, which leaves the part's mean where it is.
 SPREAD_SIGMAS = 2.0
@@ -60,11 +66,36 @@ def print_complex(name, expression):
             f"print m_{name}_re m_{name}_im"]
 
 
-def spreads(follower):
+# SIDE PATH
+# The follower copies are driven through a copy of the side cell's path into the ip follower
+# at side = 0, as the top drives them; the four paths are drawn alike.
+PATH_CELL = "ormira_path"
+
+
+def side_path(cells_text, cells):
+    """(text, subckt) of the side cell's path into the ip follower at side = 0, as a cell
+    PATH_CELL_nom (a g vdd vss), or (None, None) for a netlist without a side cell."""
+    if netlist.SIDE_CELL not in cells:
+        return None, None
+    pin = "ip"
+    gate = next(output for output, source in netlist.SIDE_ROUTES[0].items() if source == pin)
+    return mismatch.side_path(cells_text, cells[netlist.SIDE_CELL], pin, gate, f"{PATH_CELL}_nom")
+
+
+def input_parts(follower, path=None):
+    """{part: kit MOS instances} in front of a filter input: the follower's parts and, behind
+    a side cell, its path's."""
+    parts = mismatch.follower_parts(follower)
+    if path is not None:
+        parts.update(mismatch.side_parts(path, *mismatch.PATH_PORTS[:2]))
+    return parts
+
+
+def spreads(follower, path=None):
     """{copy name: (part, parameters)} for the spread of each part with an even count of
     instances above one; a part drawn as one instance has no spread."""
     found = {}
-    for part, devices in mismatch.follower_parts(follower).items():
+    for part, devices in input_parts(follower, path).items():
         if len(devices) > 1 and len(devices) % 2 == 0:
             found.update({f"spread_{part}_{'_'.join(dict.fromkeys(pair))}": (part, tuple(dict.fromkeys(pair)))
                           for pair in PAIRS})
@@ -75,18 +106,33 @@ def spreads(follower):
 
 def follower_copies(cells_text, cells, model_dir, moves, spread=None):
     """The wrappers on the kit's MOS, one follower copy for each entry of moves and one for each
-    entry of spread."""
+    entry of spread, and with a side cell a path copy for each of them and the nominal path."""
     follower = cells[netlist.FOLLOWER_CELL]
-    return "\n".join([mismatch.wrapper_subckt(model_dir)] +
-                     [mismatch.follower_copy(cells_text, follower, move, f"ormira_follower_{name}")
-                      for name, move in moves.items()] +
-                     [mismatch.follower_spread_copy(cells_text, follower, part, parameters, SPREAD_SIGMAS,
-                                                    f"ormira_follower_{name}")
-                      for name, (part, parameters) in (spread or {}).items()])
+    path_text, path = side_path(cells_text, cells)
+    on_path = mismatch.side_parts(path, *mismatch.PATH_PORTS[:2]) if path is not None else {}
+    texts = [mismatch.wrapper_subckt(model_dir)]
+    for name, move in moves.items():
+        texts.append(mismatch.follower_copy(cells_text, follower, move, f"ormira_follower_{name}"))
+        if path is not None:
+            texts.append(mismatch.moved_copy(path_text, path, on_path, move, f"{PATH_CELL}_{name}"))
+    for name, (part, parameters) in (spread or {}).items():
+        if part in on_path:
+            texts.append(mismatch.follower_copy(cells_text, follower, {}, f"ormira_follower_{name}"))
+            texts.append(mismatch.spread_copy(path_text, path, part, on_path[part], parameters, SPREAD_SIGMAS,
+                                              f"{PATH_CELL}_{name}"))
+            continue
+        texts.append(mismatch.follower_spread_copy(cells_text, follower, part, parameters, SPREAD_SIGMAS,
+                                                   f"ormira_follower_{name}"))
+        if path is not None:
+            texts.append(mismatch.moved_copy(path_text, path, on_path, {}, f"{PATH_CELL}_{name}"))
+    if path is not None:
+        texts.append(path_text)
+    return "\n".join(texts)
 
 
-def follower_deck(header, cells_path, copies_path, names):
-    """The nominal follower and its copies, driven from 1 kohm with the bias cell running."""
+def follower_deck(header, cells_path, copies_path, names, path=False):
+    """The nominal follower and its copies, driven from 1 kohm with the bias cell running; with
+    path, each through its own copy of the side cell's path."""
     everyone = ("nom", *names)
     control = [PRECISION, "op", "let nbias_level = v(nbias)", "alter vcopy dc = $&nbias_level", "op",
                *print_value("ready", "v(ready)"), *print_value("pd", "v(pd)")]
@@ -107,10 +153,18 @@ def follower_deck(header, cells_path, copies_path, names):
         control += [f"noise v(fo_quiet) vf_quiet lin 1 {centre:g} {centre:g} 1",
                     *print_value(f"follower_noise_{name}", "onoise_spectrum"), "destroy all"]
     followers = []
-    for copy in everyone:
-        cell = "ormira_follower" if copy == "nom" else f"ormira_follower_{copy}"
-        followers += [f"vf_{copy} fs_{copy} 0 dc 0.75 ac 1", f"rf_{copy} fs_{copy} fi_{copy} {SOURCE_R:g}",
-                      f"xf_{copy} fi_{copy} fo_{copy} nbc pd vdd 0 {cell}", f"if_{copy} 0 fo_{copy} dc 0 ac 0"]
+    for copy in everyone + ("quiet",):
+        cell = "ormira_follower" if copy in ("nom", "quiet") else f"ormira_follower_{copy}"
+        gate = f"fi_{copy}"
+        if path:
+            gate = f"fg_{copy}"
+            followers.append(f"xp_{copy} fi_{copy} {gate} vdd 0 {PATH_CELL}_{'nom' if copy == 'quiet' else copy}")
+        followers.append(f"xf_{copy} {gate} fo_{copy} nbc pd vdd 0 {cell}")
+        if copy == "quiet":
+            followers.append(f"vf_{copy} fi_{copy} 0 dc 0.75 ac 0")
+        else:
+            followers += [f"vf_{copy} fs_{copy} 0 dc 0.75 ac 1", f"rf_{copy} fs_{copy} fi_{copy} {SOURCE_R:g}",
+                          f"if_{copy} 0 fo_{copy} dc 0 ac 0"]
     return "\n".join([
         "* Ormira model parameters: the followers at one corner",
         f".include {header}", f".include {cells_path}", f".include {copies_path}",
@@ -120,7 +174,6 @@ def follower_deck(header, cells_path, copies_path, names):
         "* operating point, so their noise leaves out the bias, which all four followers share and",
         "* the differential output cancels.",
         "vcopy nbc 0 dc 0.3", *followers,
-        "vf_quiet fi_quiet 0 dc 0.75 ac 0", "xf_quiet fi_quiet fo_quiet nbc pd vdd 0 ormira_follower",
         ".control", *control, ".endc", ".end", ""])
 
 
@@ -259,8 +312,9 @@ def check_bias(values, vdd):
 
 
 def measure_followers(header, cells_path, folder, moves, vdd):
-    """{copy: {range: (rout, gain)}} of the nominal follower ('nom') and of a copy for each
-    entry of moves ({name: {part: {parameter: sigmas}}}), with the level and the noise."""
+    """{copy: {range: (rout, gain, level)}} of the nominal follower ('nom') and of a copy for
+    each entry of moves ({name: {part: {parameter: sigmas}}}) and each spread, and the noise.
+    Behind a side cell every follower is driven through a copy of its path."""
     cells_text = Path(cells_path).read_text()
     cells = netlist.read_netlist(cells_text)
     if netlist.FOLLOWER_CELL not in cells:
@@ -269,10 +323,12 @@ def measure_followers(header, cells_path, folder, moves, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     copies = folder / "followers.spice"
-    spread = spreads(cells[netlist.FOLLOWER_CELL])
+    _, path = side_path(cells_text, cells)
+    spread = spreads(cells[netlist.FOLLOWER_CELL], path)
     copies.write_text(follower_copies(cells_text, cells, model_dir, moves, spread))
     names = [*moves, *spread]
-    values = read_values(run(folder, "followers", follower_deck(header, cells_path, copies.resolve(), names)))
+    deck = follower_deck(header, cells_path, copies.resolve(), names, path is not None)
+    values = read_values(run(folder, "followers", deck))
     check_bias(values, vdd)
     measured = {copy: {name: (real_part(values, f"rout_{copy}_{name}"), complex(need(values, f"gain_{copy}_{name}")),
                               need(values, f"level_{copy}"))
@@ -293,9 +349,10 @@ def switch_slopes(values, number, device):
             (wrapped / abs(need(values, f"lv{number}")) - 1) / LEVEL_STEP)
 
 
-def follower_values(moved, name, noise, follower):
+def follower_values(moved, name, noise, follower, path=None):
     """One range's follower entry: the nominal follower, and each move and spread taken from
-    the wrapped copy without a move, so that the wrapper itself moves nothing."""
+    the wrapped copy without a move, so that the wrapper itself moves nothing. With path, the
+    side cell's, its parts are the follower's too."""
     nominal, zero = moved["nom"][name], moved["zero"][name]
 
     def value(key, index, copy):
@@ -303,13 +360,14 @@ def follower_values(moved, name, noise, follower):
         return [number.real, number.imag] if key == "gain" else number.real
 
     keys = ("rout", "gain", "level")
+    devices_of = input_parts(follower, path)
     parts = {part: {parameter: {f"{key}_{way}": value(key, index, f"{part}_{parameter}_{way}")
                                 for index, key in enumerate(keys) for way in ("up", "down")}
                     for parameter in mismatch.FOLLOWER_PARAMETERS}
-             for part in mismatch.FOLLOWER_PARTS}
-    found = spreads(follower)
+             for part in devices_of}
+    found = spreads(follower, path)
     spread = {}
-    for part, devices in mismatch.follower_parts(follower).items():
+    for part, devices in devices_of.items():
         size = len(mismatch.FOLLOWER_PARAMETERS)
         second = {}
         scale = 2 / (len(devices) * SPREAD_SIGMAS ** 2)
@@ -391,7 +449,9 @@ def measure(header, cells_path, folder, corner):
     check_bias(blocks, vdd)
     if abs(need(blocks, "summer_cm") - 0.375 * vdd) > 0.1:
         raise MeasureError(f"the summer's output common mode is {blocks['summer_cm']:.3f} V")
-    moved, follower_noise = measure_followers(header, cells_path, folder, MOVES, vdd)
+    _, path = side_path(cells_path.read_text(), cells)
+    moves = part_moves(input_parts(cells[netlist.FOLLOWER_CELL], path))
+    moved, follower_noise = measure_followers(header, cells_path, folder, moves, vdd)
     level = moved["nom"]["a"][2]
 
     stages = netlist.filter_stages(cells[netlist.PPF_CELL], STAGES)
@@ -466,7 +526,7 @@ def measure(header, cells_path, folder, corner):
                         "weight": {b: [v.real, v.imag] for b, v in weight.items()},
                         "noise": need(blocks, f"summer_noise_{name}") / pair}
 
-    follower = {name: follower_values(moved, name, follower_noise[name], cells[netlist.FOLLOWER_CELL])
+    follower = {name: follower_values(moved, name, follower_noise[name], cells[netlist.FOLLOWER_CELL], path)
                 for name in RANGES}
 
     return {"format": FORMAT,

@@ -10,7 +10,14 @@ PPF_CELL = "ormira_ppf"
 FOLLOWER_CELL = "ormira_follower"
 SUMMER_CELL = "ormira_summer"
 TOP_CELL = "ormira"
+SIDE_CELL = "ormira_side"
 STAGE1_INPUTS = {"ip": "i", "in": "i", "qp": "q", "qn": "q"}
+
+# The side cell's outputs and the input each takes at side = 0 and side = 1: Q crosses at 1.
+SIDE_ROUTES = {
+    0: {"gip": "ip", "gin": "in", "gqp": "qp", "gqn": "qn"},
+    1: {"gip": "ip", "gin": "in", "gqp": "qn", "gqn": "qp"},
+}
 
 
 class NetlistError(Exception):
@@ -308,3 +315,86 @@ def filter_stages(ppf, count):
         behind.update(inputs)
         inputs = {b.node: b.side for b in branches.values()}
     return stages
+
+
+# FOLLOWERS AND PINS
+def follower_branches(cells, top_name=TOP_CELL):
+    """{filter input: follower instance} of the top, each follower found by the filter input
+    that its output drives."""
+    for name in (top_name, PPF_CELL, FOLLOWER_CELL):
+        if name not in cells:
+            raise NetlistError(f"the netlist holds no {name}")
+    top, core, follower = cells[top_name], cells[PPF_CELL], cells[FOLLOWER_CELL]
+    cores = [d for d in top.devices if d.model == PPF_CELL]
+    if len(cores) != 1:
+        raise NetlistError(f"{top_name} holds {len(cores)} instances of {PPF_CELL}, not one")
+    inputs = dict(zip(core.ports, cores[0].nodes))
+    branch_of_net = {inputs[name]: name for name in STAGE1_INPUTS}
+    output = follower.ports.index("out")
+    found = {}
+    for device in top.devices:
+        if device.model != FOLLOWER_CELL:
+            continue
+        branch = branch_of_net.get(device.nodes[output])
+        if branch is None or branch in found:
+            raise NetlistError(f"follower {device.name} drives {device.nodes[output]}, "
+                               "which is no free input of the filter")
+        found[branch] = device
+    if sorted(found) != sorted(STAGE1_INPUTS):
+        raise NetlistError(f"found followers on {sorted(found)} in {top_name}, not on every filter input")
+    return found
+
+
+def branch_pins(cells, side=0, top_name=TOP_CELL):
+    """{filter input: pin of the top} that feeds each filter input at the given side setting,
+    through its follower and, where there is one, the side cell."""
+    top = cells[top_name]
+    follower = cells[FOLLOWER_CELL]
+    gate = follower.ports.index("in")
+    switches = [d for d in top.devices if d.model == SIDE_CELL]
+    if len(switches) > 1:
+        raise NetlistError(f"{top_name} holds {len(switches)} side cells")
+    routes = {}
+    if switches:
+        if SIDE_CELL not in cells:
+            raise NetlistError(f"the netlist holds no {SIDE_CELL}")
+        nets = dict(zip(cells[SIDE_CELL].ports, switches[0].nodes))
+        routes = {nets[output]: nets[source] for output, source in SIDE_ROUTES[side].items()}
+    pins = {}
+    for branch, device in follower_branches(cells, top_name).items():
+        net = routes.get(device.nodes[gate], device.nodes[gate])
+        if net not in top.ports:
+            raise NetlistError(f"follower {device.name} is fed from {net}, which is no pin of {top_name}")
+        pins[branch] = net
+    if sorted(pins.values()) != sorted(STAGE1_INPUTS):
+        raise NetlistError(f"the filter inputs are fed from {sorted(pins.values())}, not from ip, in, qp and qn")
+    return pins
+
+
+def side_instance(cells, top_name=TOP_CELL):
+    """The top's side cell instance, or None for a top without one."""
+    found = [d for d in cells[top_name].devices if d.model == SIDE_CELL]
+    if len(found) > 1:
+        raise NetlistError(f"{top_name} holds {len(found)} side cells")
+    if found and SIDE_CELL not in cells:
+        raise NetlistError(f"the netlist holds no {SIDE_CELL}")
+    return found[0] if found else None
+
+
+def side_paths(cells, side=0, top_name=TOP_CELL):
+    """{filter input: (input port, output port)} of the side cell: the ports of the path that
+    feeds each filter input's follower at the given side setting. Empty for a top without a
+    side cell."""
+    instance = side_instance(cells, top_name)
+    if instance is None:
+        return {}
+    nets = dict(zip(cells[SIDE_CELL].ports, instance.nodes))
+    gate = cells[FOLLOWER_CELL].ports.index("in")
+    paths = {}
+    for branch, follower in follower_branches(cells, top_name).items():
+        outputs = [port for port in SIDE_ROUTES[side] if nets.get(port) == follower.nodes[gate]]
+        if len(outputs) != 1:
+            raise NetlistError(f"follower {follower.name} is fed from {follower.nodes[gate]}, "
+                               "which is no single output of the side cell")
+        paths[branch] = (SIDE_ROUTES[side][outputs[0]], outputs[0])
+    return paths

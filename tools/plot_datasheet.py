@@ -158,6 +158,48 @@ def wake(folder, vdd, release, output, label):
     figure.savefig(output, dpi=DPI)
 
 
+# SIDE CHANGE UNDER THE CONTROLLER
+def side_change(folder, vdd, window, output, label):
+    run = settling.read_trace(Path(folder) / "controlled.txt")
+    keep = (run["time"] >= window[0]) & (run["time"] <= window[1])
+    if not np.any(keep):
+        raise PlotError("the controlled run holds nothing in the window")
+    time = run["time"][keep] * 1e6
+    plt = pyplot()
+    figure, (signal_axis, level_axis) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
+                                                     gridspec_kw={"height_ratios": [2, 1]})
+    signal_axis.plot(time, run["vout"][keep] * 1e3, color="tab:blue", linewidth=0.6)
+    signal_axis.set_ylabel("differential output (mV)")
+    for offset, name, color in ((0.0, "side", "tab:red"), (1.2, "range_b", "tab:purple"),
+                                (2.4, "settled", "tab:green")):
+        level_axis.plot(time, run[name][keep] / vdd + offset, color=color)
+        level_axis.annotate(name, (time[-1], offset + 0.5), fontsize=6, ha="right", va="center", color=color)
+    level_axis.set_yticks([])
+    level_axis.set_ylim(-0.2, 3.6)
+    level_axis.set_xlabel("time (us)")
+    for name, style in (("side", ":"), ("range_b", ":"), ("settled", "--")):
+        rising, falling = ctrl_edges(run["time"][keep], run[name][keep], vdd)
+        marks = falling + rising if name != "settled" else rising
+        for mark in marks:
+            for axis in (signal_axis, level_axis):
+                axis.axvline(mark * 1e6, color="black", linewidth=0.8, linestyle=style)
+            signal_axis.annotate(f"{name} {'rises' if mark in rising else 'falls'}",
+                                 (mark * 1e6, signal_axis.get_ylim()[1]), fontsize=6, ha="left", va="top",
+                                 rotation=90)
+    signal_axis.grid(True, linewidth=0.3)
+    level_axis.grid(True, linewidth=0.3)
+    figure.suptitle(label, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+def ctrl_edges(time, signal, vdd):
+    high = np.asarray(signal) > vdd / 2
+    turns = np.nonzero(high[1:] != high[:-1])[0]
+    return ([float(time[i + 1]) for i in turns if high[i + 1]],
+            [float(time[i + 1]) for i in turns if not high[i + 1]])
+
+
 # NOISE CONTRIBUTORS
 CONTRIBUTOR = re.compile(r"^#\s+(.+?)\s{2,}(\d+\.\d+)\s+(\d+\.\d+)\s*$")
 
@@ -215,6 +257,12 @@ def main(argv=None):
     one.add_argument("--vdd", type=float, required=True)
     one.add_argument("--release", type=float, required=True)
     one.add_argument("--label", required=True)
+    one = commands.add_parser("side")
+    one.add_argument("folder", type=Path)
+    one.add_argument("output", type=Path)
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--window", type=float, nargs=2, required=True, help="from and to, s")
+    one.add_argument("--label", required=True)
     one = commands.add_parser("noise")
     one.add_argument("log", type=Path)
     one.add_argument("output", type=Path)
@@ -227,6 +275,8 @@ def main(argv=None):
             readback(args.samples_csv, args.draws_csv, args.output, args.label)
         elif args.command == "wake":
             wake(args.folder, args.vdd, args.release, args.output, args.label)
+        elif args.command == "side":
+            side_change(args.folder, args.vdd, args.window, args.output, args.label)
         else:
             noise(args.log, args.output, args.label)
     except (OSError, ValueError, PlotError, settling.TraceError) as error:

@@ -22,11 +22,15 @@ mismatch draw from ngspice in each fixed-seed sample, computes the model for exa
 sample, and compares the two shifts from their own runs without mismatch.
 
 ```
- ip,in,qp,qn     4 x ormira_follower     ormira_ppf (3 stages)         ormira_summer          outp,outn
- ---1k--->[SF]--->---------------------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
-                       ^                   ^  range switches                ^  reset: summing nodes to the CM sense
- en ------------------>[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready]
- range_b --------------------------------> inverting gate driver (inside ormira_ppf)
+ ip,in,qp,qn  ormira_side   4 x ormira_follower  ormira_ppf (3 stages)         ormira_summer          outp,outn
+ ---1k--->[Q straight/crossed]-->[SF]--->------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
+                ^                 ^                ^  range switches              ^  reset: summing nodes to the CM sense
+ en ------------|---------------->[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready]
+ range_b -------|--------------------------------> inverting gate driver (inside ormira_ppf)
+ side ----------'
+
+ ormira_ctrl (SystemVerilog, 40 MHz): rx_on, chan[6:0], wide, chan_load, high_side_below[6:0]
+                                      -> registered en, range_b, side and settled
 ```
 
 ## Results
@@ -42,15 +46,17 @@ wire loads between the blocks remain.
 | ormira_follower, placed four times | layout/ormira_follower.py | 66.7 x 23.7 um | 0.0016 mm2 | 0.002 mm2 | doc/img/ormira_follower_layout.png |
 | ormira_summer | layout/ormira_summer.py | 195.0 x 156.4 um | 0.0305 mm2 | 0.04 mm2 | doc/img/ormira_summer_layout.png |
 | ormira_bias | layout/ormira_bias.py | 100.0 x 92.0 um | 0.0092 mm2 | 0.02 mm2 | doc/img/ormira_bias_layout.png |
+| ormira_side, the side select | layout/ormira_side.py | 61.5 x 27.2 um | 0.0017 mm2 | 0.003 mm2 | doc/img/ormira_side_layout.png |
 
-The blocks take 0.259 mm2 together, before the top's wiring. The areas are the bounding
-boxes that signoff measures (R2, R4 to R6 below).
+The blocks take 0.261 mm2 together, before the top's wiring. The areas are the bounding
+boxes that signoff measures (R2, R4 to R7 below).
 
 ![The filter core: stages 1 to 3 left to right, each capacitor array in its tie ring above its spine segment, resistor bank and range switches](doc/img/ormira_ppf_layout.png)
 
 ![The follower](doc/img/ormira_follower_layout.png)
 ![The summer](doc/img/ormira_summer_layout.png)
 ![The bias](doc/img/ormira_bias_layout.png)
+![The side select](doc/img/ormira_side_layout.png)
 
 Every figure below comes from the release runs recorded by `make release` in doc/runs,
 with their tables and their figures at every corner and sample; each record names the
@@ -60,19 +66,20 @@ commit of the design that it ran on:
 - R2: `signoff run signoff/ormira_ppf.toml --release`, SIGNOFF PASS (doc/runs/release_ormira_ppf.md).
 - R3: `signoff run signoff/ormira_crossings.toml --release` (three crossings), SIGNOFF PASS
   (doc/runs/release_ormira_crossings.md).
-- R4, R5, R6: `signoff run signoff/ormira_follower.toml --release`,
-  `signoff run signoff/ormira_summer.toml --release` and
-  `signoff run signoff/ormira_bias.toml --release`, each SIGNOFF PASS
-  (doc/runs/release_ormira_follower.md, _summer.md, _bias.md).
+- R4, R5, R6, R7: `signoff run signoff/ormira_follower.toml --release`,
+  `signoff run signoff/ormira_summer.toml --release`,
+  `signoff run signoff/ormira_bias.toml --release` and
+  `signoff run signoff/ormira_side.toml --release`, each SIGNOFF PASS
+  (doc/runs/release_ormira_follower.md, _summer.md, _bias.md, _side.md).
 
 Each figure is the worst over the corners that its row names (tt, slow and fast unless
 the row says otherwise). signoff/pending holds one row, a 'tool:' row: the blocks carry no
 Activ no-fill, because the Magic extraction that signoff runs loses devices under it
 (doc/design_notes.rst). The column From says what each figure was simulated on:
 "extracted circuit" is the top's schematic with every block extracted. The rows
-range_centre_a to release_step_samples_b are the project's own, core_irr is the locked
+from range_centre_a to flow_netlist are the project's own, core_irr is the locked
 row of the drawn core alone, and the rows after it are the project's own rows of each
-block alone. doc/datasheet.rst has the same table with the curves.
+block alone. The controller's rows come from command benches that no corner bears on. doc/datasheet.rst has the same table with the curves.
 
 | Row | Measures | Limit | Worst | Unit | At | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,6 +126,20 @@ block alone. doc/datasheet.rst has the same table with the curves.
 | release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 8.2796 | % | tt sample 20 | extracted circuit | met |
 | agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0269 | dB | tt sample 29 | model against the extracted circuit, each sample read back | met |
 | agree_samples_b | the same over range B | at most 0.1 | 0.025 | dB | tt sample 22 | model against the extracted circuit, each sample read back | met |
+| irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | @irr_side_a@ | dB | @at_irr_side_a@ | extracted circuit | met |
+| irr_side_b | image rejection over 3.2 to 4.8 MHz, range B, with side = 1 and the inputs in the other sequence | at least 40 | @irr_side_b@ | dB | @at_irr_side_b@ | extracted circuit | met |
+| function_side | image rejection in a transient, worst of both range centres, with side = 1 and the inputs in the other sequence | at least 40 | @function_side@ | dB | @at_function_side@ | extracted circuit | met |
+| side_switch_a | from side rising, the inputs turning sequence at the same instant, until the per-cycle phasor at 2 MHz stays within 5.6 % of a run held at side = 1, range A | at most 5 | @side_switch_a@ | us | @at_side_switch_a@ | extracted circuit | met |
+| side_switch_b | the same from side falling, at 4 MHz, range B | at most 5 | @side_switch_b@ | us | @at_side_switch_b@ | extracted circuit | met |
+| side_step_a | largest per-cycle mean after side rises, share of the settled amplitude, 2 mV differential offset on Q, range A | at most 10 | @side_step_a@ | % | @at_side_step_a@ | extracted circuit | met |
+| side_step_b | the same after side falls, range B | at most 10 | @side_step_b@ | % | @at_side_step_b@ | extracted circuit | met |
+| ctrl_settle_margin_us | from the output settling to settled rising, least over power-up, a range change and a side change, ormira_ctrl through d_cosim | at least 0 | @ctrl_settle_margin_us@ | us | @at_ctrl_settle_margin_us@ | RTL with the extracted circuit | met |
+| ctrl_failures | checks at which ormira_ctrl differs from its testbench's reference model | at most 0 | @ctrl_failures@ | | no corner | RTL | met |
+| flow_setup_slack | worst setup slack of the routed ormira_ctrl at 40 MHz, slow and fast Liberty | at least 0 | @flow_setup_slack@ | ns | no corner | routed controller | met |
+| flow_hold_slack | worst hold slack of the routed ormira_ctrl, slow and fast Liberty | at least 0 | @flow_hold_slack@ | ns | no corner | routed controller | met |
+| flow_drc | violations left by the detailed router | at most 0 | @flow_drc@ | | no corner | routed controller | met |
+| flow_lvs | mismatches between the routed GDS and netlist, kit's KLayout LVS | at most 0 | @flow_lvs@ | | no corner | routed controller | met |
+| flow_netlist | checks at which the routed netlist differs from the testbench's reference model | at most 0 | @flow_netlist@ | | no corner | routed controller | met |
 | core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.215 | dB | fast | extracted core alone | met |
 | core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 92.276 | dB | slow | extracted core alone | met |
 | core_area | area of the drawn filter core | at most 250000 | 2.132e+05 | um2 | the bounding box of ormira_ppf | drawn core (GDS) | met |
@@ -128,6 +149,8 @@ block alone. doc/datasheet.rst has the same table with the curves.
 | summer_area | bounding box of the drawn summer | at most 40000 | 30495 | um2 | the bounding box of ormira_summer | drawn summer (GDS) | met |
 | bias_iref_supply | change of the reference current from vdd = 1.14 to 1.26 V, share of its value at 1.14 V, read as the isum sink current into a copy of the summer's diode, en high | at most 10 | 8.2606 | % | slow | extracted bias alone | met |
 | bias_area | area of the drawn bias cell | at most 20000 | 9204.8 | um2 | the bounding box of ormira_bias | drawn bias (GDS) | met |
+| side_ron | on-resistance of the extracted side cell, worst of its eight on paths, at the lowest instantaneous input (0.65 V) | at most 500 | @side_ron@ | ohm | @at_side_ron@ | extracted side cell alone | met |
+| side_area | area of the drawn side cell | at most 3000 | @side_area@ | um2 | the bounding box of ormira_side | drawn side cell (GDS) | met |
 
 The drawn core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz against
 its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt; the first drawn
@@ -195,6 +218,22 @@ amplitude over the first cycle (B to A), and the reset release a step of at most
 typical, twelve current-source fingers, because ten left its output resistance at
 446 ohm at slow (design notes); the active current is 0.99 mA at typical.
 
+### The channel-word mode
+
+side is a pin of ormira. The side cell in front of the followers crosses Q at side = 1, so
+the filter sees the side-0 sequence behind the swap: image rejection at side = 1 with the
+inputs in the other sequence equals that at side = 0 within @IRR_SIDE_DIFF@ dB at every
+corner (irr_side rows of R1). A side change settles within its first tone cycle, and with
+2 mV of offset on Q it leaves a per-cycle mean of at most @SIDE_STEP@ % of the amplitude.
+The controller ormira_ctrl (rtl/) drives en, range_b and side from the channel word and
+raises settled after a wake count of 160 cycles (4 us) or a change count of 40 cycles
+(1 us) at 40 MHz. Run through d_cosim with the transistors at every corner, settled rises
+@MARGIN@ us after the output has settled at worst. The kit's ORFS platform routes it
+into @CELLS@ cells (without fill) with @SETUP@ ns of setup and @HOLD@ ns of hold slack
+over the slow and fast corners, no routing violation and the kit's KLayout LVS matching;
+the flow takes about @FLOW_S@ s on this machine (flow bench log of R1), and the whole
+flow bench, with its LVS and the routed netlist's simulation, about two minutes.
+
 Every circuit bench was also run at 17 crossings beyond the sign-off corners
 (`make crossings`, doc/runs/crossings.txt, on the design of commit f42c271). No row
 was missed there; the worst figures are irr_b 51.97 dB (hot with high passives), pm_dm
@@ -212,9 +251,12 @@ irr_b 51.97 dB, pm_dm 81.3 degrees and release_step_a 3.9 %.
 | tests/faults/layout_unit_branch.patch | one capacitor unit of each array drawn in branch in instead of ip | LVS of the drawn core |
 | tests/faults/layout_summer_pair.patch | one half of the summer's input pair quad with its gate on the other summing node | LVS of the drawn summer |
 | tests/faults/summer_cin_slip.patch | one unit of a summer input capacitor shorted to its summing node, in both views | listed miss: no row catches it (doc/design_notes.rst), not run by CI |
+| tests/faults/ctrl_no_restart.patch | the controller's count is not restarted by a change during a count | ctrl_failures |
 | tests/faults/model_*.patch | four bugs in the model | the model's unit tests (tests/test_model_mutants.py) |
 
-A fault in a drawn block is made in its schematic and its layout script alike, and
+The controller's slip is caught by its testbench; with the patch applied it reports 3053
+failures (the run while building the bench). A fault in a drawn block is made in its
+schematic and its layout script alike, and
 signoff rebuilds that block's GDS before it reruns the row, because the whole circuit
 simulates the extracted block.
 
@@ -251,18 +293,22 @@ parts and the follower, `make crossings` runs every circuit bench at the
 crossings and records them, `make kit-lvs` runs the kit's KLayout LVS deck on the drawn core and records it,
 `make core-gain` records the core bench on the extracted core and on its schematic,
 `make density` records the kit's density deck on every drawn block,
-`make plots` draws the datasheet's curves (doc/datasheet.rst) and `make layout-plot`
-draws the picture of every drawn block.
+`make plots` draws the datasheet's curves (doc/datasheet.rst), `make layout-plot`
+draws the picture of every drawn block, and `make flow` places and routes the
+controller with the kit's ORFS platform into build/flow (the flow bench runs the same).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top `ormira` that the benches include |
-| benches/ | every bench: the ngspice decks, the command benches (worst-case mismatch bound, model agreement, per-sample agreement, model yield, the core's layout image, layout rules) and the scripts that read the decks' output (settling envelopes, noise contributions), each named after what it measures |
+| benches/ | every bench: the ngspice decks, the command benches (worst-case mismatch bound, model agreement, per-sample agreement, model yield, the core's layout image, layout rules, the controller's testbench, its flow, and the controller through d_cosim with the transistors) and the scripts that read the decks' output (settling envelopes, noise contributions), each named after what it measures |
 | layout/ | one gdstk script a block that draws it from the kit's PCells, their shared drawing layer (kit.py), and the pictures' generator |
 | model/ | the numpy model of the filter: nodal equations, parameters, the reference's one-stage closed forms, the specification's patterns and the basis search, the statistical direction and the draws (`python3 -m model`) |
 | tools/ | what the benches share (the netlist reader, the kit's mismatch formulas and the netlist edits that apply them, the read-back of each instance's mismatch draw, the model's parameter measurement) and the studies (gm/ID tables, kit spread check, kit LVS runner, the recorded Monte Carlo with its read-back, the datasheet plots) |
+| rtl/ | the controller ormira_ctrl in SystemVerilog |
+| tb/ | its testbench with a reference model, and the wrapper that packs its pins into one input and one output vector for d_cosim |
+| flow/ | the controller's ORFS configuration for ihp-sg13g2: config.mk, the SDC and the track and routing settings |
 | tables/gmid/ | gm/ID tables, generated by tools/gmid.py |
 | tests/ | pytest tests of the tools, their cases, and planted faults |
 | signoff/ | the sign-off configurations (whole circuit, each drawn block, crossings), their shared parts in common/, the recorded sweeps in sweeps/ (the crossings, and the 1000 samples with their read-back), the copied specification limits and the pending list |
