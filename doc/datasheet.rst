@@ -128,13 +128,13 @@ its row names.
    * - function_tt
      - image rejection in a transient, worst of both range centres
      - at least 40 dB
-     - 65.01 dB
+     - 65.16 dB
      - tt
      - circuit, R1
    * - function
      - the same at every corner
      - at least 40 dB
-     - 54.56 dB
+     - 54.58 dB
      - fast
      - circuit, R1
    * - function_gain
@@ -158,14 +158,14 @@ its row names.
    * - irr_mismatch_a
      - range A, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 53.61 dB
-     - tt, sample 27
+     - 53.73 dB
+     - tt, sample 28
      - circuit, R1
    * - irr_mismatch_b
      - range B, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 53.66 dB
-     - tt, sample 16
+     - 53.61 dB
+     - tt, sample 29
      - circuit, R1
    * - irr_bound_a
      - range A, stage 1 and the followers at opposite 3 sigma on I and Q, lowest of four sign patterns
@@ -212,13 +212,13 @@ its row names.
    * - noise_a
      - noise at 2 MHz referred to the differential I input, sources counted
      - at most 40 nV/rtHz
-     - 28.9 nV/rtHz
+     - 29.0 nV/rtHz
      - tt
      - circuit, R1
    * - noise_b
      - the same at 4 MHz, range B
      - at most 40 nV/rtHz
-     - 27.2 nV/rtHz
+     - 27.3 nV/rtHz
      - tt
      - circuit, R1
    * - idd
@@ -230,19 +230,19 @@ its row names.
    * - ipd
      - power-down supply current
      - at most 1 uA
-     - 0.198 uA
+     - 0.217 uA
      - fast
      - circuit, R1
    * - agree_a
      - model against the extracted core, IRR at 2 MHz with the specification's lowest pattern
      - at most 2 dB
-     - 0.026 dB
+     - 0.023 dB
      - tt
      - model and circuit, R1
    * - agree_b
      - the same at 4 MHz
      - at most 2 dB
-     - 0.031 dB
+     - 0.025 dB
      - tt
      - model and circuit, R1
    * - yield (stretch)
@@ -316,32 +316,32 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - release_step_b
      - the same, range B
      - at most 10 %
-     - 2.89 %
+     - 2.91 %
      - fast
      - circuit, R1
    * - release_step_samples_a
      - the same over 30 fixed-seed mismatch samples, range A
      - at most 20 %
-     - 8.67 %
-     - tt, sample 20
+     - 7.68 %
+     - tt, sample 17
      - circuit, R1
    * - release_step_samples_b
      - the same, range B
      - at most 20 %
-     - 8.28 %
-     - tt, sample 20
+     - 9.70 %
+     - tt, sample 7
      - circuit, R1
    * - agree_samples_a
      - model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum, range A, every fixed-seed sample
      - at most 0.1 dB
-     - 0.027 dB
-     - tt, sample 29
+     - 0.029 dB
+     - tt, sample 30
      - model against the circuit, each sample read back, R1
    * - agree_samples_b
      - the same, range B
      - at most 0.1 dB
-     - 0.025 dB
-     - tt, sample 22
+     - 0.036 dB
+     - tt, sample 9
      - model against the circuit, each sample read back, R1
    * - wake_phasor_a
      - en rising to within 5.6 % of the en-high run's per-cycle phasor, range A
@@ -394,15 +394,99 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - model_noise_a
      - model's noise against the noise bench at 2 MHz
      - at most 10 %
-     - 0.77 %
+     - 0.76 %
      - tt
      - model and circuit, R1
    * - model_noise_b
      - the same at 4 MHz
      - at most 10 %
-     - 2.42 %
+     - 2.41 %
      - tt
      - model and circuit, R1
+   * - irr_side_a
+     - image rejection over 1.6 to 2.4 MHz with side = 1 and the inputs in the other sequence
+     - at least 40 dB
+     - 54.24 dB
+     - fast
+     - circuit, R1
+   * - irr_side_b
+     - the same over 3.2 to 4.8 MHz
+     - at least 40 dB
+     - 54.22 dB
+     - fast
+     - circuit, R1
+   * - function_side
+     - image rejection in the function bench's transient at side = 1, worst of both range centres
+     - at least 40 dB
+     - 54.58 dB
+     - fast
+     - circuit, R1
+   * - side_switch_a
+     - side rising, the inputs turning sequence at the same instant, to within 5.6 % of a run held at side = 1, per-cycle phasor at 2 MHz
+     - at most 5 us
+     - 0 us
+     - every corner
+     - circuit, R1
+   * - side_switch_b
+     - side falling, the same at 4 MHz in range B
+     - at most 5 us
+     - 0 us
+     - every corner
+     - circuit, R1
+   * - side_step_a
+     - largest per-cycle mean after side rises, 2 mV differential offset on Q, share of the settled amplitude, range A
+     - at most 10 %
+     - 2.26 %
+     - slow
+     - circuit, R1
+   * - side_step_b
+     - the same after side falls, range B
+     - at most 10 %
+     - 2.87 %
+     - slow
+     - circuit, R1
+   * - ctrl_settle_margin_us
+     - settled rising after the output has settled, least over power-up, a range change and a side change, ormira_ctrl through d_cosim
+     - at least 0 us
+     - 0.66 us
+     - every corner
+     - RTL and circuit, R1
+   * - ctrl_failures
+     - checks at which ormira_ctrl differs from its testbench's reference model
+     - at most 0
+     - 0
+     - no corner
+     - RTL, R1
+   * - flow_setup_slack
+     - worst setup slack of the routed ormira_ctrl at 40 MHz, slow and fast Liberty
+     - at least 0 ns
+     - 4.65 ns
+     - no corner
+     - routed controller, R1
+   * - flow_hold_slack
+     - worst hold slack of the routed ormira_ctrl, slow and fast Liberty
+     - at least 0 ns
+     - 0.11 ns
+     - no corner
+     - routed controller, R1
+   * - flow_drc
+     - violations left by the detailed router
+     - at most 0
+     - 0
+     - no corner
+     - routed controller, R1
+   * - flow_lvs
+     - mismatches between the routed GDS and netlist, kit's KLayout LVS
+     - at most 0
+     - 0
+     - no corner
+     - routed controller, R1
+   * - flow_netlist
+     - checks at which the routed netlist differs from the testbench's reference model
+     - at most 0
+     - 0
+     - no corner
+     - routed controller, R1
    * - core_layout_image
      - the extracted core's own image against the wanted output, worst over both bands
      - at least 70 dB
@@ -451,10 +535,23 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
      - 9,205 um2
      - (layout)
      - drawn bias, R6
+   * - side_ron
+     - on-resistance of the extracted side cell, worst of its eight on paths, at 0.65 V
+     - at most 500 ohm
+     - 398 ohm
+     - slow
+     - extracted side cell, R7
+   * - side_area
+     - area of the drawn side cell
+     - at most 3,000 um2
+     - 1,670 um2
+     - (layout)
+     - drawn side cell, R7
 
 At the three crossings of R3 (ss, 1.14 V, 85 C with high passives; ss, 1.14 V,
 -20 C and ss, 1.14 V, 85 C with low passives) the worst figures are irr_b 51.97 dB,
-function_gain 3.42 dB, pm_dm 81.3 degrees and release_step_a 3.9 %. ``make
+function_gain 3.42 dB, pm_dm 81.3 degrees, release_step_a 3.8 %, irr_side_b 51.97 dB and
+side_step_b 2.7 %. ``make
 crossings`` runs every circuit bench at 17 crossings (doc/runs/crossings.txt, design
 of commit f42c271), with no row missed; its worst figures are irr_b 51.97 dB, pm_dm
 81.3 degrees, noise_a 34.0 nV/rtHz (ss, 1.14 V, 85 C, low passives, where the
@@ -491,7 +588,7 @@ Image rejection and gain
 .. image:: img/irr_gain.png
 
 The curves are the AC sweeps of the function bench in both ranges at the three
-corners, with every block extracted (``make plots``, design of commit f42c271). The
+corners, with every block extracted (``make plots``, design of commit aff949c). The
 shaded bands are the two IF ranges. The three zeros of each range give three nulls,
 and the RC spread of the corners moves them by about 20 %, which the zero placement
 keeps inside the rejection region. The wanted-sequence gain from the differential I
@@ -506,7 +603,7 @@ Mismatch
 At typical, 1000 fixed-seed Monte Carlo samples of the circuit with every block extracted
 beside the model's 10^4 draws, and for each sample the model's shift of the band minimum
 against the transistors' (``make mc-readback``, doc/runs/mc_readback_1000.txt, design of
-commit 22271da; M1 in the README). In each sample a bench reads back every drawn
+commit 22271da, before the side cell; M1 in the README). In each sample a bench reads back every drawn
 instance's mismatch draw from ngspice (threshold, factuo, length and width of each MOS
 finger, the r3_cmc draws of each resistor, each MIM unit's capacitance) and the model
 computes exactly that sample; each side's shift is taken from its own run without
@@ -542,13 +639,13 @@ band edge and at the band minimum.
 .. image:: img/irr_histogram.png
 
 The second histogram compares the 200 fixed-seed samples of ``make mc`` (design of commit
-f42c271, the same cells and layout; doc/runs/monte_carlo_200_extracted_samples.csv), the
+f42c271, before the side cell; doc/runs/monte_carlo_200_extracted_samples.csv), the
 1000 draws of the yield row (``make model``, doc/runs/model_draws_tt.txt) and both
 bounds (same model record). The 200 samples spread by 0.23 and 0.24 dB, inside the
 sampling error of M1's 0.200 and 0.201 dB; with every block from its schematic the
 spread is 0.32 dB (doc/runs/monte_carlo_200_schematic.txt), which we take to come mostly
 from the extracted follower drawing each finger's length apart (no run here separates
-it). The 1000 draws spread by 0.205 and 0.208 dB, 52.78 and 52.68 dB at worst, and all
+it). The 1000 draws spread by 0.205 and 0.207 dB, 52.80 and 52.71 dB at worst, and all
 keep 40 dB in both ranges, which is the stretch row.
 
 The specification's pattern moves stage 1's I branches (resistor, capacitor units and
@@ -581,8 +678,8 @@ The noise bench refers the output noise density to the differential I input by
 dividing by the wanted-sequence gain, with Q driven in the wanted sequence and the
 1 kohm sources counted. Referred per side, each figure would halve. The contributors,
 from the noise bench at typical with every block extracted (``make plots``, design of
-commit f42c271, the same figures as R1), add in quadrature to 28.9 nV/rtHz in range A
-and 27.2 nV/rtHz in range B. The largest are the stage-3 resistors (17.4 and 17.7), the
+commit aff949c, the same figures as R1), add in quadrature to 29.0 nV/rtHz in range A
+and 27.3 nV/rtHz in range B. The largest are the stage-3 resistors (17.4 and 17.7), the
 OTA input pair (14.9 and 14.4), Rdc across Cf (11.2 and 6.1) and the OTA first-stage
 loads (7.6 and 7.5). The filter's and the summer's devices are sorted by their nets in
 the extracted netlists.
@@ -595,7 +692,7 @@ Power-down and wake-up
 With en low the follower drains are open, the bias reference, its mirrors and the
 Vocm divider are off, the summer's reset switches are closed and its outputs are held
 low, so the sense node of the common-mode loop and the summing nodes rest near ground.
-The inputs may stay at 0.75 V. The block then draws 0.198 uA at fast (R1).
+The inputs may stay at 0.75 V. The block then draws 0.217 uA at fast (R1).
 
 When en rises, the bias starts, the followers bring the filter to its common mode, and
 the summer runs at once: its reset pulls each summing node through 160 kohm to the
@@ -615,7 +712,7 @@ release (dashed).
   24 degrees.
 - Reset release: the largest per-cycle mean of the differential output after the
   release, off its settled mean, is 2.80 % of the settled amplitude in range A and
-  2.89 % in range B at worst over the corners, and 8.67 and 8.28 % at worst over 30
+  2.91 % in range B at worst over the corners, and 7.68 and 9.70 % at worst over 30
   fixed-seed mismatch samples at typical (R1). The step is
   the OTA's offset (0.38 mV a sigma) times about 13 while the reset is closed, decaying
   with Rdc Cf.
@@ -629,7 +726,7 @@ centre: the per-cycle phasor is within 5.6 % of a run held in the new range 0.25
 after range_b rises (4 MHz) and 0.5 us after it falls (2 MHz) at worst over the
 corners (range_switch_ab and range_switch_ba, R1), and likewise at the crossings (R3).
 The phasor figure leaves out a DC step, and a change leaves one: the largest per-cycle
-mean of the differential output is 2.0 to 2.8 % of the amplitude from A to B and 8.1
+mean of the differential output is 2.1 to 2.7 % of the amplitude from A to B and 8.1
 to 9.5 % from B to A over the first cycle, decaying within a few microseconds (range
 switch logs of R1).
 
@@ -643,17 +740,18 @@ sequence of side = 0 behind the swap, and image rejection, gain and the mismatch
 patterns are those of side = 0. The cell is eight CMOS transmission gates (PMOS 64/0.13 um
 in eight fingers, NMOS 8/0.13 um). I passes straight through, and every follower gate
 sees one gate on and one off, so the swap adds no I/Q asymmetry. Its on-resistance at the
-lowest instantaneous input (0.65 V), where the NMOS is off, is @RON_SLOW@ ohm at slow
+lowest instantaneous input (0.65 V), where the NMOS is off, is 398 ohm at slow
 (side_ron, R7), and it adds about 2 nV/rtHz beside the sources' 4.1.
 
-- Image rejection at side = 1 with the inputs in the other sequence: @IRR_SIDE@
+- Image rejection at side = 1 with the inputs in the other sequence: 54.237 dB in range A and 54.215 dB in range B at worst (fast), within
+  0.0003 dB of side = 0 at every corner, and 54.584 dB in the transient (fast)
   (irr_side_a, irr_side_b and function_side, R1).
 - A side change with the tone running, the inputs turning sequence at the same instant:
   the per-cycle phasor is within 5.6 % of a run held in the new setting within
-  @SIDE_SWITCH@ (side_switch_a and side_switch_b, R1).
+  its first tone cycle at every corner (0 us: the phasor never leaves the band) (side_switch_a and side_switch_b, R1).
 - Crossing Q also flips the mixer's differential DC offset on Q, which the filter and Cin
   pass to the output as a step decaying with Rdc Cf. With 2 mV on Q the largest per-cycle
-  mean after the change is @SIDE_STEP@ of the amplitude (side_step_a and side_step_b,
+  mean after the change is at most 2.3 % in range A and 2.9 % in range B (slow) of the amplitude (side_step_a and side_step_b,
   R1). The interface therefore asks for a differential offset on Q of 2 mV or less. The
   controller's change count does not wait for that decay, which the 10 % limit covers.
 
@@ -723,9 +821,9 @@ The controller runs in Icarus through d_cosim with the transistors at every corn
 (ctrl_settle, R1): power-up with a strobe in power-down, a range change, a side change
 with a range strobe during its count, and a reset mid-run, with 2 mV of offset on Q.
 settled never rises before the output has settled (phasor within 5.6 % of a run held in
-the setting, per-cycle mean within 10 % of the amplitude); it rises @MARGIN@ after the
-output has settled at worst. Routed on ihp-sg13g2 by the kit's ORFS platform at 40 MHz
-(``make flow``) it takes @CELLS@ cells and closes with @SETUP@ ns of setup and @HOLD@ ns
+the setting, per-cycle mean within 10 % of the amplitude); it rises no sooner than
+0.66 us after the output has settled. Routed on ihp-sg13g2 by the kit's ORFS platform at 40 MHz
+(``make flow``) it takes 138 cells and closes with 4.65 ns of setup and 0.11 ns
 of hold slack over the slow and fast corners, no routing violation, and the kit's KLayout
 LVS matching the routed GDS (flow rows, R1).
 
@@ -769,7 +867,10 @@ uses (tools/mismatch.py); a switch's Ron sigma comes from its measured sensitivi
 range A each branch's switches also move with the output level of that branch's
 follower. The draws give every resistor, capacitor unit and switch its own normal, and
 every finger of each follower part its own threshold, beta and length, as the kit draws
-an extracted follower. A one-stage test against the reference's closed forms, built from
+an extracted follower. The side cell's on path in front of each follower (its NMOS and
+PMOS fingers) counts as two more follower parts, measured on a follower driven through a
+copy of that path: its PMOS's gate-channel capacitance sits on the gate node behind the
+1 kohm source, so its length draw turns the branch's phase. A one-stage test against the reference's closed forms, built from
 the filter's own branch elements, planted model bugs and the parameter checks are in
 tests/.
 
@@ -787,16 +888,16 @@ centres with the specification's lowest pattern at each corner:
      - Noise at 2 and 4 MHz, model / bench
    * - tt
      - 54.27 dB
-     - 54.30 dB
+     - 54.29 dB
      - 53.82 dB
      - 53.85 dB
-     - 29.1 / 28.9, 27.9 / 27.2 nV/rtHz
+     - 29.2 / 29.0, 28.0 / 27.3 nV/rtHz
    * - slow
      - 50.38 dB
      - 50.36 dB
      - 50.40 dB
      - 50.41 dB
-     - 26.3 / 26.0, 25.9 / 25.0 nV/rtHz
+     - 26.4 / 26.0, 26.0 / 25.1 nV/rtHz
    * - fast
      - 50.59 dB
      - 50.59 dB
@@ -844,7 +945,7 @@ pictures are made by layout/plot_layout.py (``make layout-plot``).
    * - ormira_side
      - 61.5 x 27.2 um
      - 0.0017 mm2, 0.003 mm2
-     - side_ron @RON_SLOW@ ohm (slow), at most 500 ohm
+     - side_ron 398 ohm (slow), at most 500 ohm
 
 .. image:: img/ormira_ppf_layout.png
 

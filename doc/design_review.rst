@@ -560,7 +560,8 @@ The bench run A1 is ``signoff sim signoff/ormira.toml agree_samples --corner tt
      - serious
      - Each side's shift from its own run without mismatch, at both band edges and the
        band minimum, at most 0.1 dB a sample; the slope judged on M1.
-     - agree_samples_a and _b (A1): 0.027 and 0.025 dB at worst over 30 samples. M1:
+     - agree_samples_a and _b at worst over 30 samples: 0.027 and 0.025 dB (A1, before
+       the side cell); 0.029 and 0.036 dB with the side cell in (release run of commit aff949c). M1:
        slopes 0.998 / 0.993 (aim 0.95 to 1.05), largest difference 0.053 / 0.072 dB over
        1000 samples. Met.
    * - Q4
@@ -583,8 +584,8 @@ The channel-word mode
 
 The plan's review for the drawn IP and the channel-word mode found P2 to P4 before the
 side cell and the controller were built. The answers below were built in this work. R1 is
-the release run of the whole circuit (``signoff run signoff/ormira.toml --release``,
-doc/runs/release_ormira.md), with the side cell drawn and extracted like every block.
+the release run of the whole circuit on the design of commit aff949c (``signoff run
+signoff/ormira.toml --release``, doc/runs/release_ormira.md), with the side cell drawn and extracted like every block.
 
 .. list-table::
    :header-rows: 1
@@ -606,8 +607,8 @@ doc/runs/release_ormira.md), with the side cell drawn and extracted like every b
        asynchronous with a two-flop release.
      - ctrl_failures (tb/ormira_ctrl_tb.sv against its own reference model, strobes in
        power-down and during a count, rx_on toggled, reset mid-run, thresholds at 0, 127
-       and between, three parameter sets): @CTRL_FAIL@. ctrl_settle_margin_us at every
-       corner (the RTL through d_cosim with the transistors): @MARGIN_ALL@. The planted
+       and between, three parameter sets): 0 failures in 108,550 cycles. ctrl_settle_margin_us at every
+       corner (the RTL through d_cosim with the transistors): 0.656 us at tt, slow and fast. The planted
        slip ctrl_no_restart is caught by ctrl_failures. Met.
    * - P3
      - The worst-case bench refused a top whose followers are not driven from the pins.
@@ -619,7 +620,8 @@ doc/runs/release_ormira.md), with the side cell drawn and extracted like every b
        equals that at side = 0 (tests/test_model.py).
      - irr_bound_a and _b, irr_3sigma_a and _b and agree_a and _b (R1) with the side
        cell in; irr_side_a, irr_side_b and function_side at every corner (R1):
-       @IRR_SIDE_ALL@. tests/test_mismatch_bound.py maps the pins through a side cell at
+       54.237 and 54.215 dB at worst (fast), equal to irr_a and irr_b within
+       0.0003 dB; function_side 54.584 dB (fast). tests/test_mismatch_bound.py maps the pins through a side cell at
        both settings. Met.
    * - P4
      - Crossing Q flips the mixer's differential offset on Q, which the phasor rows and
@@ -629,5 +631,5 @@ doc/runs/release_ormira.md), with the side cell drawn and extracted like every b
        d_cosim bench run with 2 mV on Q, and the side change is judged on its per-cycle
        mean too. The change count does not wait for the decay, because the step stays
        under 10 % from the first cycle.
-     - side_step_a and _b at every corner (R1): @SIDE_STEP_ALL@; side_switch_a and _b:
-       @SIDE_SWITCH_ALL@. Met.
+     - side_step_a and _b at every corner (R1): 2.26 % (range A) and 2.87 % (range B) at worst, slow; side_switch_a and _b:
+       0 us at every corner. Met.

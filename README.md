@@ -83,63 +83,63 @@ block alone. The controller's rows come from command benches that no corner bear
 
 | Row | Measures | Limit | Worst | Unit | At | From | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 65.005 | dB | tt | extracted circuit | met |
-| function | image rejection in a transient, worst of both range centres | at least 40 | 54.565 | dB | fast | extracted circuit | met |
-| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 3.5903 | dB | slow | extracted circuit | met |
+| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 65.156 | dB | tt | extracted circuit | met |
+| function | image rejection in a transient, worst of both range centres | at least 40 | 54.584 | dB | fast | extracted circuit | met |
+| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 3.5905 | dB | slow | extracted circuit | met |
 | irr_a | image rejection over 1.6 to 2.4 MHz, range A | at least 40 | 54.237 | dB | fast | extracted circuit | met |
 | irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.215 | dB | fast | extracted circuit | met |
-| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.612 | dB | tt sample 27 | extracted circuit | met |
-| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.66 | dB | tt sample 16 | extracted circuit | met |
-| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.227 | dB | tt | extracted circuit | met |
-| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.112 | dB | tt | extracted circuit | met |
+| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.726 | dB | tt sample 28 | extracted circuit | met |
+| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.608 | dB | tt sample 29 | extracted circuit | met |
+| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.226 | dB | tt | extracted circuit | met |
+| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.111 | dB | tt | extracted circuit | met |
 | wake_a | from en rising until the output stays within 0.5 dB of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_b | from en rising until the output stays within 0.5 dB of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 83.388 | deg | fast | extracted circuit | met |
 | pm_cm | phase margin of the summer's common-mode loop, worst of both ranges and the reset state | at least 55 | 86.133 | deg | fast | extracted circuit | met |
 | startup | from the start of a 1 us supply ramp from zero, en high, until the output stays within 0.5 dB of a reference run | at most 5 | 1.5 | us | tt | extracted circuit | met |
-| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 28.919 | nV/rtHz | tt | extracted circuit | met |
-| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 27.249 | nV/rtHz | tt | extracted circuit | met |
+| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 28.971 | nV/rtHz | tt | extracted circuit | met |
+| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 27.304 | nV/rtHz | tt | extracted circuit | met |
 | idd | active supply current | at most 1.7 | 0.9908 | mA | tt | extracted circuit | met |
-| ipd | power-down supply current | at most 1 | 0.19787 | uA | fast | extracted circuit | met |
-| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.026 | dB | tt | model against the extracted circuit | met |
-| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.031 | dB | tt | model against the extracted circuit | met |
+| ipd | power-down supply current | at most 1 | 0.21706 | uA | fast | extracted circuit | met |
+| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.023 | dB | tt | model against the extracted circuit | met |
+| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.025 | dB | tt | model against the extracted circuit | met |
 | yield | model draws (1000) reaching 40 dB in both ranges | at least 99 | 100 | % | tt | model | met (stretch) |
 | rule_lu_b | largest distance from N+ outside a well to a substrate tie in the drawn core | at most 20 | 10.8 | um | tt | every drawn block (GDS) | met |
 | rule_wide_space | smallest spacing beside a wide Metal1, Metal2 to Metal5 or TopMetal2 line, less its rule | at least 0 | 0.08 | um | tt | every drawn block (GDS) | met |
 | range_centre_a | centre of the region above 30 dB image rejection with range_b = 0, within half an octave of 2 MHz | at least 1.414, at most 2.828 | 1.6183 | MHz | slow | extracted circuit | met |
 | range_centre_b | centre of the region above 30 dB image rejection with range_b = 1, within half an octave of 4 MHz | at least 2.828, at most 5.657 | 3.2292 | MHz | slow | extracted circuit | met |
-| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.104 | mV | fast | extracted circuit | met |
-| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.186 | mV | fast | extracted circuit | met |
-| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 2.7989 | % | tt | extracted circuit | met |
-| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 2.8924 | % | fast | extracted circuit | met |
+| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.105 | mV | fast | extracted circuit | met |
+| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.199 | mV | fast | extracted circuit | met |
+| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 2.8007 | % | tt | extracted circuit | met |
+| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 2.9108 | % | fast | extracted circuit | met |
 | wake_phasor_a | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_phasor_b | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | startup_off | current of the bias start-up branch into the reference at the operating point, share of the reference current | at most 0.1 | 5.2173e-05 | % | fast | extracted circuit | met |
 | range_switch_ab | from range_b rising until the per-cycle output phasor at 4 MHz stays within 5.6 % (0.5 dB) of a run held in range B | at most 5 | 0.25 | us | slow | extracted circuit | met |
 | range_switch_ba | from range_b falling until the per-cycle output phasor at 2 MHz stays within 5.6 % (0.5 dB) of a run held in range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | idd_corners | active supply current | at most 1.7 | 1.453 | mA | fast | extracted circuit | met |
-| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.77 | % | tt | model against the extracted circuit | met |
-| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.42 | % | tt | model against the extracted circuit | met |
-| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.104 | dB | tt | extracted circuit, direction from the model | met |
-| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.072 | dB | tt | extracted circuit, direction from the model | met |
-| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 8.6684 | % | tt sample 20 | extracted circuit | met |
-| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 8.2796 | % | tt sample 20 | extracted circuit | met |
-| agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0269 | dB | tt sample 29 | model against the extracted circuit, each sample read back | met |
-| agree_samples_b | the same over range B | at most 0.1 | 0.025 | dB | tt sample 22 | model against the extracted circuit, each sample read back | met |
-| irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | @irr_side_a@ | dB | @at_irr_side_a@ | extracted circuit | met |
-| irr_side_b | image rejection over 3.2 to 4.8 MHz, range B, with side = 1 and the inputs in the other sequence | at least 40 | @irr_side_b@ | dB | @at_irr_side_b@ | extracted circuit | met |
-| function_side | image rejection in a transient, worst of both range centres, with side = 1 and the inputs in the other sequence | at least 40 | @function_side@ | dB | @at_function_side@ | extracted circuit | met |
-| side_switch_a | from side rising, the inputs turning sequence at the same instant, until the per-cycle phasor at 2 MHz stays within 5.6 % of a run held at side = 1, range A | at most 5 | @side_switch_a@ | us | @at_side_switch_a@ | extracted circuit | met |
-| side_switch_b | the same from side falling, at 4 MHz, range B | at most 5 | @side_switch_b@ | us | @at_side_switch_b@ | extracted circuit | met |
-| side_step_a | largest per-cycle mean after side rises, share of the settled amplitude, 2 mV differential offset on Q, range A | at most 10 | @side_step_a@ | % | @at_side_step_a@ | extracted circuit | met |
-| side_step_b | the same after side falls, range B | at most 10 | @side_step_b@ | % | @at_side_step_b@ | extracted circuit | met |
-| ctrl_settle_margin_us | from the output settling to settled rising, least over power-up, a range change and a side change, ormira_ctrl through d_cosim | at least 0 | @ctrl_settle_margin_us@ | us | @at_ctrl_settle_margin_us@ | RTL with the extracted circuit | met |
-| ctrl_failures | checks at which ormira_ctrl differs from its testbench's reference model | at most 0 | @ctrl_failures@ | | no corner | RTL | met |
-| flow_setup_slack | worst setup slack of the routed ormira_ctrl at 40 MHz, slow and fast Liberty | at least 0 | @flow_setup_slack@ | ns | no corner | routed controller | met |
-| flow_hold_slack | worst hold slack of the routed ormira_ctrl, slow and fast Liberty | at least 0 | @flow_hold_slack@ | ns | no corner | routed controller | met |
-| flow_drc | violations left by the detailed router | at most 0 | @flow_drc@ | | no corner | routed controller | met |
-| flow_lvs | mismatches between the routed GDS and netlist, kit's KLayout LVS | at most 0 | @flow_lvs@ | | no corner | routed controller | met |
-| flow_netlist | checks at which the routed netlist differs from the testbench's reference model | at most 0 | @flow_netlist@ | | no corner | routed controller | met |
+| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.76 | % | tt | model against the extracted circuit | met |
+| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.41 | % | tt | model against the extracted circuit | met |
+| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.102 | dB | tt | extracted circuit, direction from the model | met |
+| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.071 | dB | tt | extracted circuit, direction from the model | met |
+| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 7.6834 | % | tt sample 17 | extracted circuit | met |
+| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 9.7029 | % | tt sample 7 | extracted circuit | met |
+| agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0287 | dB | tt sample 30 | model against the extracted circuit, each sample read back | met |
+| agree_samples_b | the same over range B | at most 0.1 | 0.0361 | dB | tt sample 9 | model against the extracted circuit, each sample read back | met |
+| irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | 54.237 | dB | fast | extracted circuit | met |
+| irr_side_b | image rejection over 3.2 to 4.8 MHz, range B, with side = 1 and the inputs in the other sequence | at least 40 | 54.215 | dB | fast | extracted circuit | met |
+| function_side | image rejection in a transient, worst of both range centres, with side = 1 and the inputs in the other sequence | at least 40 | 54.584 | dB | fast | extracted circuit | met |
+| side_switch_a | from side rising, the inputs turning sequence at the same instant, until the per-cycle phasor at 2 MHz stays within 5.6 % of a run held at side = 1, range A | at most 5 | 0 | us | every corner | extracted circuit | met |
+| side_switch_b | the same from side falling, at 4 MHz, range B | at most 5 | 0 | us | every corner | extracted circuit | met |
+| side_step_a | largest per-cycle mean after side rises, share of the settled amplitude, 2 mV differential offset on Q, range A | at most 10 | 2.2626 | % | slow | extracted circuit | met |
+| side_step_b | the same after side falls, range B | at most 10 | 2.8725 | % | slow | extracted circuit | met |
+| ctrl_settle_margin_us | from the output settling to settled rising, least over power-up, a range change and a side change, ormira_ctrl through d_cosim | at least 0 | 0.6556 | us | every corner | RTL with the extracted circuit | met |
+| ctrl_failures | checks at which ormira_ctrl differs from its testbench's reference model | at most 0 | 0 | | no corner | RTL | met |
+| flow_setup_slack | worst setup slack of the routed ormira_ctrl at 40 MHz, slow and fast Liberty | at least 0 | 4.6479 | ns | no corner | routed controller | met |
+| flow_hold_slack | worst hold slack of the routed ormira_ctrl, slow and fast Liberty | at least 0 | 0.10864 | ns | no corner | routed controller | met |
+| flow_drc | violations left by the detailed router | at most 0 | 0 | | no corner | routed controller | met |
+| flow_lvs | mismatches between the routed GDS and netlist, kit's KLayout LVS | at most 0 | 0 | | no corner | routed controller | met |
+| flow_netlist | checks at which the routed netlist differs from the testbench's reference model | at most 0 | 0 | | no corner | routed controller | met |
 | core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.215 | dB | fast | extracted core alone | met |
 | core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 92.276 | dB | slow | extracted core alone | met |
 | core_area | area of the drawn filter core | at most 250000 | 2.132e+05 | um2 | the bounding box of ormira_ppf | drawn core (GDS) | met |
@@ -149,8 +149,8 @@ block alone. The controller's rows come from command benches that no corner bear
 | summer_area | bounding box of the drawn summer | at most 40000 | 30495 | um2 | the bounding box of ormira_summer | drawn summer (GDS) | met |
 | bias_iref_supply | change of the reference current from vdd = 1.14 to 1.26 V, share of its value at 1.14 V, read as the isum sink current into a copy of the summer's diode, en high | at most 10 | 8.2606 | % | slow | extracted bias alone | met |
 | bias_area | area of the drawn bias cell | at most 20000 | 9204.8 | um2 | the bounding box of ormira_bias | drawn bias (GDS) | met |
-| side_ron | on-resistance of the extracted side cell, worst of its eight on paths, at the lowest instantaneous input (0.65 V) | at most 500 | @side_ron@ | ohm | @at_side_ron@ | extracted side cell alone | met |
-| side_area | area of the drawn side cell | at most 3000 | @side_area@ | um2 | the bounding box of ormira_side | drawn side cell (GDS) | met |
+| side_ron | on-resistance of the extracted side cell, worst of its eight on paths, at the lowest instantaneous input (0.65 V) | at most 500 | 397.78 | ohm | slow | extracted side cell alone | met |
+| side_area | area of the drawn side cell | at most 3000 | 1670.3 | um2 | the bounding box of ormira_side | drawn side cell (GDS) | met |
 
 The drawn core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz against
 its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt; the first drawn
@@ -177,8 +177,10 @@ fixed-seed samples of the circuit with every block extracted, each sample's draw
 instances read back, and the model beside them (doc/runs/mc_readback_1000.txt, on the
 design of commit 22271da; the 0.135 % points carry a standard error of 0.11 dB there and
 are not judged). The 200-sample runs (`make mc`) are on the design of commit f42c271, the
-same cells and layout; the model's draws and bounds (`make model`) and R1 are on the model
-as it stands here.
+same cells and layout. Both came before the side cell, and neither was run again with it:
+its on paths add about 30 urad of phase scatter between the follower gates (design notes),
+and the 30 samples of R1 with the side cell in read 53.73 and 53.61 dB at worst. The
+model's draws and bounds (`make model`) and R1 are on the design as it stands here.
 
 | Source | Worst, A / B | Spread a sigma, A / B | 0.135 % point, A / B |
 |---|---|---|---|
@@ -186,7 +188,7 @@ as it stands here.
 | model beside them, 10^4 draws (M1) | 52.69 / 52.59 dB | 0.203 / 0.209 dB | 53.05 / 53.00 dB |
 | 200 samples, every block extracted (doc/runs/monte_carlo_200_extracted.txt) | 52.93 / 52.95 dB | 0.23 / 0.24 dB | |
 | 200 samples, every block from its schematic (doc/runs/monte_carlo_200_schematic.txt) | 52.41 / 52.41 dB | 0.32 / 0.32 dB | |
-| 1000 model draws, yield row (doc/runs/model_draws_tt.txt) | 52.78 / 52.68 dB | 0.205 / 0.208 dB | |
+| 1000 model draws, yield row (doc/runs/model_draws_tt.txt) | 52.80 / 52.71 dB | 0.205 / 0.207 dB | |
 | statistical bound, 3.13 / 3.03 sigma (R1) | 53.10 / 53.07 dB | | |
 | specification's pattern (R1) | 50.23 / 50.11 dB | | |
 
@@ -205,7 +207,7 @@ sample"). The extracted circuit spreads about a third narrower than the schemati
 we take to come mostly from the extracted follower drawing each finger's length apart (no
 run here separates it).
 
-The model and the extracted circuit agree within 0.031 dB at the range centres under
+The model and the extracted circuit agree within 0.025 dB at the range centres under
 the specification's lowest pattern at all three corners (R1 and `make model`, agreement
 bench logs), and the model's noise reads 0.3 to 3.4 % over the noise bench's. `make spread`
 (doc/runs/kit_spread.txt) checks the bench's sigma formulas and the switch's measured
@@ -213,7 +215,7 @@ sensitivity against the kit's own mismatch models.
 
 A range change settles within 0.5 us and leaves a DC step of at most 9.5 % of the
 amplitude over the first cycle (B to A), and the reset release a step of at most
-2.9 % at the corners and 8.7 % over the 30 samples (R1). The output common mode sits
+2.9 % at the corners and 9.7 % over the 30 samples (R1). The output common mode sits
 8.3 to 20.0 mV above 3/8 vdd (wake bench logs of R1). Each follower draws 120 uA at
 typical, twelve current-source fingers, because ten left its output resistance at
 446 ohm at slow (design notes); the active current is 0.99 mA at typical.
@@ -222,24 +224,25 @@ typical, twelve current-source fingers, because ten left its output resistance a
 
 side is a pin of ormira. The side cell in front of the followers crosses Q at side = 1, so
 the filter sees the side-0 sequence behind the swap: image rejection at side = 1 with the
-inputs in the other sequence equals that at side = 0 within @IRR_SIDE_DIFF@ dB at every
+inputs in the other sequence equals that at side = 0 within 0.0003 dB at every
 corner (irr_side rows of R1). A side change settles within its first tone cycle, and with
-2 mV of offset on Q it leaves a per-cycle mean of at most @SIDE_STEP@ % of the amplitude.
+2 mV of offset on Q it leaves a per-cycle mean of at most 2.9 % of the amplitude.
 The controller ormira_ctrl (rtl/) drives en, range_b and side from the channel word and
 raises settled after a wake count of 160 cycles (4 us) or a change count of 40 cycles
 (1 us) at 40 MHz. Run through d_cosim with the transistors at every corner, settled rises
-@MARGIN@ us after the output has settled at worst. The kit's ORFS platform routes it
-into @CELLS@ cells (without fill) with @SETUP@ ns of setup and @HOLD@ ns of hold slack
+no sooner than 0.66 us after the output has settled. The kit's ORFS platform routes it
+into 138 cells (without fill) with 4.65 ns of setup and 0.11 ns of hold slack
 over the slow and fast corners, no routing violation and the kit's KLayout LVS matching;
-the flow takes about @FLOW_S@ s on this machine (flow bench log of R1), and the whole
-flow bench, with its LVS and the routed netlist's simulation, about two minutes.
+the flow takes 73 s on this machine (flow bench log of R1), and the whole flow bench,
+with its LVS (8 s) and the routed netlist's simulation (1 s), about 80 s.
 
 Every circuit bench was also run at 17 crossings beyond the sign-off corners
 (`make crossings`, doc/runs/crossings.txt, on the design of commit f42c271). No row
 was missed there; the worst figures are irr_b 51.97 dB (hot with high passives), pm_dm
 81.3 degrees (ss, 1.14 V, 85 C, low passives), noise_a 34.0 nV/rtHz at that crossing
 and release_step_a 3.9 %. R3 keeps three of those crossings in CI; its worst figures are
-irr_b 51.97 dB, pm_dm 81.3 degrees and release_step_a 3.9 %.
+irr_b 51.97 dB, pm_dm 81.3 degrees and release_step_a 3.8 %, and with the side cell
+irr_side_b 51.97 dB and side_step_b 2.7 %.
 
 ### Planted faults
 
