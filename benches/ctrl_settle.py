@@ -212,6 +212,9 @@ def check_controls(trace, vdd):
 
 # RUN
 def compile_controller(folder):
+    """The controller compiled into the folder of the run that loads it. ngspice lowercases
+    the model line, so d_cosim gets the file's bare name, which the run's folder resolves."""
+    folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "ormira_ctrl.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "ormira_ctrl_cosim", "-o", str(vvp), *map(str, RTL)],
                             capture_output=True, text=True)
@@ -223,15 +226,17 @@ def compile_controller(folder):
 def main():
     header, cells, work, vdd = model_params.signoff_environment()
     try:
-        vvp = compile_controller(work)
+        controlled = work / "controlled"
+        vvp = compile_controller(controlled)
         references = {}
         for range_b, side in REFERENCES:
             folder = work / f"held_{range_b}{side}"
             model_params.run(folder, "run", reference_deck(header.resolve(), cells.resolve(), range_b, side))
             references[(range_b, side)] = reference_phasor(settling.read_trace(folder / "reference.txt"))
-        folder = work / "controlled"
-        model_params.run(folder, "run", controlled_deck(header.resolve(), cells.resolve(), vvp.resolve(), vdd))
-        trace = settling.read_trace(folder / "controlled.txt")
+        log = model_params.run(controlled, "run", controlled_deck(header.resolve(), cells.resolve(), vvp.name, vdd))
+        if "Unable to open input file" in log:
+            raise BenchError("Icarus could not load the compiled controller, see controlled/run.log")
+        trace = settling.read_trace(controlled / "controlled.txt")
         check_controls(trace, vdd)
         margins = settle_margins(trace, references, vdd)
     except (BenchError, model_params.MeasureError, settling.TraceError) as error:

@@ -798,3 +798,16 @@ in the model's Monte Carlo; the worst-case search keeps them out of the follower
 direction. The same 30 samples then gave 0.029 and 0.036 dB at worst (``signoff sim
 signoff/ormira.toml agree_samples --corner tt``), and the agreement without mismatch
 0.023 and 0.025 dB (``signoff sim signoff/ormira.toml agree --corner tt``).
+
+The d_cosim bench lost the controller in a clone with capitals in its path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on a fresh clone under a temporary folder with capitals in its name missed
+ctrl_settle_margin_us at every corner: "settled rose 0 times". ngspice lowercases the
+deck's model lines, so d_cosim was handed the compiled controller's absolute path in
+lower case, and Icarus printed "Unable to open input file" while ngspice went on with the
+digital outputs at zero (the work tree's own path has no capitals, so every run there
+passed). Fix: the controller is compiled into the controlled run's own folder and d_cosim
+gets its bare file name, and the bench fails on Icarus's message. ``signoff sim
+signoff/ormira.toml ctrl_settle --corner tt`` in a clone under /tmp/CaseTest then read
+0.6556 us again.
