@@ -1,7 +1,8 @@
 PYTHON ?= python3
 # the kit's layout generators need the klayout module, which PYTHON_EXE has
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BLOCKS := ormira_ppf ormira_follower ormira_summer ormira_bias ormira_side
+# The macro (ormira) reads the other blocks' GDS, so it comes last.
+BLOCKS := ormira_ppf ormira_follower ormira_summer ormira_bias ormira_side ormira
 CROSSINGS_CONFIG := signoff/sweeps/ormira_all_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSINGS_CONFIG) | paste -sd, -)
 BENCH ?= function
@@ -9,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 200
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main bench gds signoff test release gmid mc mc-readback model spread core-gain density crossings plots layout-plot kit-lvs flow clean
+.PHONY: setup main bench gds lef signoff test release gmid mc mc-readback model spread core-gain density crossings plots layout-plot kit-lvs flow clean
 
 # SET-UP
 # Python packages the benches and tests import; the simulators, the logic flow and signoff come
@@ -18,7 +19,7 @@ setup:
 	@command -v make >/dev/null
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
-	@for tool in iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@for tool in iverilog vvp yosys openroad magic xschem; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
 	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME holds no ihp-sg13g2 platform"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
@@ -37,15 +38,24 @@ bench: setup gds
 gds: setup
 	@for block in $(BLOCKS); do $(LAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
+# The macro's LEF abstract, written by Magic from the GDS.
+lef: gds
+	@mkdir -p build/lef
+	MACRO_GDS=build/gds/ormira.gds MACRO_LEF=build/lef/ormira.lef \
+	MACRO_BOX="$$($(LAYOUT_PYTHON) -c 'import gdstk; (x0, y0), (x1, y1) = gdstk.read_gds("build/gds/ormira.gds").top_level()[0].bounding_box(); print(x0, y0, x1, y1)')" \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ormira_lef.tcl > build/lef/magic.log 2>&1 \
+	  || { tail -n 20 build/lef/magic.log; exit 1; }
+	@grep -q "^END LIBRARY" build/lef/ormira.lef || { echo "Magic wrote no whole LEF, see build/lef/magic.log"; exit 1; }
+
 layout-plot: gds
 	@for block in $(BLOCKS); do \
 	  $(LAYOUT_PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/img/$${block}_layout.png || exit 1; done
 
 # SIGN-OFF AND TESTS
-signoff: setup gds
+signoff: setup lef
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: setup gds
+test: setup lef
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
@@ -54,7 +64,7 @@ test: setup gds
 # RELEASE RECORDS
 # Each configuration's release run, its table and its figures at every corner, recorded with
 # the commit of the design that it ran on. The records keep failures too.
-release: setup gds
+release: setup lef
 	@mkdir -p doc/runs
 	@commit=$$(git rev-parse --short HEAD); \
 	if git diff --quiet HEAD -- . ':(exclude)doc'; then state="committed"; else state="with uncommitted changes outside doc/"; fi; \

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_params  # noqa: E402
+import netlist  # noqa: E402
 import settling  # noqa: E402
 
 RTL = [ROOT / "tb" / "ormira_ctrl_cosim.sv", ROOT / "rtl" / "ormira_ctrl.sv"]
@@ -98,7 +99,7 @@ def input_sources(range_b, side):
 def common(header, cells):
     return [f".include {header}", f".include {cells}", f".include {TOP}",
             "vdd vdd 0 {vdd}",
-            "xdut ip in qp qn outp outn en range_b side vdd 0 ormira",
+            "xdut ip in qp qn outp outn en range_b side vdd 0 ormira", f".include {netlist.WIRES}",
             "rload outp outn 20k", "cloadp outp 0 2p", "cloadn outn 0 2p"]
 
 

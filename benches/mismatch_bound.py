@@ -100,7 +100,7 @@ def deck_text(header, cells, band, top_name, ports, drive):
     side = ["vside side 0 0"] if "side" in ports else []
     return "\n".join([f"* ormira worst-case mismatch bench, range {band}",
                       f".include {header}", f".include {cells}",
-                      f"xdut {nets} {top_name}",
+                      f"xdut {nets} {top_name}", f".include {netlist.WIRES}",
                       "vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vrange range_b 0 {range_b}", *side, *sources,
                       "rload outp outn 20k", "cloadp outp 0 2p", "cloadn outn 0 2p",
                       ".control", "op",

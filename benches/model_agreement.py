@@ -41,7 +41,8 @@ def noise_run(header, cells_path, work):
     shutil.copy(mismatch_bound.TOP, folder / "ormira.spice")
     lines = NOISE_DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    deck = [lines[0], f".include {Path(header).resolve()}", ".include cells.spice", ".include ormira.spice", *body]
+    deck = [lines[0], f".include {Path(header).resolve()}", ".include cells.spice", ".include ormira.spice",
+            f".include {netlist.WIRES}", *body]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     mismatch_bound.run_deck(folder, (folder / "run.sp").read_text())
     cells = netlist.read_deck(folder)

@@ -59,7 +59,7 @@ def deck_text(header, netlist_name, instances, ports, pins):
         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrb range_b 0 {rb*vdd}",
         *(["vside side 0 0"] if "side" in ports else []),
         *sources,
-        f"{PREFIX} {nets} {netlist.TOP_CELL}",
+        f"{PREFIX} {nets} {netlist.TOP_CELL}", f".include {netlist.WIRES}",
         "rload outp outn 20k", "cloadp outp 0 2p", "cloadn outn 0 2p",
         ".control", *control, ".endc", ".end", ""])
 

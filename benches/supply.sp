@@ -22,6 +22,7 @@ rqp sqp qp 1k
 rqn sqn qn 1k
 
 xdut ip in qp qn outp outn en range_b side vdd 0 ormira
+.include $ROOT/benches/ormira_wires.spice
 
 * LOAD
 rload outp outn 20k

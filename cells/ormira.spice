@@ -17,22 +17,10 @@ xppf fip fin fqp fqn oip oin oqp oqn range_b vdd vss ormira_ppf
 * SUMMER
 xsum oip oqp oin oqn outp outn outp outn vocm isum ready pd vdd vss ormira_summer
 
-* WIRE LOADS
-* The side cell sits beside the followers, about 60 um from each gate.
-xwgip gip vss cparasitic c=6f
-xwgin gin vss cparasitic c=6f
-xwgqp gqp vss cparasitic c=6f
-xwgqn gqn vss cparasitic c=6f
-* Follower to stage 1 and stage 3 to summer run across the filter core, about 300 um each.
-xwfip fip vss cparasitic c=30f
-xwfin fin vss cparasitic c=30f
-xwfqp fqp vss cparasitic c=30f
-xwfqn fqn vss cparasitic c=30f
-xwoip oip vss cparasitic c=30f
-xwoin oin vss cparasitic c=30f
-xwoqp oqp vss cparasitic c=30f
-xwoqn oqn vss cparasitic c=30f
-xwnbias nbias vss cparasitic c=40f
-xwready ready vss cparasitic c=20f
-xwpd pd vss cparasitic c=40f
+* ANTENNA DIODES
+* The kit's default dantenna, 0.78 um square (0.61 um2), is well above the 0.16 um2 that the
+* antenna deck takes as protection, and adds about 0.6 fF to a CMOS control pin.
+xdrange vss range_b dantenna w=0.78u l=0.78u
+xdside vss side dantenna w=0.78u l=0.78u
+xden vss en dantenna w=0.78u l=0.78u
 .ends ormira

@@ -514,6 +514,23 @@ cut out, grown by 1 um, still lost every rppd. Fix: the blocks carry no-fill on 
 Metal1 to Metal5, TopMetal1 and TopMetal2 (layout/kit.py) but not on Activ. The missing
 Activ block stands in signoff/pending with a 'tool:' reason.
 
+No-fill hid the wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's GDS input turns each no-fill layer into an obstruction type on that metal's own
+plane (``layer obsm1 FILLOBSM1`` with ``calma FILLOBSM1 8 23`` in ihp-sg13g2-cifin.tech).
+Its default fringe and sidewall rules count only edges that face space, so a wire edge that
+faces an obstruction gets neither. The core extracted 1,846 fF of wiring against 6,345 fF
+with the no-fill stripped, and the side cell's gates 0.3 fF against 19.8 fF.
+
+Fix: Block.write cuts each no-fill back by 1.2 um around the drawn shapes of its own layer
+(layout/kit.py, FILL_HALO). The kit filler keeps its tiles 0.42 um off drawn metal and its
+smallest tile is 1 um wide, so no fill lands in the ring, and thin slivers of no-fill
+between two rings are kept for the same reason. The blocks now extract within 1.5 % of the
+stripped figures (core 6,252 fF) and the core inputs within 3.5 %. Most of the rest is
+obstruction counted as a shield between the layers above and below it, for example Metal5
+no-fill under the core's TopMetal1 wiring.
+
 Minus tracks met the tier's risers in the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -811,3 +828,49 @@ passed). Fix: the controller is compiled into the controlled run's own folder an
 gets its bare file name, and the bench fails on Icarus's message. ``signoff sim
 signoff/ormira.toml ctrl_settle --corner tt`` in a clone under /tmp/CaseTest then read
 0.6556 us again.
+
+The macro
+---------
+
+The first no-fill box under the core was too wide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro's first no-fill box under the core's channel was about 730 um wide and broke
+the kit's GFil.i rule (a GatPoly no-fill region may be at most 400 um). Fix: the box is cut
+in two right of the side cell, where no block lies under the cut (a cut inside a leaf
+would be bridged by the leaf's own no-fill).
+
+The range_b antenna diode was too far from a substrate tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dantenna is N+ active, and at the macro's left edge it lay more than 20 um from any
+substrate tie (LU.b). Fix: it sits next to the core's edge, close to the core's tie bar.
+
+Equal length did not give equal capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first macro made the four whole I/Q paths (pin, side cell, follower, core input)
+equal in length, and the extraction still gave 18 to 92 fF on the follower gate nets,
+because each route ran a different share of its length beside shields. An estimate from
+that spread put the image rejection near 64 dB at 4.8 MHz from the wiring alone. Fix:
+each net between the side cell and the followers, and between the followers and the
+core, runs the full span of one shielded bus, so every node sees the same wiring: 91.6 to
+92.2 fF on the gates and 112.9 to 113.8 fF on the core inputs (macro extraction less the
+blocks' own).
+
+A configuration with no row is not signed off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro's configuration with DRC, LVS and extraction alone ended SIGNOFF OPEN: signoff
+refuses a configuration with no [[spec]] row. The macro's own rows macro_irr_a and
+macro_irr_b (the irr bench's deck on the flat extraction, benches/macro_irr.py) came with
+it.
+
+Magic's LEF had no pins and the wrong size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's ``lef write`` on the GDS as read wrote a macro with no pin and the size of the
+drawn geometry, because labels read from GDS are not ports and Magic reads no
+prBoundary. Fix: layout/ormira_lef.tcl makes every label a port with its direction and
+use, and gives the abstract the prBoundary's box (``make lef``); signoff's lef check then
+found 11 pins, no uncovered metal and 933.58 by 358.665 um.

@@ -29,6 +29,13 @@ NO_FILL = 23
 # over poly it floats every gate, even with the poly and resistors cut out of the block.
 FILL_LAYERS = [GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
+# Magic reads a no-fill shape as an obstruction on its layer's plane, and a wire edge that meets
+# an obstruction instead of space gets no fringe or sidewall capacitance. So Block.write cuts each
+# no-fill back by FILL_HALO around the drawn shapes of its own layer. The ring must stay narrower
+# than the kit filler's smallest tile plus its keep-out from drawn metal (1.0 + 0.42 um), so that
+# no fill can land in it.
+FILL_HALO = 1.2
+
 # VIA STACKS (bottom, top, extra counts)
 VIAS = {
     "poly_m1": ("GatPoly", "Metal1", {}),
@@ -169,7 +176,21 @@ class Block:
         (x0, y0), (x1, y1) = self.top.bounding_box()
         self.box(BOUNDARY, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
+    def cut_no_fill(self):
+        for layer, _ in FILL_LAYERS:
+            regions = [polygon for polygon in self.top.polygons
+                       if polygon.layer == layer and polygon.datatype == NO_FILL]
+            if not regions:
+                continue
+            shapes = self.top.get_polygons(layer=layer, datatype=0)
+            if not shapes:
+                continue
+            keep_out = gdstk.offset(shapes, FILL_HALO, join="miter", use_union=True)
+            self.top.remove(*regions)
+            self.top.add(*gdstk.boolean(regions, keep_out, "not", layer=layer, datatype=NO_FILL))
+
     def write(self):
+        self.cut_no_fill()
         self.library.add(self.top)
         os.makedirs(os.path.dirname(os.path.abspath(self.output)), exist_ok=True)
         self.library.write_gds(self.output)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic", "dantenna"}
 OWN_CELLS = {"ormira_follower", "ormira_ppf", "ormira_summer", "ormira_bias", "ormira_side"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 

@@ -3,10 +3,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
-BLOCKS = ["ormira_ppf", "ormira_follower", "ormira_summer", "ormira_bias", "ormira_side"]
+sys.path.insert(0, str(LAYOUT))
+
+import kit  # noqa: E402
+BLOCKS = ["ormira_ppf", "ormira_follower", "ormira_summer", "ormira_bias", "ormira_side", "ormira"]
 
 
 def run(block, arguments, environment=None):
@@ -29,3 +33,27 @@ def test_missing_kit_fails(block, tmp_path):
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
     assert not (tmp_path / "block.gds").exists()
+
+
+def no_fill_area(cell, layer):
+    return sum(polygon.area() for polygon in cell.get_polygons(layer=layer[0], datatype=kit.NO_FILL))
+
+
+def test_no_fill_is_cut_back_around_its_own_layer():
+    # Drawing shapes needs no kit library, so the block skips its constructor
+    block = kit.Block.__new__(kit.Block)
+    block.top = gdstk.Cell("case")
+    block.hwire(kit.METAL2, 0.0, 10.0, 0.0, 0.5)
+    via = gdstk.Cell("via")
+    via.add(gdstk.rectangle((-0.5, -0.5), (0.5, 0.5), layer=kit.METAL1[0]))
+    block.place(via, 5.0, 0.0)
+    block.no_fill(-5.0, -5.0, 15.0, 5.0)
+    block.cut_no_fill()
+
+    halo = kit.FILL_HALO
+    assert no_fill_area(block.top, kit.METAL2) == pytest.approx(200.0 - (10.0 + 2 * halo) * (0.5 + 2 * halo))
+    assert no_fill_area(block.top, kit.METAL1) == pytest.approx(200.0 - (1.0 + 2 * halo) ** 2)
+    assert no_fill_area(block.top, kit.METAL3) == pytest.approx(200.0)
+    wire = block.top.get_polygons(layer=kit.METAL2[0], datatype=0)
+    near = gdstk.offset(wire, halo - 0.01)
+    assert not gdstk.boolean(block.top.get_polygons(layer=kit.METAL2[0], datatype=kit.NO_FILL), near, "and")

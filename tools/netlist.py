@@ -12,6 +12,8 @@ SUMMER_CELL = "ormira_summer"
 TOP_CELL = "ormira"
 SIDE_CELL = "ormira_side"
 STAGE1_INPUTS = {"ip": "i", "in": "i", "qp": "q", "qn": "q"}
+# The wiring between the blocks, from the macro's extraction, on an instance named xdut
+WIRES = Path(__file__).resolve().parents[1] / "benches" / "ormira_wires.spice"
 
 # The side cell's outputs and the input each takes at side = 0 and side = 1: Q crosses at 1.
 SIDE_ROUTES = {
