@@ -17,10 +17,4 @@ xppf fip fin fqp fqn oip oin oqp oqn range_b vdd vss ormira_ppf
 * SUMMER
 xsum oip oqp oin oqn outp outn outp outn vocm isum ready pd vdd vss ormira_summer
 
-* ANTENNA DIODES
-* The kit's default dantenna, 0.78 um square (0.61 um2), is well above the 0.16 um2 that the
-* antenna deck takes as protection, and adds about 0.6 fF to a CMOS control pin.
-xdrange vss range_b dantenna w=0.78u l=0.78u
-xdside vss side dantenna w=0.78u l=0.78u
-xden vss en dantenna w=0.78u l=0.78u
 .ends ormira

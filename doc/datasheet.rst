@@ -961,8 +961,8 @@ rppd with a dummy at each end, in one orientation and current direction) and its
 range switches with their keep resistors. Tie rings surround every array and resistor
 bank, a tie strip runs along the spine, and no-fill blocks cover the arrays, banks and
 spine on every fill layer but Activ (see the pending list). Against its schematic the
-extracted core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz at every
-corner (``make core-gain``, doc/runs/core_gain.txt). Its own image, the extracted
+extracted core loses 0.36 dB of wanted-tone gain at 2 MHz and 0.59 dB at 4 MHz at every
+corner (``make core-gain``, doc/runs/core_gain.txt, design of commit d23cebb). Its own image, the extracted
 response against a copy with every capacitance averaged over the four-branch rotation,
 lies 92.3 dB under the wanted output at worst (slow, 4.8 MHz) and 99.0 dB in range A
 (R2). The kit's own KLayout LVS deck matches the core (``make kit-lvs``,
@@ -1001,8 +1001,107 @@ scratch deck with device probes on the schematic (not kept).
 The side cell draws one slice for each follower gate, gip, gin, gqp and gqn left to right,
 each with its two transmission gates (the on path and the off copy) as one PMOS row above
 one NMOS row. The four slices are one drawing moved along x, so extraction gives the four
-gate nets the same wiring (313.4 aF each); the side inverters stand at the right end.
+gate nets the same wiring (19.64 to 19.66 fF, sum of the extracted capacitances on each
+net); the side inverters stand at the right end.
 
 The kit's density deck fails the global minimum density on most layers of every block,
 as an unfilled block does; each block is judged again at chip level after fill
 (``make density``, doc/runs/density.txt).
+
+The macro
+---------
+
+.. image:: img/ormira_layout.png
+
+Ormira is placed as one hard macro of 933.58 x 358.665 um (0.335 mm2, R8), drawn by
+layout/ormira.py from the blocks' own GDS. The filter core spans the top. Under its left
+half the four followers (qn, in, qp, ip from the left) sit side by side next to the side
+cell, and the summer stands above the bias on the right. Each I/Q net from the side cell
+to the followers and from the followers to the core runs the full span of one shielded
+bus, so that the four paths see the same wiring, and the core's four outputs reach the
+summer along routes of one length between shields. The supplies run on TopMetal1 rails
+along the row and TopMetal2 straps beside the core. Each control pin carries a dantenna
+(0.78 um square) to vss. The estimated wire loads that the top's schematic carried before
+the macro was drawn are now taken from its extraction, less the blocks' own: 92 fF on each
+follower gate, 113 fF on each core input, 24 fF on each core output, 83 fF on nbias, 77 fF
+on pd and 12 fF on ready (benches/ormira_wires.spice). Every bench of the whole circuit
+includes them.
+
+Every pin is a pin shape with its label on metal at the macro's edge. Coordinates are
+from the macro's lower left corner, as the LEF gives them (``make lef``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+   * - qn, qp, in, ip
+     - Metal4, 0.3 um wide
+     - bottom
+     - x = 298.59, 299.79, 300.99, 302.19 um
+   * - side
+     - Metal4, 0.3 um wide
+     - bottom
+     - x = 366.36 um
+   * - outp, outn
+     - Metal4, 0.3 um wide
+     - bottom
+     - x = 726.40, 727.60 um
+   * - en
+     - Metal4, 0.3 um wide
+     - bottom
+     - x = 732.00 um
+   * - range_b
+     - Metal3, 0.6 um wide
+     - left
+     - y = 91.135 um
+   * - vss
+     - TopMetal2, 3 um wide
+     - bottom
+     - x = 7.7 to 10.7 um
+   * - vdd
+     - TopMetal2, 3 um wide
+     - bottom
+     - x = 12.7 to 15.7 um
+
+The whole macro is signed off as its own block (R8): the kit's KLayout DRC, LVS of the
+flat layout against the top's schematic with every block's own (@LVS_DEVICES@ devices),
+extraction (@WIRING_FF@ fF of wiring), signoff's check of the LEF abstract (11 pins, no
+uncovered metal), and the irr bench's sources, load and sweeps on the flat extraction:
+@MACRO_IRR@. The worst-case mismatch bench has not been run on the flat extraction yet.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+     - Built by
+   * - SPICE, one subcircuit a block and the top
+     - cells/ormira_*.spice, cells/ormira.spice
+     - written by hand
+   * - Wiring between the blocks, for benches of the top's schematic
+     - benches/ormira_wires.spice
+     - from the macro's extraction (``signoff extract signoff/ormira_macro.toml ormira``)
+   * - GDS of every block and of the macro
+     - build/gds/\*.gds (never committed)
+     - ``make gds`` (layout/\*.py)
+   * - LEF abstract of the macro
+     - build/lef/ormira.lef (never committed)
+     - ``make lef`` (Magic, layout/ormira_lef.tcl)
+   * - Extracted netlists
+     - build/signoff/\*/netlists/ (never committed)
+     - ``make signoff``
+   * - xschem symbol and testbench
+     - xschem/ormira.sym, xschem/ormira_tb.sch
+     - written by hand; tests/test_xschem.py netlists and simulates the testbench
+   * - Controller RTL
+     - rtl/ormira_ctrl.sv
+     - written by hand; ``make flow`` places and routes it
+   * - Numpy model
+     - model/
+     - ``python3 -m model``; its parameters by ``make model``

@@ -529,7 +529,10 @@ smallest tile is 1 um wide, so no fill lands in the ring, and thin slivers of no
 between two rings are kept for the same reason. The blocks now extract within 1.5 % of the
 stripped figures (core 6,252 fF) and the core inputs within 3.5 %. Most of the rest is
 obstruction counted as a shield between the layers above and below it, for example Metal5
-no-fill under the core's TopMetal1 wiring.
+no-fill under the core's TopMetal1 wiring. The image rejection hardly moved (core bench at
+typical 54.22 dB before, 54.18 dB after), but the extracted core's loss of wanted-tone gain
+against its schematic grew from 0.05 and 0.09 dB to 0.36 and 0.59 dB at 2 and 4 MHz
+(``make core-gain``), so the earlier figures were optimistic.
 
 Minus tracks met the tier's risers in the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -621,7 +624,8 @@ Side-select switch layout
   gip slice 1.5 um right of the vdd line, extracted 306.9 aF of wiring on gip and 313.4 aF
   on gin, gqp and gqn (``signoff extract signoff/ormira_side.toml``): the vdd line and its
   well tie lie inside Magic's 8 um side halo. At 3.5 um gip read 0.3 aF more; at 5.5 um all
-  four read 313.4 aF.
+  four read 313.4 aF. (These extractions had the no-fill over the wires, which hid most of
+  their capacitance; with it cut back the four read 19.64 to 19.66 fF.)
 - With the slices 1.5 um further right, LVS left one inverter PMOS's source unconnected:
   the well tie's Metal1, which the kit's ntap1 stops 0.23 um inside its active, ended
   0.01 um short of the source strip. The tie now runs 0.4 um further right.
@@ -874,3 +878,17 @@ drawn geometry, because labels read from GDS are not ports and Magic reads no
 prBoundary. Fix: layout/ormira_lef.tcl makes every label a port with its direction and
 use, and gives the abstract the prBoundary's box (``make lef``); signoff's lef check then
 found 11 pins, no uncovered metal and 933.58 by 358.665 um.
+
+The kit's antenna diode stopped every transient at a control edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first macro carried a dantenna (0.78 um square, anode on vss) on en, side and
+range_b, in the layout and in the top's schematic. The release run of commit d23cebb then
+lost the wake, supply, range-switch and side-switch rows at fast and the d_cosim bench at
+every corner: "Timestep too small ... trouble with node d.xdut.xden.d1#internal" (and
+xdside, xdrange) within nanoseconds of the control pin's edge. Driving the pins through
+100 ohm or 2 kohm and slowing the controller's edges to 5 ns did not help (throwaway runs
+of the d_cosim deck at slow). The diodes were taken out of the layout and the schematic
+again, so the macro has no antenna protection on its control pins yet; that stays open
+with the macro's work (the kit's dpantenna, whose model has a 1 ps transit time against the
+dantenna's 0.7 us, is the next thing to try).

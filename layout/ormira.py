@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import gdstk
 
-from kit import (BOUNDARY, FILL_LAYERS, METAL1, METAL2, METAL3, METAL4, NO_FILL, PIN_SHAPE, PIN_TEXT, TOPMETAL1,
+from kit import (BOUNDARY, FILL_LAYERS, METAL2, METAL3, METAL4, NO_FILL, PIN_SHAPE, PIN_TEXT, TOPMETAL1,
                  TOPMETAL2, FILL_HALO, Block, main, snap)
 
 # FLOOR PLAN
@@ -311,11 +311,10 @@ class Macro:
         self.via("m3_m4", column["pd"], self.bus_pd)
         self.bus_end = {"nbias": column["nbias"], "pd": column["pd"]}
 
-        # en from its pin, with its antenna diode
+        # en from its pin
         en_y = bias.pin("en").y
         self.segment(METAL4, column["en"], ROUTE / 2, column["en"], en_y, ROUTE)
         self.block.pin(METAL4, "en", column["en"] - ROUTE / 2, 0.0, column["en"] + ROUTE / 2, PIN)
-        self.antenna(column["en"] + 1.0, 2.0, column["en"], METAL4)
 
         # summer outputs tied to the output stage drains, down to their pins
         for net, drain in (("outp", "aop"), ("outn", "aon")):
@@ -338,20 +337,6 @@ class Macro:
         y1 = summer.pin("vocm").y
         self.path([(vocm.x, gap), (vocm_x, gap), (vocm_x, y1), (summer.box[0] + 0.5, y1)])
 
-    def antenna(self, x, y, tap, layer):
-        """The kit's antenna diode at (x, y), its Metal1 joined to a Metal4 or Metal3 wire at x = tap."""
-        b = self.block
-        diode = b.device("dantenna", w="0.78u", l="0.78u")
-        b.place(diode, x - 0.39, y - 0.39)
-        # M1.c1: the PCell's Metal1 ends flush with its contacts, so it is grown 0.05 um around them.
-        b.box(METAL1, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        if layer == METAL4:
-            self.via("m1_m4", x, y)
-            self.segment(METAL4, tap, y, x, y, ROUTE)
-        else:
-            self.via("m1_m3", x, y)
-            self.segment(METAL3, x, y, x, tap, ROUTE)
-
     # FOLLOWER AND SIDE SWITCH CONTROLS
     def row_controls(self):
         b = self.block
@@ -371,22 +356,19 @@ class Macro:
             self.segment(METAL2, riser, nbias.y, riser, self.bus_nbias, ROUTE)
             self.via("m2_m3", riser, self.bus_nbias)
 
-        # side select from its pin, with its antenna diode
+        # side select from its pin
         pin = side.pin("side")
         x = snap(side.box[2] + 1.5)
         self.segment(METAL2, pin.x, pin.y, x, pin.y, ROUTE)
         self.via("m2_m4", x, pin.y)
         self.segment(METAL4, x, ROUTE / 2, x, pin.y, ROUTE)
         b.pin(METAL4, "side", x - ROUTE / 2, 0.0, x + ROUTE / 2, PIN)
-        self.antenna(x + 1.0, 2.0, x, METAL4)
 
-        # range_b from the left edge, with its antenna diode
+        # range_b from the left edge
         ppf = self.leaves["ormira_ppf"]
         y = ppf.pin("range_b").y
         b.box(METAL3, 0.0, y - 0.3, ppf.box[0] + 1.0, y + 0.3)
         b.pin(METAL3, "range_b", 0.0, y - 0.3, PIN, y + 0.3)
-        # The diode sits by the core's edge, where the core's substrate ties are within the 20 um of LU.b.
-        self.antenna(snap(ppf.box[0] - 1.2), snap(y + 1.6), y, METAL3)
 
     # SUPPLIES
     # TopMetal1 rails along the row (vss over the tie rings at the bottom, vdd over the tops)

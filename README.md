@@ -1,62 +1,14 @@
 # Ormira
 
-Ormira is a low-IF image-reject polyphase filter for the receive chain of a 2.4 GHz
-radio on IHP SG13G2. Four source followers take I and Q from the mixers, a
-three-stage rppd and cap_cmim polyphase filter rejects the image, and a two-stage
-Miller summer with common-mode feedback hands one differential IF to the channel
-filter. Range A centres the filter on 2 MHz (band 1.6 to 2.4 MHz) and range B on
-4 MHz (3.2 to 4.8 MHz). A constant-gm bias with a power-down pin feeds every block.
+![The Ormira macro: the filter core across the top, the four followers and the side cell in the row under it, the summer above the bias on the right](doc/img/ormira_layout.png)
 
-The design's own technique is a worst-case mismatch bound. One bench applies the
-specification's pattern: opposite 3-sigma deviations, from the kit's mismatch formulas
-at the drawn sizes, on the I and Q branches of stage 1 (resistor, capacitor units and
-switch) and on the I and Q followers, and reports the lowest of the four sign patterns.
-It runs beside a fixed-seed Monte Carlo run and must read no better than that run. The
-same bench simulates the statistical bound: the direction in which a numpy model of the
-filter (model/) finds the image growing fastest, at the length that 0.135 % of 20,000
-model draws fall beyond. The model takes its parameters from block simulations at each
-corner, agrees with the extracted core, and also searches the basis vectors of the
-deviation space for the worst corner, which the bench prints with its length in sigma.
-The model is held to each transistor sample: a bench reads back every drawn instance's
-mismatch draw from ngspice in each fixed-seed sample, computes the model for exactly that
-sample, and compares the two shifts from their own runs without mismatch.
-
-```
- ip,in,qp,qn  ormira_side   4 x ormira_follower  ormira_ppf (3 stages)         ormira_summer          outp,outn
- ---1k--->[Q straight/crossed]-->[SF]--->------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
-                ^                 ^                ^  range switches              ^  reset: summing nodes to the CM sense
- en ------------|---------------->[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready]
- range_b -------|--------------------------------> inverting gate driver (inside ormira_ppf)
- side ----------'
-
- ormira_ctrl (SystemVerilog, 40 MHz): rx_on, chan[6:0], wide, chan_load, high_side_below[6:0]
-                                      -> registered en, range_b, side and settled
-```
+Ormira is a low-IF image-reject polyphase filter for the receive chain of a 2.4 GHz radio
+on IHP SG13G2, delivered as one hard macro of 933.6 x 358.7 um (0.335 mm2) with its LEF
+abstract and an xschem symbol. Its extracted layout rejects the image by @MACRO_A@ dB
+over range A and @MACRO_B@ dB over range B at worst over the corners (macro_irr_a and
+macro_irr_b, R8 below). The design is described after the results.
 
 ## Results
-
-Every block is drawn from the kit's PCells by a short gdstk script of its own (layout/),
-signed off alone in a configuration of its own, and simulated from its extracted netlist,
-with wiring capacitance, in every bench of the whole circuit. Only the top's estimated
-wire loads between the blocks remain.
-
-| Block | Drawn by | Size | Area | Budget | Picture |
-|---|---|---|---|---|---|
-| ormira_ppf, the filter core | layout/ormira_ppf.py | 687.4 x 310.2 um | 0.2132 mm2 | 0.25 mm2 | doc/img/ormira_ppf_layout.png |
-| ormira_follower, placed four times | layout/ormira_follower.py | 66.7 x 23.7 um | 0.0016 mm2 | 0.002 mm2 | doc/img/ormira_follower_layout.png |
-| ormira_summer | layout/ormira_summer.py | 195.0 x 156.4 um | 0.0305 mm2 | 0.04 mm2 | doc/img/ormira_summer_layout.png |
-| ormira_bias | layout/ormira_bias.py | 100.0 x 92.0 um | 0.0092 mm2 | 0.02 mm2 | doc/img/ormira_bias_layout.png |
-| ormira_side, the side select | layout/ormira_side.py | 61.5 x 27.2 um | 0.0017 mm2 | 0.003 mm2 | doc/img/ormira_side_layout.png |
-
-The blocks take 0.261 mm2 together, before the top's wiring. The areas are the bounding
-boxes that signoff measures (R2, R4 to R7 below).
-
-![The filter core: stages 1 to 3 left to right, each capacitor array in its tie ring above its spine segment, resistor bank and range switches](doc/img/ormira_ppf_layout.png)
-
-![The follower](doc/img/ormira_follower_layout.png)
-![The summer](doc/img/ormira_summer_layout.png)
-![The bias](doc/img/ormira_bias_layout.png)
-![The side select](doc/img/ormira_side_layout.png)
 
 Every figure below comes from the release runs recorded by `make release` in doc/runs,
 with their tables and their figures at every corner and sample; each record names the
@@ -71,15 +23,22 @@ commit of the design that it ran on:
   `signoff run signoff/ormira_bias.toml --release` and
   `signoff run signoff/ormira_side.toml --release`, each SIGNOFF PASS
   (doc/runs/release_ormira_follower.md, _summer.md, _bias.md, _side.md).
+- R8: `signoff run signoff/ormira_macro.toml --release`, the whole macro drawn: DRC, LVS,
+  extraction and LEF of the whole, and the irr bench's deck on its flat extraction,
+  SIGNOFF PASS (doc/runs/release_ormira_macro.md).
 
 Each figure is the worst over the corners that its row names (tt, slow and fast unless
 the row says otherwise). signoff/pending holds one row, a 'tool:' row: the blocks carry no
 Activ no-fill, because the Magic extraction that signoff runs loses devices under it
 (doc/design_notes.rst). The column From says what each figure was simulated on:
-"extracted circuit" is the top's schematic with every block extracted. The rows
-from range_centre_a to flow_netlist are the project's own, core_irr is the locked
-row of the drawn core alone, and the rows after it are the project's own rows of each
-block alone. The controller's rows come from command benches that no corner bears on. doc/datasheet.rst has the same table with the curves.
+"extracted circuit" is the top's schematic with every block extracted on its own (leaf by
+leaf) and the wiring between the blocks taken from the macro's extraction
+(benches/ormira_wires.spice); "extracted macro" is the whole macro's layout extracted flat.
+The rows from range_centre_a to flow_netlist are the project's own, core_irr is the locked
+row of the drawn core alone, the rows after it up to side_area are the project's own rows
+of each block alone, and macro_irr_a and macro_irr_b are the project's own rows of the
+macro. The controller's rows come from command benches that no corner bears on.
+doc/datasheet.rst has the same table with the curves.
 
 | Row | Measures | Limit | Worst | Unit | At | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,10 +110,82 @@ block alone. The controller's rows come from command benches that no corner bear
 | bias_area | area of the drawn bias cell | at most 20000 | 9204.8 | um2 | the bounding box of ormira_bias | drawn bias (GDS) | met |
 | side_ron | on-resistance of the extracted side cell, worst of its eight on paths, at the lowest instantaneous input (0.65 V) | at most 500 | 397.78 | ohm | slow | extracted side cell alone | met |
 | side_area | area of the drawn side cell | at most 3000 | 1670.3 | um2 | the bounding box of ormira_side | drawn side cell (GDS) | met |
+| macro_irr_a | image rejection of the extracted macro over 1.6 to 2.4 MHz, range A | at least 40 | @macro_irr_a@ | dB | @at@ | extracted macro | met |
+| macro_irr_b | image rejection of the extracted macro over 3.2 to 4.8 MHz, range B | at least 40 | @macro_irr_b@ | dB | @at@ | extracted macro | met |
 
-The drawn core loses 0.05 dB of wanted-tone gain at 2 MHz and 0.09 dB at 4 MHz against
-its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt; the first drawn
-core lost 0.54 and 0.85 dB). Its own image, the extracted response against a copy with
+## Design
+
+Ormira is a low-IF image-reject polyphase filter for the receive chain of a 2.4 GHz
+radio on IHP SG13G2. Four source followers take I and Q from the mixers, a
+three-stage rppd and cap_cmim polyphase filter rejects the image, and a two-stage
+Miller summer with common-mode feedback hands one differential IF to the channel
+filter. Range A centres the filter on 2 MHz (band 1.6 to 2.4 MHz) and range B on
+4 MHz (3.2 to 4.8 MHz). A constant-gm bias with a power-down pin feeds every block.
+
+The design's own technique is a worst-case mismatch bound. One bench applies the
+specification's pattern: opposite 3-sigma deviations, from the kit's mismatch formulas
+at the drawn sizes, on the I and Q branches of stage 1 (resistor, capacitor units and
+switch) and on the I and Q followers, and reports the lowest of the four sign patterns.
+It runs beside a fixed-seed Monte Carlo run and must read no better than that run. The
+same bench simulates the statistical bound: the direction in which a numpy model of the
+filter (model/) finds the image growing fastest, at the length that 0.135 % of 20,000
+model draws fall beyond. The model takes its parameters from block simulations at each
+corner, agrees with the extracted core, and also searches the basis vectors of the
+deviation space for the worst corner, which the bench prints with its length in sigma.
+The model is held to each transistor sample: a bench reads back every drawn instance's
+mismatch draw from ngspice in each fixed-seed sample, computes the model for exactly that
+sample, and compares the two shifts from their own runs without mismatch.
+
+```
+ ip,in,qp,qn  ormira_side   4 x ormira_follower  ormira_ppf (3 stages)         ormira_summer          outp,outn
+ ---1k--->[Q straight/crossed]-->[SF]--->------->[S1]-->[S2]-->[S3]-->4 x Cin-->[OTA + CMFB]--Cf||Rdc--> 20k, 2p/side
+                ^                 ^                ^  range switches              ^  reset: summing nodes to the CM sense
+ en ------------|---------------->[ormira_bias: constant-gm, start-up, power-down, mirrors, Vocm, ready]
+ range_b -------|--------------------------------> inverting gate driver (inside ormira_ppf)
+ side ----------'
+
+ ormira_ctrl (SystemVerilog, 40 MHz): rx_on, chan[6:0], wide, chan_load, high_side_below[6:0]
+                                      -> registered en, range_b, side and settled
+```
+
+
+### Drawn blocks
+
+Every block is drawn from the kit's PCells by a short gdstk script of its own (layout/),
+signed off alone in a configuration of its own, and simulated from its extracted netlist,
+with wiring capacitance, in every bench of the whole circuit. layout/ormira.py assembles
+them into the macro with straight metal: the four followers side by side next to the side
+cell under the core, the summer above the bias on the right. Each I/Q net between the
+side cell and the followers and between the followers and the core runs the full span of
+one shielded bus, so that the four paths see the same wiring (92 and 113 fF, macro
+extraction less the blocks' own); the summer's four inputs run the same length between
+shields. The supplies run on TopMetal1 rails and TopMetal2 straps, every pin is a pin
+shape on the macro's edge, and each control pin (en, range_b, side) has a dantenna.
+
+| Block | Drawn by | Size | Area | Budget | Picture |
+|---|---|---|---|---|---|
+| ormira_ppf, the filter core | layout/ormira_ppf.py | 687.4 x 310.2 um | 0.2132 mm2 | 0.25 mm2 | doc/img/ormira_ppf_layout.png |
+| ormira_follower, placed four times | layout/ormira_follower.py | 66.7 x 23.7 um | 0.0016 mm2 | 0.002 mm2 | doc/img/ormira_follower_layout.png |
+| ormira_summer | layout/ormira_summer.py | 195.0 x 156.4 um | 0.0305 mm2 | 0.04 mm2 | doc/img/ormira_summer_layout.png |
+| ormira_bias | layout/ormira_bias.py | 100.0 x 92.0 um | 0.0092 mm2 | 0.02 mm2 | doc/img/ormira_bias_layout.png |
+| ormira_side, the side select | layout/ormira_side.py | 61.5 x 27.2 um | 0.0017 mm2 | 0.003 mm2 | doc/img/ormira_side_layout.png |
+
+| ormira, the macro | layout/ormira.py | 933.6 x 358.7 um | 0.3348 mm2 | about 0.35 mm2 | doc/img/ormira_layout.png |
+
+The blocks take 0.261 mm2 together and the macro 0.335 mm2. The areas are the bounding
+boxes that signoff measures (R2, R4 to R8).
+
+![The filter core: stages 1 to 3 left to right, each capacitor array in its tie ring above its spine segment, resistor bank and range switches](doc/img/ormira_ppf_layout.png)
+
+![The follower](doc/img/ormira_follower_layout.png)
+![The summer](doc/img/ormira_summer_layout.png)
+![The bias](doc/img/ormira_bias_layout.png)
+![The side select](doc/img/ormira_side_layout.png)
+
+The drawn core loses 0.36 dB of wanted-tone gain at 2 MHz and 0.59 dB at 4 MHz against
+its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt, design of commit
+d23cebb). Before the no-fill was cut back around the wires, the extraction hid most of
+the wiring capacitance and the loss read 0.05 and 0.09 dB (design notes). Its own image, the extracted response against a copy with
 every capacitance averaged over the four-branch rotation, lies 92.3 dB under the wanted
 output at worst (slow, 4.8 MHz) and 99.0 dB at worst in range A (R2, core_layout_image).
 The kit's own KLayout LVS deck matches the drawn core (`make kit-lvs`,
@@ -297,18 +328,23 @@ crossings and records them, `make kit-lvs` runs the kit's KLayout LVS deck on th
 `make core-gain` records the core bench on the extracted core and on its schematic,
 `make density` records the kit's density deck on every drawn block,
 `make plots` draws the datasheet's curves (doc/datasheet.rst), `make layout-plot`
-draws the picture of every drawn block, and `make flow` places and routes the
-controller with the kit's ORFS platform into build/flow (the flow bench runs the same).
+draws the picture of every drawn block and of the macro, `make lef` writes the macro's
+LEF abstract with Magic into build/lef (`make test` and `make signoff` build it too), and
+`make flow` places and routes the controller with the kit's ORFS platform into build/flow
+(the flow bench runs the same). The xschem testbench xschem/ormira_tb.sch places the
+symbol xschem/ormira.sym; tests/test_xschem.py netlists it in batch mode and simulates it
+at typical.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, and the top `ormira` that the benches include |
+| cells/ | one hand-written SPICE subcircuit a block, and the top `ormira` that the benches include (the wiring between the blocks is in benches/ormira_wires.spice, because LVS refuses ideal elements in the top) |
 | benches/ | every bench: the ngspice decks, the command benches (worst-case mismatch bound, model agreement, per-sample agreement, model yield, the core's layout image, layout rules, the controller's testbench, its flow, and the controller through d_cosim with the transistors) and the scripts that read the decks' output (settling envelopes, noise contributions), each named after what it measures |
-| layout/ | one gdstk script a block that draws it from the kit's PCells, their shared drawing layer (kit.py), and the pictures' generator |
+| layout/ | one gdstk script a block that draws it from the kit's PCells, the macro's assembly (ormira.py) and its LEF script for Magic, their shared drawing layer (kit.py), and the pictures' generator |
 | model/ | the numpy model of the filter: nodal equations, parameters, the reference's one-stage closed forms, the specification's patterns and the basis search, the statistical direction and the draws (`python3 -m model`) |
 | tools/ | what the benches share (the netlist reader, the kit's mismatch formulas and the netlist edits that apply them, the read-back of each instance's mismatch draw, the model's parameter measurement) and the studies (gm/ID tables, kit spread check, kit LVS runner, the recorded Monte Carlo with its read-back, the datasheet plots) |
+| xschem/ | the symbol of ormira for schematics, a testbench that places it, and the rc file that finds the kit |
 | rtl/ | the controller ormira_ctrl in SystemVerilog |
 | tb/ | its testbench with a reference model, and the wrapper that packs its pins into one input and one output vector for d_cosim |
 | flow/ | the controller's ORFS configuration for ihp-sg13g2: config.mk, the SDC and the track and routing settings |
