@@ -109,6 +109,8 @@ commit of the design that it ran on:
   ``signoff/ormira_summer.toml``, ``signoff/ormira_bias.toml`` and
   ``signoff/ormira_side.toml``, the other drawn blocks alone, each SIGNOFF PASS
   (doc/runs/release_ormira_follower.md, _summer.md, _bias.md, _side.md).
+- R8: ``signoff run signoff/ormira_macro.toml --release`` (the whole macro, drawn and
+  extracted flat), SIGNOFF PASS (doc/runs/release_ormira_macro.md).
 
 Every block is drawn, and every circuit figure is simulated with the extracted netlists
 of all five blocks (wiring capacitance included) inside the top's schematic, which keeps
@@ -128,19 +130,19 @@ its row names.
    * - function_tt
      - image rejection in a transient, worst of both range centres
      - at least 40 dB
-     - 65.16 dB
+     - 65.03 dB
      - tt
      - circuit, R1
    * - function
      - the same at every corner
      - at least 40 dB
-     - 54.58 dB
+     - 54.60 dB
      - fast
      - circuit, R1
    * - function_gain
      - wanted-tone gain from the differential I input, worse range centre
      - at least -3 dB
-     - 3.59 dB
+     - 3.06 dB
      - slow
      - circuit, R1
    * - irr_a
@@ -152,31 +154,31 @@ its row names.
    * - irr_b
      - image rejection over 3.2 to 4.8 MHz, range B
      - at least 40 dB
-     - 54.22 dB
+     - 54.17 dB
      - fast
      - circuit, R1
    * - irr_mismatch_a
      - range A, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 53.73 dB
-     - tt, sample 28
+     - 53.72 dB
+     - tt, sample 29
      - circuit, R1
    * - irr_mismatch_b
      - range B, worst of 30 fixed-seed mismatch samples
      - at least 34 dB
-     - 53.61 dB
+     - 53.53 dB
      - tt, sample 29
      - circuit, R1
    * - irr_bound_a
      - range A, stage 1 and the followers at opposite 3 sigma on I and Q, lowest of four sign patterns
      - at least 34 dB
-     - 50.23 dB
+     - 50.18 dB
      - tt
      - circuit, R1
    * - irr_bound_b
      - the same, range B
      - at least 34 dB
-     - 50.11 dB
+     - 50.01 dB
      - tt
      - circuit, R1
    * - wake_a
@@ -194,13 +196,13 @@ its row names.
    * - pm_dm
      - summer differential loop, worst of both ranges and the reset state
      - at least 55 deg
-     - 83.4 deg
+     - 81.3 deg
      - fast
      - circuit, R1
    * - pm_cm
      - summer common-mode loop, the same
      - at least 55 deg
-     - 86.1 deg
+     - 86.9 deg
      - fast
      - circuit, R1
    * - startup
@@ -212,13 +214,13 @@ its row names.
    * - noise_a
      - noise at 2 MHz referred to the differential I input, sources counted
      - at most 40 nV/rtHz
-     - 29.0 nV/rtHz
+     - 30.0 nV/rtHz
      - tt
      - circuit, R1
    * - noise_b
      - the same at 4 MHz, range B
      - at most 40 nV/rtHz
-     - 27.3 nV/rtHz
+     - 28.9 nV/rtHz
      - tt
      - circuit, R1
    * - idd
@@ -236,13 +238,13 @@ its row names.
    * - agree_a
      - model against the extracted core, IRR at 2 MHz with the specification's lowest pattern
      - at most 2 dB
-     - 0.023 dB
+     - 0.095 dB
      - tt
      - model and circuit, R1
    * - agree_b
      - the same at 4 MHz
      - at most 2 dB
-     - 0.025 dB
+     - 0.201 dB
      - tt
      - model and circuit, R1
    * - yield (stretch)
@@ -266,7 +268,7 @@ its row names.
    * - core_irr
      - the extracted filter core alone, worst over both bands
      - at least 40 dB
-     - 54.22 dB
+     - 54.17 dB
      - fast
      - extracted core, R2
 
@@ -298,50 +300,50 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - release_cm_a
      - OTA input common mode at reset release, from its settled level, range A
      - at most 30 mV
-     - 12.1 mV
+     - 12.8 mV
      - fast
      - circuit, R1
    * - release_cm_b
      - the same, range B
      - at most 30 mV
-     - 12.2 mV
+     - 13.0 mV
      - fast
      - circuit, R1
    * - release_step_a
      - largest per-cycle mean of the output after the reset release, off its settled mean, share of the settled amplitude, range A
      - at most 10 %
-     - 2.8 %
-     - tt
+     - 3.9 %
+     - slow
      - circuit, R1
    * - release_step_b
      - the same, range B
      - at most 10 %
-     - 2.91 %
+     - 6.43 %
      - fast
      - circuit, R1
    * - release_step_samples_a
      - the same over 30 fixed-seed mismatch samples, range A
      - at most 20 %
-     - 7.68 %
+     - 9.56 %
      - tt, sample 17
      - circuit, R1
    * - release_step_samples_b
      - the same, range B
      - at most 20 %
-     - 9.70 %
-     - tt, sample 7
+     - 11.28 %
+     - tt, sample 3
      - circuit, R1
    * - agree_samples_a
      - model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum, range A, every fixed-seed sample
      - at most 0.1 dB
-     - 0.029 dB
-     - tt, sample 30
+     - 0.067 dB
+     - tt, sample 20
      - model against the circuit, each sample read back, R1
    * - agree_samples_b
      - the same, range B
      - at most 0.1 dB
-     - 0.036 dB
-     - tt, sample 9
+     - 0.080 dB
+     - tt, sample 26
      - model against the circuit, each sample read back, R1
    * - wake_phasor_a
      - en rising to within 5.6 % of the en-high run's per-cycle phasor, range A
@@ -388,19 +390,19 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - irr_3sigma_b
      - the same, range B
      - at least 34 dB
-     - 53.07 dB
+     - 53.01 dB
      - tt
      - circuit, direction from the model, R1
    * - model_noise_a
      - model's noise against the noise bench at 2 MHz
      - at most 10 %
-     - 0.76 %
+     - 0.82 %
      - tt
      - model and circuit, R1
    * - model_noise_b
      - the same at 4 MHz
      - at most 10 %
-     - 2.41 %
+     - 2.56 %
      - tt
      - model and circuit, R1
    * - irr_side_a
@@ -412,13 +414,13 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - irr_side_b
      - the same over 3.2 to 4.8 MHz
      - at least 40 dB
-     - 54.22 dB
+     - 54.18 dB
      - fast
      - circuit, R1
    * - function_side
      - image rejection in the function bench's transient at side = 1, worst of both range centres
      - at least 40 dB
-     - 54.58 dB
+     - 54.61 dB
      - fast
      - circuit, R1
    * - side_switch_a
@@ -436,13 +438,13 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - side_step_a
      - largest per-cycle mean after side rises, 2 mV differential offset on Q, share of the settled amplitude, range A
      - at most 10 %
-     - 2.26 %
+     - 2.33 %
      - slow
      - circuit, R1
    * - side_step_b
      - the same after side falls, range B
      - at most 10 %
-     - 2.87 %
+     - 3.04 %
      - slow
      - circuit, R1
    * - ctrl_settle_margin_us
@@ -490,7 +492,7 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - core_layout_image
      - the extracted core's own image against the wanted output, worst over both bands
      - at least 70 dB
-     - 92.3 dB
+     - 81.2 dB
      - slow
      - extracted core, R2
    * - core_area
@@ -514,7 +516,7 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
    * - summer_pm_dm
      - differential phase margin of the extracted summer, driven through the filter's last stage
      - at least 55 deg
-     - 81.5 deg
+     - 79.9 deg
      - fast
      - extracted summer, R5
    * - summer_area
@@ -549,9 +551,9 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
      - drawn side cell, R7
 
 At the three crossings of R3 (ss, 1.14 V, 85 C with high passives; ss, 1.14 V,
--20 C and ss, 1.14 V, 85 C with low passives) the worst figures are irr_b 51.97 dB,
-function_gain 3.42 dB, pm_dm 81.3 degrees, release_step_a 3.8 %, irr_side_b 51.97 dB and
-side_step_b 2.7 %. ``make
+-20 C and ss, 1.14 V, 85 C with low passives) the worst figures are irr_b 51.61 dB,
+function_gain 2.88 dB, pm_dm 79.4 degrees, release_step_a 7.0 %, irr_side_b 51.58 dB and
+side_step_b 2.8 %. ``make
 crossings`` runs every circuit bench at 17 crossings (doc/runs/crossings.txt, design
 of commit f42c271), with no row missed; its worst figures are irr_b 51.97 dB, pm_dm
 81.3 degrees, noise_a 34.0 nV/rtHz (ss, 1.14 V, 85 C, low passives, where the
@@ -588,7 +590,9 @@ Image rejection and gain
 .. image:: img/irr_gain.png
 
 The curves are the AC sweeps of the function bench in both ranges at the three
-corners, with every block extracted (``make plots``, design of commit aff949c). The
+corners, with every block extracted (``make plots``, design of commit aff949c, before the
+no-fill was cut back around the wiring; the extraction then missed most of the blocks'
+wiring capacitance, and the wanted gain now reads up to 0.4 dB lower, R1). The
 shaded bands are the two IF ranges. The three zeros of each range give three nulls,
 and the RC spread of the corners moves them by about 20 %, which the zero placement
 keeps inside the rejection region. The wanted-sequence gain from the differential I
@@ -678,8 +682,8 @@ The noise bench refers the output noise density to the differential I input by
 dividing by the wanted-sequence gain, with Q driven in the wanted sequence and the
 1 kohm sources counted. Referred per side, each figure would halve. The contributors,
 from the noise bench at typical with every block extracted (``make plots``, design of
-commit aff949c, the same figures as R1), add in quadrature to 29.0 nV/rtHz in range A
-and 27.3 nV/rtHz in range B. The largest are the stage-3 resistors (17.4 and 17.7), the
+commit aff949c, before the no-fill was cut back; R1 reads 30.0 and 28.9 nV/rtHz), add in quadrature
+to 29.0 nV/rtHz in range A and 27.3 nV/rtHz in range B. The largest are the stage-3 resistors (17.4 and 17.7), the
 OTA input pair (14.9 and 14.4), Rdc across Cf (11.2 and 6.1) and the OTA first-stage
 loads (7.6 and 7.5). The filter's and the summer's devices are sorted by their nets in
 the extracted netlists.
@@ -711,8 +715,8 @@ release (dashed).
   early (1.25 us against 2.25 us), because the reset state cost only 0.24 dB there but
   24 degrees.
 - Reset release: the largest per-cycle mean of the differential output after the
-  release, off its settled mean, is 2.80 % of the settled amplitude in range A and
-  2.91 % in range B at worst over the corners, and 7.68 and 9.70 % at worst over 30
+  release, off its settled mean, is 3.87 % of the settled amplitude in range A and
+  6.43 % in range B at worst over the corners, and 9.56 and 11.28 % at worst over 30
   fixed-seed mismatch samples at typical (R1). The step is
   the OTA's offset (0.38 mV a sigma) times about 13 while the reset is closed, decaying
   with Rdc Cf.
@@ -726,8 +730,8 @@ centre: the per-cycle phasor is within 5.6 % of a run held in the new range 0.25
 after range_b rises (4 MHz) and 0.5 us after it falls (2 MHz) at worst over the
 corners (range_switch_ab and range_switch_ba, R1), and likewise at the crossings (R3).
 The phasor figure leaves out a DC step, and a change leaves one: the largest per-cycle
-mean of the differential output is 2.1 to 2.7 % of the amplitude from A to B and 8.1
-to 9.5 % from B to A over the first cycle, decaying within a few microseconds (range
+mean of the differential output is 2.3 to 2.7 % of the amplitude from A to B and 8.0
+to 9.6 % from B to A over the first cycle, decaying within a few microseconds (range
 switch logs of R1).
 
 Side select
@@ -743,15 +747,15 @@ sees one gate on and one off, so the swap adds no I/Q asymmetry. Its on-resistan
 lowest instantaneous input (0.65 V), where the NMOS is off, is 398 ohm at slow
 (side_ron, R7), and it adds about 2 nV/rtHz beside the sources' 4.1.
 
-- Image rejection at side = 1 with the inputs in the other sequence: 54.237 dB in range A and 54.215 dB in range B at worst (fast), within
-  0.0003 dB of side = 0 at every corner, and 54.584 dB in the transient (fast)
+- Image rejection at side = 1 with the inputs in the other sequence: 54.24 dB in range A and 54.18 dB in range B at worst (fast), within
+  0.018 dB of side = 0 at every corner, and 54.61 dB in the transient (fast)
   (irr_side_a, irr_side_b and function_side, R1).
 - A side change with the tone running, the inputs turning sequence at the same instant:
   the per-cycle phasor is within 5.6 % of a run held in the new setting within
   its first tone cycle at every corner (0 us: the phasor never leaves the band) (side_switch_a and side_switch_b, R1).
 - Crossing Q also flips the mixer's differential DC offset on Q, which the filter and Cin
   pass to the output as a step decaying with Rdc Cf. With 2 mV on Q the largest per-cycle
-  mean after the change is at most 2.3 % in range A and 2.9 % in range B (slow) of the amplitude (side_step_a and side_step_b,
+  mean after the change is at most 2.3 % in range A and 3.0 % in range B (slow) of the amplitude (side_step_a and side_step_b,
   R1). The interface therefore asks for a differential offset on Q of 2 mV or less. The
   controller's change count does not wait for that decay, which the 10 % limit covers.
 
@@ -874,7 +878,8 @@ copy of that path: its PMOS's gate-channel capacitance sits on the gate node beh
 the filter's own branch elements, planted model bugs and the parameter checks are in
 tests/.
 
-Agreement in ``make model`` (the same benches that R1 runs), image rejection at the range
+Agreement in ``make model`` (the same benches that R1 runs, on the design of commit aff949c,
+before the no-fill was cut back), image rejection at the range
 centres with the specification's lowest pattern at each corner:
 
 .. list-table::
@@ -929,7 +934,7 @@ pictures are made by layout/plot_layout.py (``make layout-plot``).
    * - ormira_ppf
      - 687.4 x 310.2 um
      - 0.2132 mm2, 0.25 mm2
-     - core_irr 54.22 dB (fast), core_layout_image 92.3 dB (slow)
+     - core_irr 54.17 dB (fast), core_layout_image 81.2 dB (slow)
    * - ormira_follower (four)
      - 66.7 x 23.7 um
      - 0.0016 mm2, 0.002 mm2
@@ -937,7 +942,7 @@ pictures are made by layout/plot_layout.py (``make layout-plot``).
    * - ormira_summer
      - 195.0 x 156.4 um
      - 0.0305 mm2, 0.04 mm2
-     - summer_pm_dm 81.5 degrees (fast), at least 55
+     - summer_pm_dm 79.9 degrees (fast), at least 55
    * - ormira_bias
      - 100.0 x 92.0 um
      - 0.0092 mm2, 0.02 mm2
@@ -964,7 +969,7 @@ spine on every fill layer but Activ (see the pending list). Against its schemati
 extracted core loses 0.36 dB of wanted-tone gain at 2 MHz and 0.59 dB at 4 MHz at every
 corner (``make core-gain``, doc/runs/core_gain.txt, design of commit d23cebb). Its own image, the extracted
 response against a copy with every capacitance averaged over the four-branch rotation,
-lies 92.3 dB under the wanted output at worst (slow, 4.8 MHz) and 99.0 dB in range A
+lies 81.2 dB under the wanted output at worst (slow, range B) and 89.3 dB in range A
 (R2). The kit's own KLayout LVS deck matches the core (``make kit-lvs``,
 doc/runs/kit_lvs.txt).
 
@@ -1020,8 +1025,9 @@ cell, and the summer stands above the bias on the right. Each I/Q net from the s
 to the followers and from the followers to the core runs the full span of one shielded
 bus, so that the four paths see the same wiring, and the core's four outputs reach the
 summer along routes of one length between shields. The supplies run on TopMetal1 rails
-along the row and TopMetal2 straps beside the core. Each control pin carries a dantenna
-(0.78 um square) to vss. The estimated wire loads that the top's schematic carried before
+along the row and TopMetal2 straps beside the core. The control pins carry no antenna
+diode yet, because the kit's dantenna model stopped every transient at a control edge
+(design notes); the integrator's antenna check must cover them. The estimated wire loads that the top's schematic carried before
 the macro was drawn are now taken from its extraction, less the blocks' own: 92 fF on each
 follower gate, 113 fF on each core input, 24 fF on each core output, 83 fF on nbias, 77 fF
 on pd and 12 fF on ready (benches/ormira_wires.spice). Every bench of the whole circuit
@@ -1067,10 +1073,13 @@ from the macro's lower left corner, as the LEF gives them (``make lef``).
      - x = 12.7 to 15.7 um
 
 The whole macro is signed off as its own block (R8): the kit's KLayout DRC, LVS of the
-flat layout against the top's schematic with every block's own (@LVS_DEVICES@ devices),
-extraction (@WIRING_FF@ fF of wiring), signoff's check of the LEF abstract (11 pins, no
+flat layout against the top's schematic with every block's own (238 devices),
+extraction (9,603 fF of wiring), signoff's check of the LEF abstract (11 pins, no
 uncovered metal), and the irr bench's sources, load and sweeps on the flat extraction:
-@MACRO_IRR@. The worst-case mismatch bench has not been run on the flat extraction yet.
+54.25 dB over range A and
+54.18 dB over range B at worst (fast; macro_irr_a and macro_irr_b), against 54.24 and
+54.17 dB for the top's schematic with the blocks extracted leaf by leaf (irr_a and irr_b,
+R1) The worst-case mismatch bench has not been run on the flat extraction yet.
 
 Views
 -----

@@ -561,7 +561,8 @@ The bench run A1 is ``signoff sim signoff/ormira.toml agree_samples --corner tt
      - Each side's shift from its own run without mismatch, at both band edges and the
        band minimum, at most 0.1 dB a sample; the slope judged on M1.
      - agree_samples_a and _b at worst over 30 samples: 0.027 and 0.025 dB (A1, before
-       the side cell); 0.029 and 0.036 dB with the side cell in (release run of commit aff949c). M1:
+       the side cell); 0.029 and 0.036 dB with the side cell in (release run of commit aff949c), and 0.067
+       and 0.080 dB with the wiring of the macro's extraction (release run of a09dbe1). M1:
        slopes 0.998 / 0.993 (aim 0.95 to 1.05), largest difference 0.053 / 0.072 dB over
        1000 samples. Met.
    * - Q4
@@ -584,7 +585,7 @@ The channel-word mode
 
 The plan's review for the drawn IP and the channel-word mode found P2 to P4 before the
 side cell and the controller were built. The answers below were built in this work. R1 is
-the release run of the whole circuit on the design of commit aff949c (``signoff run
+the release run of the whole circuit on the design of commit a09dbe1 (``signoff run
 signoff/ormira.toml --release``, doc/runs/release_ormira.md), with the side cell drawn and extracted like every block.
 
 .. list-table::
@@ -620,8 +621,8 @@ signoff/ormira.toml --release``, doc/runs/release_ormira.md), with the side cell
        equals that at side = 0 (tests/test_model.py).
      - irr_bound_a and _b, irr_3sigma_a and _b and agree_a and _b (R1) with the side
        cell in; irr_side_a, irr_side_b and function_side at every corner (R1):
-       54.237 and 54.215 dB at worst (fast), equal to irr_a and irr_b within
-       0.0003 dB; function_side 54.584 dB (fast). tests/test_mismatch_bound.py maps the pins through a side cell at
+       54.24 and 54.18 dB at worst (fast), equal to irr_a and irr_b within
+       0.018 dB; function_side 54.61 dB (fast). tests/test_mismatch_bound.py maps the pins through a side cell at
        both settings. Met.
    * - P4
      - Crossing Q flips the mixer's differential offset on Q, which the phasor rows and
@@ -631,5 +632,5 @@ signoff/ormira.toml --release``, doc/runs/release_ormira.md), with the side cell
        d_cosim bench run with 2 mV on Q, and the side change is judged on its per-cycle
        mean too. The change count does not wait for the decay, because the step stays
        under 10 % from the first cycle.
-     - side_step_a and _b at every corner (R1): 2.26 % (range A) and 2.87 % (range B) at worst, slow; side_switch_a and _b:
+     - side_step_a and _b at every corner (R1): 2.33 % (range A) and 3.04 % (range B) at worst, slow; side_switch_a and _b:
        0 us at every corner. Met.

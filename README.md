@@ -4,8 +4,8 @@
 
 Ormira is a low-IF image-reject polyphase filter for the receive chain of a 2.4 GHz radio
 on IHP SG13G2, delivered as one hard macro of 933.6 x 358.7 um (0.335 mm2) with its LEF
-abstract and an xschem symbol. Its extracted layout rejects the image by @MACRO_A@ dB
-over range A and @MACRO_B@ dB over range B at worst over the corners (macro_irr_a and
+abstract and an xschem symbol. Its extracted layout rejects the image by 54.25 dB
+over range A and 54.18 dB over range B at worst over the corners (macro_irr_a and
 macro_irr_b, R8 below). The design is described after the results.
 
 ## Results
@@ -27,6 +27,9 @@ commit of the design that it ran on:
   extraction and LEF of the whole, and the irr bench's deck on its flat extraction,
   SIGNOFF PASS (doc/runs/release_ormira_macro.md).
 
+The records of R1 to R8 ran on the design of commit a09dbe1 and say "with uncommitted
+changes outside doc/": the only such change then was the text of this README.
+
 Each figure is the worst over the corners that its row names (tt, slow and fast unless
 the row says otherwise). signoff/pending holds one row, a 'tool:' row: the blocks carry no
 Activ no-fill, because the Magic extraction that signoff runs loses devices under it
@@ -42,76 +45,76 @@ doc/datasheet.rst has the same table with the curves.
 
 | Row | Measures | Limit | Worst | Unit | At | From | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 65.156 | dB | tt | extracted circuit | met |
-| function | image rejection in a transient, worst of both range centres | at least 40 | 54.584 | dB | fast | extracted circuit | met |
-| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 3.5905 | dB | slow | extracted circuit | met |
-| irr_a | image rejection over 1.6 to 2.4 MHz, range A | at least 40 | 54.237 | dB | fast | extracted circuit | met |
-| irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.215 | dB | fast | extracted circuit | met |
-| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.726 | dB | tt sample 28 | extracted circuit | met |
-| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.608 | dB | tt sample 29 | extracted circuit | met |
-| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.226 | dB | tt | extracted circuit | met |
-| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.111 | dB | tt | extracted circuit | met |
+| function_tt | image rejection in a transient, worst of both range centres, typical | at least 40 | 65.03 | dB | tt | extracted circuit | met |
+| function | image rejection in a transient, worst of both range centres | at least 40 | 54.604 | dB | fast | extracted circuit | met |
+| function_gain | wanted-tone gain from the differential I input to the output, worse of both range centres | at least -3 | 3.0594 | dB | slow | extracted circuit | met |
+| irr_a | image rejection over 1.6 to 2.4 MHz, range A | at least 40 | 54.24 | dB | fast | extracted circuit | met |
+| irr_b | image rejection over 3.2 to 4.8 MHz, range B | at least 40 | 54.166 | dB | fast | extracted circuit | met |
+| irr_mismatch_a | image rejection over range A, worst fixed-seed mismatch sample at typical | at least 34 | 53.725 | dB | tt sample 29 | extracted circuit | met |
+| irr_mismatch_b | image rejection over range B, worst fixed-seed mismatch sample at typical | at least 34 | 53.527 | dB | tt sample 29 | extracted circuit | met |
+| irr_bound_a | image rejection over range A with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.179 | dB | tt | extracted circuit | met |
+| irr_bound_b | image rejection over range B with opposite 3-sigma deviations on the I and Q branches of stage 1 and on the I and Q followers, lowest of the four sign patterns | at least 34 | 50.008 | dB | tt | extracted circuit | met |
 | wake_a | from en rising until the output stays within 0.5 dB of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_b | from en rising until the output stays within 0.5 dB of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
-| pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 83.388 | deg | fast | extracted circuit | met |
-| pm_cm | phase margin of the summer's common-mode loop, worst of both ranges and the reset state | at least 55 | 86.133 | deg | fast | extracted circuit | met |
+| pm_dm | phase margin of the summer's differential loop, worst of both ranges and the reset state | at least 55 | 81.34 | deg | fast | extracted circuit | met |
+| pm_cm | phase margin of the summer's common-mode loop, worst of both ranges and the reset state | at least 55 | 86.933 | deg | fast | extracted circuit | met |
 | startup | from the start of a 1 us supply ramp from zero, en high, until the output stays within 0.5 dB of a reference run | at most 5 | 1.5 | us | tt | extracted circuit | met |
-| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 28.971 | nV/rtHz | tt | extracted circuit | met |
-| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 27.304 | nV/rtHz | tt | extracted circuit | met |
+| noise_a | noise at 2 MHz referred to the differential I input, range A, sources counted | at most 40 | 30.007 | nV/rtHz | tt | extracted circuit | met |
+| noise_b | noise at 4 MHz referred to the differential I input, range B, sources counted | at most 40 | 28.88 | nV/rtHz | tt | extracted circuit | met |
 | idd | active supply current | at most 1.7 | 0.9908 | mA | tt | extracted circuit | met |
 | ipd | power-down supply current | at most 1 | 0.21706 | uA | fast | extracted circuit | met |
-| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.023 | dB | tt | model against the extracted circuit | met |
-| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.025 | dB | tt | model against the extracted circuit | met |
+| agree_a | model against extracted core, IRR at 2 MHz with the worst-case pattern | at most 2 | 0.095 | dB | tt | model against the extracted circuit | met |
+| agree_b | model against extracted core, IRR at 4 MHz with the worst-case pattern | at most 2 | 0.201 | dB | tt | model against the extracted circuit | met |
 | yield | model draws (1000) reaching 40 dB in both ranges | at least 99 | 100 | % | tt | model | met (stretch) |
 | rule_lu_b | largest distance from N+ outside a well to a substrate tie in the drawn core | at most 20 | 10.8 | um | tt | every drawn block (GDS) | met |
 | rule_wide_space | smallest spacing beside a wide Metal1, Metal2 to Metal5 or TopMetal2 line, less its rule | at least 0 | 0.08 | um | tt | every drawn block (GDS) | met |
 | range_centre_a | centre of the region above 30 dB image rejection with range_b = 0, within half an octave of 2 MHz | at least 1.414, at most 2.828 | 1.6183 | MHz | slow | extracted circuit | met |
 | range_centre_b | centre of the region above 30 dB image rejection with range_b = 1, within half an octave of 4 MHz | at least 2.828, at most 5.657 | 3.2292 | MHz | slow | extracted circuit | met |
-| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.105 | mV | fast | extracted circuit | met |
-| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.199 | mV | fast | extracted circuit | met |
-| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 2.8007 | % | tt | extracted circuit | met |
-| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 2.9108 | % | fast | extracted circuit | met |
+| release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.761 | mV | fast | extracted circuit | met |
+| release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.994 | mV | fast | extracted circuit | met |
+| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 3.8676 | % | slow | extracted circuit | met |
+| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 6.4275 | % | fast | extracted circuit | met |
 | wake_phasor_a | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_phasor_b | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | startup_off | current of the bias start-up branch into the reference at the operating point, share of the reference current | at most 0.1 | 5.2173e-05 | % | fast | extracted circuit | met |
 | range_switch_ab | from range_b rising until the per-cycle output phasor at 4 MHz stays within 5.6 % (0.5 dB) of a run held in range B | at most 5 | 0.25 | us | slow | extracted circuit | met |
 | range_switch_ba | from range_b falling until the per-cycle output phasor at 2 MHz stays within 5.6 % (0.5 dB) of a run held in range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | idd_corners | active supply current | at most 1.7 | 1.453 | mA | fast | extracted circuit | met |
-| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.76 | % | tt | model against the extracted circuit | met |
-| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.41 | % | tt | model against the extracted circuit | met |
-| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.102 | dB | tt | extracted circuit, direction from the model | met |
-| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.071 | dB | tt | extracted circuit, direction from the model | met |
-| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 7.6834 | % | tt sample 17 | extracted circuit | met |
-| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 9.7029 | % | tt sample 7 | extracted circuit | met |
-| agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0287 | dB | tt sample 30 | model against the extracted circuit, each sample read back | met |
-| agree_samples_b | the same over range B | at most 0.1 | 0.0361 | dB | tt sample 9 | model against the extracted circuit, each sample read back | met |
-| irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | 54.237 | dB | fast | extracted circuit | met |
-| irr_side_b | image rejection over 3.2 to 4.8 MHz, range B, with side = 1 and the inputs in the other sequence | at least 40 | 54.215 | dB | fast | extracted circuit | met |
-| function_side | image rejection in a transient, worst of both range centres, with side = 1 and the inputs in the other sequence | at least 40 | 54.584 | dB | fast | extracted circuit | met |
-| side_switch_a | from side rising, the inputs turning sequence at the same instant, until the per-cycle phasor at 2 MHz stays within 5.6 % of a run held at side = 1, range A | at most 5 | 0 | us | every corner | extracted circuit | met |
-| side_switch_b | the same from side falling, at 4 MHz, range B | at most 5 | 0 | us | every corner | extracted circuit | met |
-| side_step_a | largest per-cycle mean after side rises, share of the settled amplitude, 2 mV differential offset on Q, range A | at most 10 | 2.2626 | % | slow | extracted circuit | met |
-| side_step_b | the same after side falls, range B | at most 10 | 2.8725 | % | slow | extracted circuit | met |
-| ctrl_settle_margin_us | from the output settling to settled rising, least over power-up, a range change and a side change, ormira_ctrl through d_cosim | at least 0 | 0.6556 | us | every corner | RTL with the extracted circuit | met |
+| model_noise_a | model's noise against the noise bench at 2 MHz | at most 10 | 0.82 | % | tt | model against the extracted circuit | met |
+| model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.56 | % | tt | model against the extracted circuit | met |
+| irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.099 | dB | tt | extracted circuit, direction from the model | met |
+| irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.011 | dB | tt | extracted circuit, direction from the model | met |
+| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 9.5581 | % | tt sample 17 | extracted circuit | met |
+| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 11.28 | % | tt sample 3 | extracted circuit | met |
+| agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0673 | dB | tt sample 20 | model against the extracted circuit, each sample read back | met |
+| agree_samples_b | the same over range B | at most 0.1 | 0.0798 | dB | tt sample 26 | model against the extracted circuit, each sample read back | met |
+| irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | 54.24 | dB | fast side=1 | extracted circuit | met |
+| irr_side_b | image rejection over 3.2 to 4.8 MHz, range B, with side = 1 and the inputs in the other sequence | at least 40 | 54.18 | dB | fast side=1 | extracted circuit | met |
+| function_side | image rejection in a transient, worst of both range centres, with side = 1 and the inputs in the other sequence | at least 40 | 54.606 | dB | fast side=1 | extracted circuit | met |
+| side_switch_a | from side rising, the inputs turning sequence at the same instant, until the per-cycle phasor at 2 MHz stays within 5.6 % of a run held at side = 1, range A | at most 5 | 0 | us | tt | extracted circuit | met |
+| side_switch_b | the same from side falling, at 4 MHz, range B | at most 5 | 0 | us | tt | extracted circuit | met |
+| side_step_a | largest per-cycle mean after side rises, share of the settled amplitude, 2 mV differential offset on Q, range A | at most 10 | 2.3267 | % | slow | extracted circuit | met |
+| side_step_b | the same after side falls, range B | at most 10 | 3.0367 | % | slow | extracted circuit | met |
+| ctrl_settle_margin_us | from the output settling to settled rising, least over power-up, a range change and a side change, ormira_ctrl through d_cosim | at least 0 | 0.6556 | us | fast | RTL with the extracted circuit | met |
 | ctrl_failures | checks at which ormira_ctrl differs from its testbench's reference model | at most 0 | 0 | | no corner | RTL | met |
 | flow_setup_slack | worst setup slack of the routed ormira_ctrl at 40 MHz, slow and fast Liberty | at least 0 | 4.6479 | ns | no corner | routed controller | met |
 | flow_hold_slack | worst hold slack of the routed ormira_ctrl, slow and fast Liberty | at least 0 | 0.10864 | ns | no corner | routed controller | met |
 | flow_drc | violations left by the detailed router | at most 0 | 0 | | no corner | routed controller | met |
 | flow_lvs | mismatches between the routed GDS and netlist, kit's KLayout LVS | at most 0 | 0 | | no corner | routed controller | met |
 | flow_netlist | checks at which the routed netlist differs from the testbench's reference model | at most 0 | 0 | | no corner | routed controller | met |
-| core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.215 | dB | fast | extracted core alone | met |
-| core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 92.276 | dB | slow | extracted core alone | met |
+| core_irr | image rejection of the extracted filter core alone, driven as by the followers and loaded by the summer inputs, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 40 | 54.17 | dB | fast | extracted core alone | met |
+| core_layout_image | the extracted core's own image against the wanted output, worst over 1.6 to 2.4 MHz (range A) and 3.2 to 4.8 MHz (range B) | at least 70 | 81.179 | dB | slow | extracted core alone | met |
 | core_area | area of the drawn filter core | at most 250000 | 2.132e+05 | um2 | the bounding box of ormira_ppf | drawn core (GDS) | met |
-| follower_rout | output resistance of the extracted follower at 2 MHz, driven from 1 kohm at 0.75 V with nothing else on its output | at most 400 | 388.99 | ohm | slow | extracted follower alone | met |
+| follower_rout | output resistance of the extracted follower at 2 MHz, driven from 1 kohm at 0.75 V with nothing else on its output | at most 400 | 388.95 | ohm | slow | extracted follower alone | met |
 | follower_area | area of the drawn follower, which the circuit places four times | at most 2000 | 1577.2 | um2 | the bounding box of ormira_follower | drawn follower (GDS) | met |
-| summer_pm_dm | phase margin of the extracted summer's differential loop in operation, its inputs driven through the filter's last stage in range A | at least 55 | 81.519 | deg | fast | extracted summer alone | met |
+| summer_pm_dm | phase margin of the extracted summer's differential loop in operation, its inputs driven through the filter's last stage in range A | at least 55 | 79.861 | deg | fast | extracted summer alone | met |
 | summer_area | bounding box of the drawn summer | at most 40000 | 30495 | um2 | the bounding box of ormira_summer | drawn summer (GDS) | met |
 | bias_iref_supply | change of the reference current from vdd = 1.14 to 1.26 V, share of its value at 1.14 V, read as the isum sink current into a copy of the summer's diode, en high | at most 10 | 8.2606 | % | slow | extracted bias alone | met |
 | bias_area | area of the drawn bias cell | at most 20000 | 9204.8 | um2 | the bounding box of ormira_bias | drawn bias (GDS) | met |
 | side_ron | on-resistance of the extracted side cell, worst of its eight on paths, at the lowest instantaneous input (0.65 V) | at most 500 | 397.78 | ohm | slow | extracted side cell alone | met |
 | side_area | area of the drawn side cell | at most 3000 | 1670.3 | um2 | the bounding box of ormira_side | drawn side cell (GDS) | met |
-| macro_irr_a | image rejection of the extracted macro over 1.6 to 2.4 MHz, range A | at least 40 | @macro_irr_a@ | dB | @at@ | extracted macro | met |
-| macro_irr_b | image rejection of the extracted macro over 3.2 to 4.8 MHz, range B | at least 40 | @macro_irr_b@ | dB | @at@ | extracted macro | met |
+| macro_irr_a | image rejection of the extracted macro over 1.6 to 2.4 MHz, range A | at least 40 | 54.25 | dB | fast | extracted macro | met |
+| macro_irr_b | image rejection of the extracted macro over 3.2 to 4.8 MHz, range B | at least 40 | 54.183 | dB | fast | extracted macro | met |
 
 ## Design
 
@@ -159,8 +162,9 @@ cell under the core, the summer above the bias on the right. Each I/Q net betwee
 side cell and the followers and between the followers and the core runs the full span of
 one shielded bus, so that the four paths see the same wiring (92 and 113 fF, macro
 extraction less the blocks' own); the summer's four inputs run the same length between
-shields. The supplies run on TopMetal1 rails and TopMetal2 straps, every pin is a pin
-shape on the macro's edge, and each control pin (en, range_b, side) has a dantenna.
+shields. The supplies run on TopMetal1 rails and TopMetal2 straps, and every pin is a pin
+shape on the macro's edge. The control pins (en, range_b, side) have no antenna diode
+yet: the kit's dantenna model stopped every transient at a control edge (design notes).
 
 | Block | Drawn by | Size | Area | Budget | Picture |
 |---|---|---|---|---|---|
@@ -186,8 +190,9 @@ The drawn core loses 0.36 dB of wanted-tone gain at 2 MHz and 0.59 dB at 4 MHz a
 its schematic at every corner (`make core-gain`, doc/runs/core_gain.txt, design of commit
 d23cebb). Before the no-fill was cut back around the wires, the extraction hid most of
 the wiring capacitance and the loss read 0.05 and 0.09 dB (design notes). Its own image, the extracted response against a copy with
-every capacitance averaged over the four-branch rotation, lies 92.3 dB under the wanted
-output at worst (slow, 4.8 MHz) and 99.0 dB at worst in range A (R2, core_layout_image).
+every capacitance averaged over the four-branch rotation, lies 81.2 dB under the wanted
+output at worst (slow, range B) and 89.3 dB at worst in range A (R2, core_layout_image;
+it read 92.3 dB before the no-fill was cut back and the extraction saw the whole wiring).
 The kit's own KLayout LVS deck matches the drawn core (`make kit-lvs`,
 doc/runs/kit_lvs.txt). Its schematic view takes the tie sizes and the shorted dummies
 from the deck's own extraction, so that run checks where they connect, not their size.
@@ -208,10 +213,12 @@ fixed-seed samples of the circuit with every block extracted, each sample's draw
 instances read back, and the model beside them (doc/runs/mc_readback_1000.txt, on the
 design of commit 22271da; the 0.135 % points carry a standard error of 0.11 dB there and
 are not judged). The 200-sample runs (`make mc`) are on the design of commit f42c271, the
-same cells and layout. Both came before the side cell, and neither was run again with it:
-its on paths add about 30 urad of phase scatter between the follower gates (design notes),
-and the 30 samples of R1 with the side cell in read 53.73 and 53.61 dB at worst. The
-model's draws and bounds (`make model`) and R1 are on the design as it stands here.
+same cells and layout. Both came before the side cell and before the no-fill was cut back around
+the wiring, and neither was run again: the side cell's on paths add about 30 urad of phase
+scatter between the follower gates (design notes), and the 30 samples of R1 read
+53.72 and 53.53 dB at worst. The model's draws and bounds (`make model`) are on the
+design of commit aff949c, with the side cell but before the no-fill fix; R1 is on the
+design as it stands here.
 
 | Source | Worst, A / B | Spread a sigma, A / B | 0.135 % point, A / B |
 |---|---|---|---|
@@ -238,15 +245,16 @@ sample"). The extracted circuit spreads about a third narrower than the schemati
 we take to come mostly from the extracted follower drawing each finger's length apart (no
 run here separates it).
 
-The model and the extracted circuit agree within 0.025 dB at the range centres under
-the specification's lowest pattern at all three corners (R1 and `make model`, agreement
-bench logs), and the model's noise reads 0.3 to 3.4 % over the noise bench's. `make spread`
+The model and the extracted circuit agree within 0.095 and 0.201 dB at the range centres under
+the specification's lowest pattern at typical (R1; the model leaves out the wiring between
+the blocks, which the macro's extraction made three to four times the earlier estimates) and within 0.025 dB at all three
+corners in `make model` (design of commit aff949c), and the model's noise reads 0.3 to 3.4 % over the noise bench's. `make spread`
 (doc/runs/kit_spread.txt) checks the bench's sigma formulas and the switch's measured
 sensitivity against the kit's own mismatch models.
 
-A range change settles within 0.5 us and leaves a DC step of at most 9.5 % of the
+A range change settles within 0.5 us and leaves a DC step of at most 9.6 % of the
 amplitude over the first cycle (B to A), and the reset release a step of at most
-2.9 % at the corners and 9.7 % over the 30 samples (R1). The output common mode sits
+6.4 % at the corners and 11.3 % over the 30 samples (R1). The output common mode sits
 8.3 to 20.0 mV above 3/8 vdd (wake bench logs of R1). Each follower draws 120 uA at
 typical, twelve current-source fingers, because ten left its output resistance at
 446 ohm at slow (design notes); the active current is 0.99 mA at typical.
@@ -255,9 +263,9 @@ typical, twelve current-source fingers, because ten left its output resistance a
 
 side is a pin of ormira. The side cell in front of the followers crosses Q at side = 1, so
 the filter sees the side-0 sequence behind the swap: image rejection at side = 1 with the
-inputs in the other sequence equals that at side = 0 within 0.0003 dB at every
+inputs in the other sequence equals that at side = 0 within 0.018 dB at every
 corner (irr_side rows of R1). A side change settles within its first tone cycle, and with
-2 mV of offset on Q it leaves a per-cycle mean of at most 2.9 % of the amplitude.
+2 mV of offset on Q it leaves a per-cycle mean of at most 3.0 % of the amplitude.
 The controller ormira_ctrl (rtl/) drives en, range_b and side from the channel word and
 raises settled after a wake count of 160 cycles (4 us) or a change count of 40 cycles
 (1 us) at 40 MHz. Run through d_cosim with the transistors at every corner, settled rises
@@ -272,8 +280,8 @@ Every circuit bench was also run at 17 crossings beyond the sign-off corners
 was missed there; the worst figures are irr_b 51.97 dB (hot with high passives), pm_dm
 81.3 degrees (ss, 1.14 V, 85 C, low passives), noise_a 34.0 nV/rtHz at that crossing
 and release_step_a 3.9 %. R3 keeps three of those crossings in CI; its worst figures are
-irr_b 51.97 dB, pm_dm 81.3 degrees and release_step_a 3.8 %, and with the side cell
-irr_side_b 51.97 dB and side_step_b 2.7 %.
+irr_b 51.61 dB, pm_dm 79.4 degrees and release_step_a 7.0 %, and with the side cell
+irr_side_b 51.58 dB and side_step_b 2.8 %.
 
 ### Planted faults
 
