@@ -310,7 +310,7 @@ irr_3sigma_b, like irr_bound_a and irr_bound_b, under the worst fixed-seed sampl
      - fast
      - circuit, R1
    * - release_step_a
-     - largest per-cycle mean of the output after the reset release, off its settled mean, share of the settled amplitude, range A
+     - largest per-cycle mean of the output after the reset release, off its settled mean, share of the settled amplitude, range A, at the testbench's tone phase
      - at most 10 %
      - 3.9 %
      - slow
@@ -714,7 +714,9 @@ release (dashed).
   the first reset, which shorted Cf through 100 kohm, the amplitude row of range B read
   early (1.25 us against 2.25 us), because the reset state cost only 0.24 dB there but
   24 degrees.
-- Reset release: the largest per-cycle mean of the differential output after the
+- Reset release: the step depends on the tone's phase at the release, and the figures
+  are at the testbench's phase (I as a cosine from the start of the run), which is not
+  swept. There the largest per-cycle mean of the differential output after the
   release, off its settled mean, is 3.87 % of the settled amplitude in range A and
   6.43 % in range B at worst over the corners, and 9.56 and 11.28 % at worst over 30
   fixed-seed mismatch samples at typical (R1). The step is
@@ -729,10 +731,12 @@ A change of range_b with the tone running settles within one cycle of the new ra
 centre: the per-cycle phasor is within 5.6 % of a run held in the new range 0.25 us
 after range_b rises (4 MHz) and 0.5 us after it falls (2 MHz) at worst over the
 corners (range_switch_ab and range_switch_ba, R1), and likewise at the crossings (R3).
-The phasor figure leaves out a DC step, and a change leaves one: the largest per-cycle
-mean of the differential output is 2.3 to 2.7 % of the amplitude from A to B and 8.0
-to 9.6 % from B to A over the first cycle, decaying within a few microseconds (range
-switch logs of R1).
+The phasor figure leaves out a DC step, and a change leaves one. The step depends on the
+tone's phase at the change. The figures are at the testbench's phase (I as a cosine from
+the start of the run), which is not swept: there the largest per-cycle mean of the
+differential output is 2.3 to 2.7 % of the amplitude from A to B and 8.0 to 9.6 % from
+B to A over the first cycle, decaying within a few microseconds (range switch logs of
+R1).
 
 Side select
 -----------

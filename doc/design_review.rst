@@ -417,6 +417,12 @@ R1, R2 and R3 below are the release runs on the design of commit abec3b2, record
        the bias says once that the constant-gm reference scales by 0.72 at slow
        and 1.42 at fast (9.95, 7.18 and 14.1 uA).
      - Bias bench at the three corners in R1. None else.
+   * - W5
+     - Found after the release: the documents gave the range-change and release
+       steps as if for any tone phase, but the benches run one.
+     - minor
+     - Each statement tied to the testbench's phase.
+     - README and datasheet text.
 
 Layout findings of the release review
 -------------------------------------

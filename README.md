@@ -72,8 +72,8 @@ doc/datasheet.rst has the same table with the curves.
 | range_centre_b | centre of the region above 30 dB image rejection with range_b = 1, within half an octave of 4 MHz | at least 2.828, at most 5.657 | 3.2292 | MHz | slow | extracted circuit | met |
 | release_cm_a | OTA input common mode at reset release, distance from its settled level in the same run, range A | at most 30 | 12.761 | mV | fast | extracted circuit | met |
 | release_cm_b | OTA input common mode at reset release, distance from its settled level in the same run, range B | at most 30 | 12.994 | mV | fast | extracted circuit | met |
-| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A | at most 10 | 3.8676 | % | slow | extracted circuit | met |
-| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B | at most 10 | 6.4275 | % | fast | extracted circuit | met |
+| release_step_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, at the testbench's tone phase | at most 10 | 3.8676 | % | slow | extracted circuit | met |
+| release_step_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, at the testbench's tone phase | at most 10 | 6.4275 | % | fast | extracted circuit | met |
 | wake_phasor_a | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range A | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | wake_phasor_b | from en rising until the per-cycle output phasor stays within 5.6 % (0.5 dB) of an en-high reference run, range B | at most 5 | 0.5 | us | tt | extracted circuit | met |
 | startup_off | current of the bias start-up branch into the reference at the operating point, share of the reference current | at most 0.1 | 5.2173e-05 | % | fast | extracted circuit | met |
@@ -84,8 +84,8 @@ doc/datasheet.rst has the same table with the curves.
 | model_noise_b | model's noise against the noise bench at 4 MHz | at most 10 | 2.56 | % | tt | model against the extracted circuit | met |
 | irr_3sigma_a | image rejection over range A along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.099 | dB | tt | extracted circuit, direction from the model | met |
 | irr_3sigma_b | image rejection over range B along the model's worst direction, at the length that 0.135 % of 20,000 model draws fall beyond | at least 34 | 53.011 | dB | tt | extracted circuit, direction from the model | met |
-| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, worst fixed-seed mismatch sample at typical | at most 20 | 9.5581 | % | tt sample 17 | extracted circuit | met |
-| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, worst fixed-seed mismatch sample at typical | at most 20 | 11.28 | % | tt sample 3 | extracted circuit | met |
+| release_step_samples_a | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range A, at the testbench's tone phase, worst fixed-seed mismatch sample at typical | at most 20 | 9.5581 | % | tt sample 17 | extracted circuit | met |
+| release_step_samples_b | largest per-cycle mean of the differential output after the reset release, off its settled mean, share of the settled amplitude, range B, at the testbench's tone phase, worst fixed-seed mismatch sample at typical | at most 20 | 11.28 | % | tt sample 3 | extracted circuit | met |
 | agree_samples_a | model's shift of the image rejection from its own figure without mismatch against the transistors' shift, largest of the band edges and the band minimum over range A, every fixed-seed sample at typical | at most 0.1 | 0.0673 | dB | tt sample 20 | model against the extracted circuit, each sample read back | met |
 | agree_samples_b | the same over range B | at most 0.1 | 0.0798 | dB | tt sample 26 | model against the extracted circuit, each sample read back | met |
 | irr_side_a | image rejection over 1.6 to 2.4 MHz, range A, with side = 1 and the inputs in the other sequence | at least 40 | 54.24 | dB | fast side=1 | extracted circuit | met |
@@ -252,10 +252,12 @@ corners in `make model` (design of commit aff949c), and the model's noise reads 
 (doc/runs/kit_spread.txt) checks the bench's sigma formulas and the switch's measured
 sensitivity against the kit's own mismatch models.
 
-A range change settles within 0.5 us and leaves a DC step of at most 9.6 % of the
-amplitude over the first cycle (B to A), and the reset release a step of at most
-6.4 % at the corners and 11.3 % over the 30 samples (R1). The output common mode sits
-8.3 to 20.0 mV above 3/8 vdd (wake bench logs of R1). Each follower draws 120 uA at
+A range change settles within 0.5 us. The DC step that a range change or the reset
+release leaves depends on the tone's phase at that moment. The figures are at the
+testbench's phase (I as a cosine from the start of the run), which is not swept: 9.6 % of
+the amplitude over the first cycle after a change from B to A, and 6.4 % after the
+release at the corners and 11.3 % over the 30 samples, at worst (R1). The output common
+mode sits 8.3 to 20.0 mV above 3/8 vdd (wake bench logs of R1). Each follower draws 120 uA at
 typical, twelve current-source fingers, because ten left its output resistance at
 446 ohm at slow (design notes); the active current is 0.99 mA at typical.
 
